@@ -1,6 +1,5 @@
 .include ccii_bias.spice
 .include ccii_core.spice
-.include ccii_output.spice
 .include ccii_load.spice
 .include ccii_dac.spice
 .include ccii_comparator.spice
@@ -11,8 +10,7 @@
 
 * conveyor
 xbias VDD VSS IREF vbp vbpc vbnc idac ccii_bias
-xcore VDD VSS Y X vbp vbpc vbnc mir mirc ccii_core
-xoutput VDD VSS mir mirc vbp vbpc Z ccii_output
+xcore VDD VSS Y X vbp vbpc vbnc Z ccii_core
 
 * the load and the comparator return to yr, so the z current never flows in the follower's input
 xload Z YR VSS ccii_load

@@ -2,10 +2,9 @@
 
 * conveyor
 xbias VDD VSS IREF vbp vbpc vbnc idac ccii_bias
-xcore VDD VSS Y X vbp vbpc vbnc mir mirc ccii_core
-xoutput VDD VSS mir mirc vbp vbpc zout ccii_output
+xcore VDD VSS Y X vbp vbpc vbnc zout ccii_core
 
-* i_z is sensed at the output block, ahead of the load and the trim circuits
+* i_z is sensed at the core, ahead of the load and the trim circuits
 vzsense zout Z 0
 xload Z YR VSS ccii_load
 

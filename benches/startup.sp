@@ -23,8 +23,7 @@ ctransducer x bias 10p
 
 * channel at code 32, strobe off
 xbias vdd 0 iref vbp vbpc vbnc idac ccii_bias
-xcore vddcore 0 y x vbp vbpc vbnc mir mirc ccii_core
-xoutput vdd 0 mir mirc vbp vbpc z ccii_output
+xcore vddcore 0 y x vbp vbpc vbnc z ccii_core
 xload z yr 0 ccii_load
 xdac vdd 0 idac z low low low low low vdd vdd vdd vdd vdd vdd low ccii_dac
 xcomparator vdd 0 z yr low compare ccii_comparator
