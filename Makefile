@@ -1,11 +1,14 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 VENV := build/venv
 VVP := build/rtl/ccii_trim_cosim.vvp
 CORNER ?= tt
 BENCH ?= op
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: main sim signoff tables blocks rtl test venv clean
+.PHONY: main sim signoff tables blocks rtl layout figures test venv clean
 
 main: rtl venv
 	$(RUN) signoff sim signoff/ccii.toml system --corner tt
@@ -34,6 +37,16 @@ blocks: rtl
 	sed 's#$$ROOT#$(CURDIR)#g' benches/ccii_trim_logic.spice > build/blocks/ccii_trim_logic.spice
 	sed 's#$$ROOT/benches/ccii_trim_logic.spice#ccii_trim_logic.spice#; s#$$ROOT#$(CURDIR)#g' benches/blocks/trim_logic.sp > build/blocks/trim_logic.sp
 	cd build/blocks && ngspice -b trim_logic.sp
+
+# core layout; magic stays at its prompt after a script error, so the GDS is checked
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/ccii_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ccii_core.tcl < /dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@test -s build/layout/ccii_core.gds || { tail -20 build/layout.log; echo "layout: no GDS written" >&2; exit 1; }
+
+figures: layout
+	$(PYTHON_EXE) layout/render.py build/layout/ccii_core.gds doc/figures/ccii_core_layout.png
 
 venv: $(VENV)/ready
 

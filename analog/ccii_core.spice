@@ -118,14 +118,4 @@ XMSI VDD su mir VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58
 * x pin
 XRS X xi sky130_fd_pr__res_generic_po w=2 l=1.25
 * about 30 ohm, the positive floor of r_x
-
-* wire load estimates
-CWE e VSS 20f
-CWB b VSS 20f
-CWA a VSS 20f
-CWXI xi VSS 30f
-CWmir mir VSS 30f
-CWTG tg VSS 10f
-CWH h VSS 10f
-CWF f VSS 10f
 .ends ccii_core

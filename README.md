@@ -31,7 +31,7 @@ YR departs from the plan, where the Z load returned to Y. Through the 100 ohm of
 
 ## Results
 
-All figures are from schematic simulation (no layout is drawn yet), from one run of `signoff run signoff/ccii.toml` (signoff 1.6c) on this commit's circuit. The worst corner is the one where the figure is closest to or furthest past its limit. Seeded rows ran 8 mismatch seeds at each corner, the offset sigma 30 seeds at tt.
+All figures are from schematic simulation, from one run of `signoff run signoff/ccii.toml` (signoff 1.6c) on this commit's circuit. The worst corner is the one where the figure is closest to or furthest past its limit. Seeded rows ran 8 mismatch seeds at each corner, the offset sigma 30 seeds at tt.
 
 | Row | Limit | tt | Worst (corner) | Met |
 |---|---|---|---|---|
@@ -79,10 +79,13 @@ make test    # the project's own tests
 | `make tables` | gm/ID tables of nfet_05v0_nvt, nfet_g5v0d10v5 and pfet_g5v0d10v5 at tt into build/gmid (ngspice sweeps by `ccii/gmid.py`) |
 | `make blocks` | the block benches of the DAC, the comparator and the trim logic in plain ngspice at tt |
 | `make rtl` | the Icarus build of the trim logic for d_cosim |
+| `make layout` | the core layout, drawn by Magic from `layout/ccii_core.tcl` into build/layout/ccii_core.gds |
+| `make figures` | the layout picture doc/figures/ccii_core_layout.png, rendered by KLayout from that GDS |
 
-The project needs `signoff`, the machine's tested sign-off command, which runs every bench at the three corners of `signoff/ccii.limits.toml` (a locked copy of the specification's limits) and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands on the pending list. `.ci/run` installs what is missing, runs `make test`, runs `signoff run` on each configuration in `signoff/`, prints the pending list and the wall time. Python packages (numpy, matplotlib, pytest) are installed from PyPI into `build/venv`.
+The project needs `signoff`, the machine's tested sign-off command, which runs every bench at the three corners of `signoff/ccii.limits.toml` (a locked copy of the specification's limits) and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands on the pending list. `.ci/run` installs what is missing, runs `make test`, draws the core layout, runs `signoff run` on each configuration in `signoff/`, prints the pending list and the wall time. Python packages (numpy, matplotlib, pytest) are installed from PyPI into `build/venv`.
 
 ## Documents
 
 - `doc/design_review.rst`: the faults of the design review, with their fixes and the rows that cover them.
 - `doc/failures.rst`: the design failures met while building, with cause and fix.
+- `doc/layout.rst`: the core layout, its floorplan and matching, and the computed drops along its source rails.
