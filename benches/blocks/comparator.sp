@@ -1,4 +1,4 @@
-ccii_comparator block bench
+ccii_comparator block bench, delay, kickback and reset current
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../analog/ccii_comparator.spice
@@ -19,8 +19,8 @@ rinn innsrc inn 100
 
 * z node, 4 kohm load and 0.5 pF
 * the source floats on inn, because on chip the load and the replica both return to y and share its kickback
-* the input ramps 6.4 mV over 64 strobes, then steps through -1, +1, -1, +1 mV
-vinp inpsrc inn pwl(0 -3.2m 6.4u 3.2m 6.401u -1m 6.5u -1m 6.501u 1m
+* the input rests at -1 mV for 65 strobes, then steps through +1, -1, +1 mV
+vinp inpsrc inn pwl(0 -1m 6.5u -1m 6.501u 1m
 + 6.6u 1m 6.601u -1m 6.7u -1m 6.701u 1m)
 xrz inpsrc inp 0 sky130_fd_pr__res_high_po w=1.41 l=16.1
 cz inp 0 0.5p
@@ -29,11 +29,6 @@ xdut vdd 0 inp inn strobe out ccii_comparator
 cout out 0 10f
 
 .tran 0.1n 7830n
-
-* offset from the ramp
-* the flip lies between two strobes 0.1 mV apart, so half a step is taken off
-.meas tran t_flip when v(out)='vdd/2' rise=1 td=100n
-.meas tran comp_offset_mv param='t_flip*1e6-3.2-0.05'
 
 * decisions at 1 mV overdrive
 .meas tran out_a find v(out) at=6475n

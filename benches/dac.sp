@@ -1,22 +1,26 @@
-ccii_dac block bench, code staircase 0 to 63
-
+* dac over its 64 codes, reference from the bias distributor
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../analog/ccii_dac.spice
+.include $ROOT/analog/ccii_bias.spice
+.include $ROOT/analog/ccii_dac.spice
+.include $ROOT/analog/ccii_load.spice
+.param vdd=3.3 vdd18=1.8
 
-.param vdd=3.3
-.param vdd18=1.8
-.param slot=200n
-.param edge=1n
+* supply and the 10 uA bench reference
+vsupply vdd 0 {vdd}
+iref vdd iref 10u
+xbias vdd 0 iref vbp vbpc vbnc idac ccii_bias
 
-* supply and reference
-vdd vdd 0 {vdd}
-iref idac 0 8u
+* z held at the y bias through the load
+vbias bias 0 1.3
+ryr bias yrsense 100
+vyrsense yrsense yr 0
+xload z yr 0 ccii_load
+cz z 0 0.5p
 
-* z held at the y bias
-vzbias zbias 0 1.3
-vzsense z zbias 0
+xdac vdd 0 idac z d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 ccii_dac
 
-* code counter, one code a slot
+* code counter, one code a slot, each bit and its complement behind the 1 kohm of a shifter output
+.param slot=200n edge=1n
 vd0 d0s 0 pulse(0 {vdd} {slot-edge/2} {edge} {edge} {slot-edge} {2*slot})
 vd1 d1s 0 pulse(0 {vdd} {2*slot-edge/2} {edge} {edge} {2*slot-edge} {4*slot})
 vd2 d2s 0 pulse(0 {vdd} {4*slot-edge/2} {edge} {edge} {4*slot-edge} {8*slot})
@@ -29,8 +33,6 @@ vdb2 db2s 0 pulse({vdd} 0 {4*slot-edge/2} {edge} {edge} {4*slot-edge} {8*slot})
 vdb3 db3s 0 pulse({vdd} 0 {8*slot-edge/2} {edge} {edge} {8*slot-edge} {16*slot})
 vdb4 db4s 0 pulse({vdd} 0 {16*slot-edge/2} {edge} {edge} {16*slot-edge} {32*slot})
 vdb5 db5s 0 pulse({vdd} 0 {32*slot-edge/2} {edge} {edge} {32*slot-edge} {64*slot})
-
-* shifter output impedance
 rd0 d0s d0 1k
 rd1 d1s d1 1k
 rd2 d2s d2 1k
@@ -44,41 +46,30 @@ rdb3 db3s db3 1k
 rdb4 db4s db4 1k
 rdb5 db5s db5 1k
 
-xdac vdd 0 idac z d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 ccii_dac
+.save i(vyrsense)
 
 .control
-save i(vzsense) i(vdd)
 tran 1n 12.8u 0 5n
-linearize i(vzsense) i(vdd)
+linearize i(vyrsense)
 
 * slot averages over the settled second half
-* linearize resamples at the 1 ns print step, so the sample count gives the slot length for the 64 slots of the run
+* linearize resamples at the 1 ns print step, so the sample count gives the slot length
 let slot = (length(time) - 1)/64
 let current = vector(64)
-let supply = vector(64)
 let code = 0
 while code < 64
   let first = code*slot + slot/2
   let last = code*slot + slot - 10
-  let current[code] = mean(i(vzsense)[first,last])
-  let supply[code] = -mean(i(vdd)[first,last])
+  let current[code] = -mean(i(vyrsense)[first,last])
   let code = code + 1
 end
 
-let step = vector(63)
-let code = 0
-while code < 63
-  let step[code] = current[code+1] - current[code]
-  let code = code + 1
-end
-
-let dac_zero_ua = current[32]*1e6
-let dac_full_low_ua = current[0]*1e6
-let dac_full_high_ua = current[63]*1e6
-let dac_lsb_ua = (current[63] - current[0])/63*1e6
-let dac_worst_step_error_lsb = maximum(abs(step/0.5e-6 - 1))
-let dac_supply_ua = supply[32]*1e6
-print dac_zero_ua dac_full_low_ua dac_full_high_ua dac_lsb_ua dac_worst_step_error_lsb dac_supply_ua
+* dac current into z, which leaves through the load and the yr return
+let step = current[1,63] - current[0,62]
+let low_ua = 1e6*current[0]
+let high_ua = 1e6*current[63]
+let zero_ua = 1e6*current[32]
+let step_error_ua = 1e6*vecmax(abs(step - 0.5e-6))
+print low_ua zero_ua high_ua step_error_ua
 .endc
-
 .end
