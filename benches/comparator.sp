@@ -39,6 +39,7 @@ let half = vdd/2
 let trip = vector(2)
 
 * trip point by bisection, once from a low and once from a high decision
+* the decision is read at the end of the second strobe, where the search logic samples it
 let pass = 0
 while pass < 2
   if pass = 1

@@ -34,6 +34,17 @@ def read_rows(paths):
     return rows
 
 
+def read_processes(path):
+    return {corner["name"]: corner["process"] for corner in tomllib.loads(Path(path).read_text()).get("corner", [])}
+
+
+def binds(row, process, processes):
+    """A row that names only some locked corners binds at a crossing of the same process."""
+    if "corners" not in row:
+        return True
+    return process in {processes.get(name) for name in row["corners"]}
+
+
 def read_corners(path):
     corners = tomllib.loads(Path(path).read_text()).get("corner", [])
     if not corners:
@@ -91,22 +102,23 @@ def number(value):
     return f"{value:.4g}"
 
 
-def cell(result, row, typical_only):
+def cell(result, row, binding):
     if "error" in result:
         return "run failed"
     verdict = result["verdicts"].get(row["name"])
     if verdict is None:
         figure = row["figure"].split(".", 1)[1]
         if figure in result["figures"]:
-            return f"{number(result['figures'][figure])} (printed)"
+            kind = "systematic" if "statistic" in row else "printed"
+            return f"{number(result['figures'][figure])} ({kind})"
         return "not judged"
     text = number(verdict["value"])
     if verdict["met"]:
         return text
     if row.get("stretch"):
         return f"{text} (stretch)"
-    if typical_only:
-        return f"{text} (typical row)"
+    if not binding:
+        return f"{text} (not binding)"
     return f"**{text} missed**"
 
 
@@ -131,13 +143,14 @@ def list_table(header, lines, widths):
 
 def describe(corner):
     passives = corner.get("res", "typical")
-    return [corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['params']['vdd18']:g}",
+    return [corner["name"], corner["process"], f"{corner['vdd']:.1f}", f"{corner['params']['vdd18']:g}",
             f"{corner['temp']:g}", passives]
 
 
-def write_table(path, corners, rows, results, command, revision):
+def write_table(path, corners, rows, processes, results, command, revision):
     names = [corner["name"] for corner in corners]
     misses = []
+    short = []
     failures = []
 
     text = [
@@ -163,9 +176,12 @@ def write_table(path, corners, rows, results, command, revision):
     text += list_table(["Crossing", "Process", "VDD (V)", "VDD18 (V)", "Temperature (C)", "Res and cap"],
                        [describe(corner) for corner in corners], [24, 10, 10, 10, 14, 12])
     text += [
-        "VDD18 follows the end of the VDD range. A figure in bold misses its row. A stretch row gates nothing, "
-        "and a typical row (power, function_typical) is stated at 3.3 V, 27 C, so its figure here is for "
-        "information. The comparator's sigma row needs seeds and the offset printed here is systematic.",
+        "VDD18 follows the end of the VDD range. A figure in bold misses its row. ``signoff sim`` judges every "
+        "row at the corner that it is given, so a row that the limits hold at some corners only is taken as "
+        "binding at the crossings of the same process and marked not binding elsewhere. The power and "
+        "function_typical rows are therefore not binding at any crossing, and the saturation row binds at the "
+        "slow crossings only. A stretch row gates nothing. A sigma row needs seeds, so its figure here is the "
+        "systematic value.",
         "",
         "Results",
         "-------",
@@ -178,14 +194,17 @@ def write_table(path, corners, rows, results, command, revision):
             for row in rows.values():
                 if row["figure"].split(".", 1)[0] != bench:
                     continue
-                typical_only = row.get("corners") == ["tt"]
                 fields = []
-                for name in names:
+                for corner in corners:
+                    name = corner["name"]
                     result = results[(name, bench)]
-                    fields.append(cell(result, row, typical_only))
+                    binding = binds(row, corner["process"], processes)
+                    fields.append(cell(result, row, binding))
                     verdict = result.get("verdicts", {}).get(row["name"])
-                    if verdict and not verdict["met"] and not row.get("stretch") and not typical_only:
-                        misses.append(f"``{row['name']}`` at {name}: {number(verdict['value'])} {verdict['unit']}".rstrip())
+                    if not verdict or verdict["met"] or row.get("stretch"):
+                        continue
+                    line = f"``{row['name']}`` at {name}: {number(verdict['value'])} {verdict['unit']}".rstrip()
+                    (misses if binding else short).append(line)
                 lines.append([bench, row["name"], limit_text(row)] + fields)
             for name in names:
                 result = results[(name, bench)]
@@ -200,6 +219,10 @@ def write_table(path, corners, rows, results, command, revision):
     text += [f"- {miss}" for miss in misses]
     text += [f"- run failed: {failure}" for failure in failures]
     text += [""]
+    if short:
+        text += ["These figures fall short of a row that does not bind at their crossing:", ""]
+        text += [f"- {line}" for line in short]
+        text += [""]
     Path(path).write_text("\n".join(text))
     return misses, failures
 
@@ -222,6 +245,8 @@ def main(argv=None):
 
     corners = read_corners(CONFIG)
     rows = read_rows(ROWS)
+    processes = read_processes(ROWS[0])
+    circuit = revision()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
 
@@ -230,7 +255,7 @@ def main(argv=None):
         futures = {job: pool.submit(run_bench, job[1], job[0], out) for job in jobs}
     results = {job: future.result() for job, future in futures.items()}
 
-    misses, failures = write_table(args.table, corners, rows, results, "make crossings", revision())
+    misses, failures = write_table(args.table, corners, rows, processes, results, "make crossings", circuit)
     print(f"{args.table}: {len(misses)} missed rows, {len(failures)} failed runs")
     for line in misses + failures:
         print(line)

@@ -27,11 +27,41 @@ def test_row_without_unit():
 
 def test_missed_row_is_marked():
     result = {"figures": {"rx_real_ohm": -3.5}, "verdicts": crossings.parse_run(RUN, "rx", "ss_cold_3v6")[1]}
-    assert crossings.cell(result, {"name": "rx_real", "figure": "rx.rx_real_ohm"}, False) == "**-3.5 missed**"
-    assert crossings.cell(result, {"name": "rx", "figure": "rx.rx_ohm"}, False) == "38.7"
+    real = {"name": "rx_real", "figure": "rx.rx_real_ohm"}
+    assert crossings.cell(result, real, True) == "**-3.5 missed**"
+    assert crossings.cell(result, real, False) == "-3.5 (not binding)"
+    assert crossings.cell(result, {"name": "rx", "figure": "rx.rx_ohm"}, True) == "38.7"
     stretch = {"name": "rx_stretch", "figure": "rx.rx_ohm", "stretch": True}
-    assert crossings.cell(result, stretch, False) == "38.7 (stretch)"
-    assert crossings.cell({"error": "crash"}, {"name": "rx", "figure": "rx.rx_ohm"}, False) == "run failed"
+    assert crossings.cell(result, stretch, True) == "38.7 (stretch)"
+    sigma = {"name": "rx_sigma", "figure": "rx.rx_imag_ohm", "statistic": "sigma"}
+    assert crossings.cell({"figures": {"rx_imag_ohm": 20.5}, "verdicts": {}}, sigma, True) == "20.5 (systematic)"
+    assert crossings.cell({"error": "crash"}, {"name": "rx", "figure": "rx.rx_ohm"}, True) == "run failed"
+
+
+def test_rows_bind_by_process():
+    processes = {"tt": "tt", "ss": "ss", "ff": "ff"}
+    assert crossings.binds({}, "ff", processes)
+    assert crossings.binds({"corners": ["ss"]}, "ss", processes)
+    assert not crossings.binds({"corners": ["ss"]}, "ff", processes)
+    assert not crossings.binds({"corners": ["tt"]}, "ss", processes)
+    assert crossings.binds({"corners": ["tt", "ss", "ff"]}, "ff", processes)
+
+
+def test_table_lists_misses_and_failures(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "BLOCKS", [("Core", ["rx"]), ("Whole circuit", ["system"])])
+    corners = [{"name": "ss_cold_3v6", "process": "ss", "vdd": 3.6, "temp": 0, "params": {"vdd18": 1.98}}]
+    rows = {"rx": {"name": "rx", "figure": "rx.rx_ohm", "max": 100},
+            "rx_real": {"name": "rx_real", "figure": "rx.rx_real_ohm", "min": 0},
+            "rx_stretch": {"name": "rx_stretch", "figure": "rx.rx_ohm", "max": 30, "stretch": True},
+            "power": {"name": "power", "figure": "system.power_mw", "max": 2.6, "corners": ["tt"]}}
+    figures, verdicts = crossings.parse_run(RUN, "rx", "ss_cold_3v6")
+    results = {("ss_cold_3v6", "rx"): {"figures": figures, "verdicts": verdicts},
+               ("ss_cold_3v6", "system"): {"error": "printed no figures"}}
+    table = tmp_path / "crossings.rst"
+    misses, failures = crossings.write_table(table, corners, rows, {"tt": "tt"}, results, "make crossings", "HEAD")
+    assert misses == ["``rx_real`` at ss_cold_3v6: -3.5 ohm"]
+    assert failures == ["``system`` at ss_cold_3v6: printed no figures"]
+    assert table.read_text().startswith(".. This file is generated")
 
 
 @pytest.mark.parametrize("text", [
