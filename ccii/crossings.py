@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = "crossings/ccii.toml"
-ROWS = ["signoff/ccii.limits.toml", "signoff/ccii.toml"]
+ROWS = ["signoff/ccii.limits.toml", "signoff/ccii.toml", CONFIG]
 BLOCKS = [
     ("Conveyor core", ["op", "offset", "rx", "bw", "step", "noise"]),
     ("DAC", ["dac"]),
@@ -38,11 +38,18 @@ def read_processes(path):
     return {corner["name"]: corner["process"] for corner in tomllib.loads(Path(path).read_text()).get("corner", [])}
 
 
-def binds(row, process, processes):
+def binds(row, corner, processes):
     """A row that names only some locked corners binds at a crossing of the same process."""
-    if "corners" not in row:
+    if "corners" not in row or corner["name"] in row["corners"]:
         return True
-    return process in {processes.get(name) for name in row["corners"]}
+    return corner["process"] in {processes.get(name) for name in row["corners"]}
+
+
+def shown(row, rows):
+    """A sampled row is left out where a single-run twin judges its figure."""
+    if "samples" not in row or "statistic" in row:
+        return True
+    return not any(other["figure"] == row["figure"] and "samples" not in other for other in rows.values())
 
 
 def read_corners(path):
@@ -180,8 +187,10 @@ def write_table(path, corners, rows, processes, results, command, revision):
         "row at the corner that it is given, so a row that the limits hold at some corners only is taken as "
         "binding at the crossings of the same process and marked not binding elsewhere. The power and "
         "function_typical rows are therefore not binding at any crossing, and the saturation row binds at the "
-        "slow crossings only. A stretch row gates nothing. A sigma row needs seeds, so its figure here is the "
-        "systematic value.",
+        "slow crossings only. ``signoff sim`` judges a sampled row only over its seeds, so the crossings "
+        "configuration repeats trim_offset, trim_time and the DAC rows with their limits for one run "
+        "(the rows ending in _single). A stretch row gates nothing. A sigma row needs seeds, so its figure "
+        "here is the systematic value.",
         "",
         "Results",
         "-------",
@@ -192,13 +201,13 @@ def write_table(path, corners, rows, processes, results, command, revision):
         lines = []
         for bench in benches:
             for row in rows.values():
-                if row["figure"].split(".", 1)[0] != bench:
+                if row["figure"].split(".", 1)[0] != bench or not shown(row, rows):
                     continue
                 fields = []
                 for corner in corners:
                     name = corner["name"]
                     result = results[(name, bench)]
-                    binding = binds(row, corner["process"], processes)
+                    binding = binds(row, corner, processes)
                     fields.append(cell(result, row, binding))
                     verdict = result.get("verdicts", {}).get(row["name"])
                     if not verdict or verdict["met"] or row.get("stretch"):

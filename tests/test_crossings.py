@@ -40,11 +40,26 @@ def test_missed_row_is_marked():
 
 def test_rows_bind_by_process():
     processes = {"tt": "tt", "ss": "ss", "ff": "ff"}
-    assert crossings.binds({}, "ff", processes)
-    assert crossings.binds({"corners": ["ss"]}, "ss", processes)
-    assert not crossings.binds({"corners": ["ss"]}, "ff", processes)
-    assert not crossings.binds({"corners": ["tt"]}, "ss", processes)
-    assert crossings.binds({"corners": ["tt", "ss", "ff"]}, "ff", processes)
+    slow = {"name": "ss_cold_3v6", "process": "ss"}
+    fast = {"name": "ff_hot_3v0", "process": "ff"}
+    assert crossings.binds({}, fast, processes)
+    assert crossings.binds({"corners": ["ss"]}, slow, processes)
+    assert not crossings.binds({"corners": ["ss"]}, fast, processes)
+    assert not crossings.binds({"corners": ["tt"]}, slow, processes)
+    assert crossings.binds({"corners": ["tt", "ss", "ff"]}, fast, processes)
+    assert crossings.binds({"corners": ["ff_hot_3v0"]}, fast, processes)
+    assert not crossings.binds({"corners": ["ss_cold_3v0"]}, slow, processes)
+
+
+def test_sampled_row_gives_way_to_its_twin():
+    rows = {"trim_offset": {"figure": "trim.offset_after_ua", "samples": 8},
+            "trim_offset_single": {"figure": "trim.offset_after_ua"},
+            "trim_code": {"figure": "trim.code", "samples": 8},
+            "offset_sigma": {"figure": "offset.offset_at_bias_mv", "samples": 30, "statistic": "sigma"}}
+    assert not crossings.shown(rows["trim_offset"], rows)
+    assert crossings.shown(rows["trim_offset_single"], rows)
+    assert crossings.shown(rows["trim_code"], rows)
+    assert crossings.shown(rows["offset_sigma"], rows)
 
 
 def test_table_lists_misses_and_failures(tmp_path, monkeypatch):
