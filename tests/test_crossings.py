@@ -1,0 +1,92 @@
+import pytest
+
+from ccii import crossings
+
+RUN = """\
+rx ss_cold_3v6: rx_ohm=38.702, rx_real_ohm=32.827, rx_imag_ohm=20.5
+row rx, met on the schematic: 38.70191 ohm (at most 100) at ss_cold_3v6
+row rx_stretch, missed on the schematic: 38.70191 ohm (at most 30) at ss_cold_3v6
+row rx_real, missed on the schematic: -3.5 ohm (at least 0) at ss_cold_3v6
+Not a sign-off. Schematic of ccii_bias, ccii_core; runs in build/crossings/ss_cold_3v6/rx/spec
+"""
+
+
+def test_figures_and_verdicts():
+    figures, verdicts = crossings.parse_run(RUN, "rx", "ss_cold_3v6")
+    assert figures == {"rx_ohm": 38.702, "rx_real_ohm": 32.827, "rx_imag_ohm": 20.5}
+    assert verdicts["rx"] == {"met": True, "value": 38.70191, "unit": "ohm", "limit": "at most 100"}
+    assert verdicts["rx_stretch"]["met"] is False
+    assert verdicts["rx_real"]["value"] == -3.5
+
+
+def test_row_without_unit():
+    text = "system ff_hot_3v0: gain=1.0101\nrow function, missed on the schematic: 1.0601 (at least 0.95, at most 1.05) at ff_hot_3v0\n"
+    _, verdicts = crossings.parse_run(text, "system", "ff_hot_3v0")
+    assert verdicts["function"] == {"met": False, "value": 1.0601, "unit": "", "limit": "at least 0.95, at most 1.05"}
+
+
+def test_missed_row_is_marked():
+    result = {"figures": {"rx_real_ohm": -3.5}, "verdicts": crossings.parse_run(RUN, "rx", "ss_cold_3v6")[1]}
+    real = {"name": "rx_real", "figure": "rx.rx_real_ohm"}
+    assert crossings.cell(result, real, True) == "**-3.5 missed**"
+    assert crossings.cell(result, real, False) == "-3.5 (not binding)"
+    assert crossings.cell(result, {"name": "rx", "figure": "rx.rx_ohm"}, True) == "38.7"
+    stretch = {"name": "rx_stretch", "figure": "rx.rx_ohm", "stretch": True}
+    assert crossings.cell(result, stretch, True) == "38.7 (stretch)"
+    sigma = {"name": "rx_sigma", "figure": "rx.rx_imag_ohm", "statistic": "sigma"}
+    assert crossings.cell({"figures": {"rx_imag_ohm": 20.5}, "verdicts": {}}, sigma, True) == "20.5 (systematic)"
+    assert crossings.cell({"error": "crash"}, {"name": "rx", "figure": "rx.rx_ohm"}, True) == "run failed"
+
+
+def test_rows_bind_by_process():
+    processes = {"tt": "tt", "ss": "ss", "ff": "ff"}
+    slow = {"name": "ss_cold_3v6", "process": "ss"}
+    fast = {"name": "ff_hot_3v0", "process": "ff"}
+    assert crossings.binds({}, fast, processes)
+    assert crossings.binds({"corners": ["ss"]}, slow, processes)
+    assert not crossings.binds({"corners": ["ss"]}, fast, processes)
+    assert not crossings.binds({"corners": ["tt"]}, slow, processes)
+    assert crossings.binds({"corners": ["tt", "ss", "ff"]}, fast, processes)
+    assert crossings.binds({"corners": ["ff_hot_3v0"]}, fast, processes)
+    assert not crossings.binds({"corners": ["ss_cold_3v0"]}, slow, processes)
+
+
+def test_sampled_row_gives_way_to_its_twin():
+    rows = {"trim_offset": {"figure": "trim.offset_after_ua", "samples": 8},
+            "trim_offset_single": {"figure": "trim.offset_after_ua"},
+            "trim_code": {"figure": "trim.code", "samples": 8},
+            "offset_sigma": {"figure": "offset.offset_at_bias_mv", "samples": 30, "statistic": "sigma"}}
+    assert not crossings.shown(rows["trim_offset"], rows)
+    assert crossings.shown(rows["trim_offset_single"], rows)
+    assert crossings.shown(rows["trim_code"], rows)
+    assert crossings.shown(rows["offset_sigma"], rows)
+
+
+def test_table_lists_misses_and_failures(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "BLOCKS", [("Core", ["rx"]), ("Whole circuit", ["system"])])
+    corners = [{"name": "ss_cold_3v6", "process": "ss", "vdd": 3.6, "temp": 0, "params": {"vdd18": 1.98}}]
+    rows = {"rx": {"name": "rx", "figure": "rx.rx_ohm", "max": 100},
+            "rx_real": {"name": "rx_real", "figure": "rx.rx_real_ohm", "min": 0},
+            "rx_stretch": {"name": "rx_stretch", "figure": "rx.rx_ohm", "max": 30, "stretch": True},
+            "power": {"name": "power", "figure": "system.power_mw", "max": 2.6, "corners": ["tt"]}}
+    figures, verdicts = crossings.parse_run(RUN, "rx", "ss_cold_3v6")
+    results = {("ss_cold_3v6", "rx"): {"figures": figures, "verdicts": verdicts},
+               ("ss_cold_3v6", "system"): {"error": "printed no figures"}}
+    table = tmp_path / "crossings.rst"
+    misses, failures = crossings.write_table(table, corners, rows, {"tt": "tt"}, results, "make crossings", "HEAD")
+    assert misses == ["``rx_real`` at ss_cold_3v6: -3.5 ohm"]
+    assert failures == ["``system`` at ss_cold_3v6: printed no figures"]
+    assert table.read_text().startswith(".. This file is generated")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "Not a sign-off.\n",
+    "rx ss_cold_3v6: rx_ohm=38.702\nrow rx, passed somehow: 38.7 ohm at ss_cold_3v6\n",
+    "rx ss_cold_3v6: rx_ohm=38.702\nrow rx, met on the schematic: 38.7 ohm (at most 100) at tt\n",
+    "rx ss_cold_3v6: rx_ohm=38.7..40.1(sigma 0.3)\n",
+    "rx ss_cold_3v6: rx_ohm\n",
+])
+def test_missing_or_garbled_output_fails(text):
+    with pytest.raises(crossings.CrossingsError):
+        crossings.parse_run(text, "rx", "ss_cold_3v6")
