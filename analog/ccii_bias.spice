@@ -1,25 +1,19 @@
 .subckt ccii_bias VDD VSS IREF VBP VBPC VBNC IDAC
 
 * reference diode stack
-XMR0 n0 n0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 10u from the bench, long for matching to the sinks below
-XMR0C IREF IREF n0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* the stack top is the nmos cascode gate, so every branch starts with the reference and no loop can sit at zero
-XRVBNC IREF VBNC sky130_fd_pr__res_generic_po w=0.5 l=5
-* carries no dc current, only keeps the two pins apart
+XMR0 n0 n0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10u from the bench, long for matching to the sinks below
+XMR0C IREF IREF n0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ top of the stack is the nmos cascode gate, so every branch starts from the reference and no loop can sit at zero
+XRVBNC IREF VBNC sky130_fd_pr__res_generic_po w=0.5 l=5 $ carries no dc current, only keeps the two pins apart
 
 * j bias, 1/10 of the j unit
 XMS1 s1 n0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS1C VBP VBNC s1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP1 p1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
-XMP1C VBP VBPC p1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
-* cascoded as j, so j copies 10 x 10u
+XMP1 p1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0 $ one j unit
+XMP1C VBP VBPC p1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0 $ cascoded as j, so j copies 10 x 10u
 
 * pmos cascode gate
-XMS2 VBPC n0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* not cascoded, vbpc sits too low at ss for a cascode under it
-XMP2 VBPC VBPC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* weak diode, vsg about 2 V, so j and its cascode both keep margin at ss
+XMS2 VBPC n0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5u, not cascoded, vbpc sits too low at ss for a cascode under it
+XMP2 VBPC VBPC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ weak diode, vsg about 2 V, so j and its cascode both keep margin at ss
 
 * dac reference, 8u
 XMS4 s4 n0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.2 l=2 ad=0.93 as=0.93 pd=7.0 ps=7.0

@@ -1,28 +1,23 @@
 .subckt ccii_core VDD VSS Y X VBP VBPC VBNC Z
 
 * translinear loop
-XMF f y e VSS sky130_fd_pr__nfet_05v0_nvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
+* the natives are two w=80 halves each, at the kit's width limit, drawn in common centroid
+XMF f y e VSS sky130_fd_pr__nfet_05v0_nvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ y follower, gm/id 22 at 50u a half
 XMFB f y e VSS sky130_fd_pr__nfet_05v0_nvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
-* y follower in two halves at the native width limit, gm/id about 22 at 50u a half, 160 um2
-XMN xi xi b VSS sky130_fd_pr__nfet_05v0_nvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
+XMN xi xi b VSS sky130_fd_pr__nfet_05v0_nvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ loop partner of mf, same halves and current
 XMNB xi xi b VSS sky130_fd_pr__nfet_05v0_nvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
-* loop partner of mf, same halves and same current
-XMP pc e a a sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 ad=58 as=58 pd=400.6 ps=400.6
-* wide for gm, since the x inductance scales with 1/gm of the loop, gm/id about 12, 200 um2
-XMD dc b a a sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 ad=58 as=58 pd=400.6 ps=400.6
-* diode partner of mp, shares the well at a
+XMP pc e a a sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.7 ad=58 as=58 pd=400.6 ps=400.6 $ gm/id 13, l=0.7 to speed the a and tail nodes
+XMD dc b a a sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.7 ad=58 as=58 pd=400.6 ps=400.6 $ diode partner of mp, shares the well at a
 
 * equal source-drain voltage on mp and md
-XMPC mir vc pc pc sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
-* stronger inversion than mp, so vsg is larger and mp keeps 0.25 V
-XMDC b vc dc dc sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XMVC VDD e vc VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* high current density, so vc sits about 0.5 V under e and follows a
+XMPC mir vc pc pc sky130_fd_pr__pfet_g5v0d10v5 w=90 l=0.7 ad=26.1 as=26.1 pd=180.6 ps=180.6 $ gm/id 10, keeps 0.15 V on itself and mp with mir raised by the unit resistors
+XMDC b vc dc dc sky130_fd_pr__pfet_g5v0d10v5 w=90 l=0.7 ad=26.1 as=26.1 pd=180.6 ps=180.6
+XMVC VDD e vc VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vc about 0.6 V under e, follows a
 XMVCC vc VBNC vcs VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMVS vcs mir VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 1/10 of the mirror unit, 10u for the vc follower
+XMVS vcs mir VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 3u, no resistor because vc leaves it no room
 
 * x bias j and its native pair
+* ten copies of the bias unit, 100u at gm/id 4.5, interleaved with j_z
 XMJS0 jc VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
 XMJS1 jc VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
 XMJS2 jc VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
@@ -33,7 +28,6 @@ XMJS6 jc VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7
 XMJS7 jc VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
 XMJS8 jc VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
 XMJS9 jc VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
-* ten copies of the bias unit, 100u at gm/id about 5, leaves room for the cascode at ss
 XMJC0 h VBPC jc VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
 XMJC1 h VBPC jc VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
 XMJC2 h VBPC jc VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
@@ -44,39 +38,46 @@ XMJC6 h VBPC jc VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.
 XMJC7 h VBPC jc VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
 XMJC8 h VBPC jc VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
 XMJC9 h VBPC jc VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
-XMJ h h xi VSS sky130_fd_pr__nfet_05v0_nvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
+XMJ h h xi VSS sky130_fd_pr__nfet_05v0_nvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ carries j into x', sized as mfc so h - f equals vgs of mn
 XMJB h h xi VSS sky130_fd_pr__nfet_05v0_nvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
-* carries j into x', sized as mfc so h - f equals vgs of mn
-XMFC VDD h f VSS sky130_fd_pr__nfet_05v0_nvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
+XMFC VDD h f VSS sky130_fd_pr__nfet_05v0_nvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ holds f at x', so vds of mf equals vgs of mn
 XMFCB VDD h f VSS sky130_fd_pr__nfet_05v0_nvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
-* holds f at x', so vds of mf equals vgs of mn
 
-* mirror input, low-voltage cascode
-XMIC mir mirc mi VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XMI mi mir VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-* mirror unit, gm/id about 6, 20 um2, its node estimated near 350 MHz
+* mirror units
+* each unit is w=10 l=1 over its own 1.1 kohm res_high_po, so its flicker is divided by 1 + gm r
+* and its pole stays near that of the undegenerated w=20 unit; the cascodes are wide for the room at e and b
+XMIC mir mirc mi VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XMI mi mir si VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ gm/id 4.2 at 100u
+XRMI si VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.6 $ 0.11 V at 100u, w=1.41 for 0.6 % matching
+XMEC e mirc me VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XME me mir se VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XRME se VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.6
+XMBC1 b mirc mb VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XMB1 mb mir sb1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XRMB1 sb1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.6
+XMBC2 b mirc mb VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XMB2 mb mir sb2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XRMB2 sb2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.6
+XMZC Z mirc mz VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XMZ mz mir sz VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ i_z, matched to mi in the unit row
+XRMZ sz VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.6
 
-* mirror outputs, one unit each, x2 into b
-XMEC e mirc me VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XME me mir VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XMBC1 b mirc mb VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XMB1 mb mir VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XMBC2 b mirc mb VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XMB2 mb mir VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XMRC tg mirc mr VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XMR mr mir VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* tail reference at the full tail current
+* two units into a 1:1 tail, so the flicker of mr reaches z once and not twice over
+XMRC tg mirc mr VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XMR mr mir sr VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XRMR sr VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.6
+XMRC2 tg mirc mr2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XMR2 mr2 mir sr2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XRMR2 sr2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.6
 
 * tracking tail, 2i into a
-XMTR t tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.5 l=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-XMTRC tg e t t sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 ad=58 as=58 pd=400.6 ps=400.6
-* sized as mp, so t sits at a and mtr sees the vsd of mt
-XMT1 a tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.5 l=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMTR t tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.5 l=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ gm/id 1.8, so mtrc stays saturated at ff
+XMTR2 t tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.5 l=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMTRC tg e t t sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.7 ad=58 as=58 pd=400.6 ps=400.6 $ one mp for each unit of current, so t sits at a
+XMTRC2 tg e t t sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.7 ad=58 as=58 pd=400.6 ps=400.6
+XMT1 a tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.5 l=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ mt = mtr, 0.17 V of margin at ss
 XMT2 a tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.5 l=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-* mt = 2 x mtr, vdsat about 0.65 V at ss against 0.82 V of room, l=1 for the early effect
-
-* mz, one mirror unit as mi
-XMZC Z mirc mz VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XMZ mz mir VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * j_z, ten bias units as j
 XMJZS0 jz VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
@@ -101,31 +102,16 @@ XMJZC8 Z VBPC jz VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7
 XMJZC9 Z VBPC jz VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
 
 * cascode gate for the mirror
-XMGP gp VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMGPC mirc VBPC gp VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 12.5u from the j bias
-XMGN mirc mirc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* weak diode, puts mirc near vgs + 0.4 V so mi keeps its vds
+XMGP gp VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ 5u from the j bias
+XMGPC mirc VBPC gp VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78
+XMGN mirc mirc sgn VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=3.3 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ weak diode, mirc about 0.45 V above the unit gates
+XRGN sgn VSS VSS sky130_fd_pr__res_high_po w=1.41 l=8 $ same material as the unit resistors, so mirc follows their drop over the res corners
 
 * start-up
-XMSP su VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* about 1u pull-up
-XMSS su mir VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* holds su low once mi conducts
-XMSI VDD su mir VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* feeds mi from the zero-current state, off by 1 V once running
+XMSP su VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1u pull-up
+XMSS su mir VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds su low once mi conducts
+XMSI VDD su mir VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ feeds mi from the zero-current state, off by 1.4 V once running
 
 * x pin
-XRS X xi sky130_fd_pr__res_generic_po w=2 l=1.25
-* about 30 ohm, the positive floor of r_x
-
-* wire load estimates
-CWE e VSS 20f
-CWB b VSS 20f
-CWA a VSS 20f
-CWXI xi VSS 30f
-CWmir mir VSS 30f
-CWTG tg VSS 10f
-CWH h VSS 10f
-CWF f VSS 10f
+XRS X xi sky130_fd_pr__res_generic_po w=2 l=1.25 $ about 30 ohm, the positive floor of r_x
 .ends ccii_core
