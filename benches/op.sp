@@ -21,37 +21,89 @@ ctransducer x bias 10p
 xchannel vdd vdd18 0 iref y yr x z ccii_channel_idle
 cz z 0 0.5p
 
+* probes
+* a copy of each core device at the bench level, driven by the node voltages of the channel, gives its
+* saturation voltage; the extracted core's own devices are renumbered and can't be named
+.subckt probe_nvt d g s b w=1 l=1
+ed dp 0 d 0 1
+eg gp 0 g 0 1
+es sp 0 s 0 1
+eb bp 0 b 0 1
+xdevice dp gp sp bp sky130_fd_pr__nfet_05v0_nvt w={w} l={l}
+.ends probe_nvt
+.subckt probe_p5 d g s b w=1 l=1
+ed dp 0 d 0 1
+eg gp 0 g 0 1
+es sp 0 s 0 1
+eb bp 0 b 0 1
+xdevice dp gp sp bp sky130_fd_pr__pfet_g5v0d10v5 w={w} l={l}
+.ends probe_p5
+.subckt probe_n5 d g s b w=1 l=1
+ed dp 0 d 0 1
+eg gp 0 g 0 1
+es sp 0 s 0 1
+eb bp 0 b 0 1
+xdevice dp gp sp bp sky130_fd_pr__nfet_g5v0d10v5 w={w} l={l}
+.ends probe_n5
+
+xprobe_mf xchannel.xcore.f y xchannel.xcore.e 0 probe_nvt w=80 l=1
+xprobe_mn xchannel.xcore.xi xchannel.xcore.xi xchannel.xcore.b 0 probe_nvt w=80 l=1
+xprobe_mj xchannel.xcore.h xchannel.xcore.h xchannel.xcore.xi 0 probe_nvt w=80 l=1
+xprobe_mfc vdd xchannel.xcore.h xchannel.xcore.f 0 probe_nvt w=80 l=1
+xprobe_mp xchannel.xcore.pc xchannel.xcore.e xchannel.xcore.a xchannel.xcore.a probe_p5 w=200 l=0.7
+xprobe_md xchannel.xcore.dc xchannel.xcore.b xchannel.xcore.a xchannel.xcore.a probe_p5 w=200 l=0.7
+xprobe_mpc xchannel.xcore.mir xchannel.xcore.vc xchannel.xcore.pc xchannel.xcore.pc probe_p5 w=90 l=0.7
+xprobe_mdc xchannel.xcore.b xchannel.xcore.vc xchannel.xcore.dc xchannel.xcore.dc probe_p5 w=90 l=0.7
+xprobe_mjs xchannel.xcore.jc xchannel.vbp vdd vdd probe_p5 w=3.2 l=1
+xprobe_mjc xchannel.xcore.h xchannel.vbpc xchannel.xcore.jc vdd probe_p5 w=3.2 l=1
+xprobe_mi xchannel.xcore.mi xchannel.xcore.mir xchannel.xcore.si 0 probe_n5 w=10 l=1
+xprobe_mic xchannel.xcore.mir xchannel.xcore.mirc xchannel.xcore.mi 0 probe_n5 w=40 l=0.5
+xprobe_me xchannel.xcore.me xchannel.xcore.mir xchannel.xcore.se 0 probe_n5 w=10 l=1
+xprobe_mec xchannel.xcore.e xchannel.xcore.mirc xchannel.xcore.me 0 probe_n5 w=40 l=0.5
+xprobe_mb xchannel.xcore.mb xchannel.xcore.mir xchannel.xcore.sb1 0 probe_n5 w=10 l=1
+xprobe_mbc xchannel.xcore.b xchannel.xcore.mirc xchannel.xcore.mb 0 probe_n5 w=40 l=0.5
+xprobe_mr xchannel.xcore.mr xchannel.xcore.mir xchannel.xcore.sr 0 probe_n5 w=10 l=1
+xprobe_mrc xchannel.xcore.tg xchannel.xcore.mirc xchannel.xcore.mr 0 probe_n5 w=40 l=0.5
+xprobe_mz xchannel.xcore.mz xchannel.xcore.mir xchannel.xcore.sz 0 probe_n5 w=10 l=1
+xprobe_mzc xchannel.zout xchannel.xcore.mirc xchannel.xcore.mz 0 probe_n5 w=40 l=0.5
+xprobe_mtr xchannel.xcore.t xchannel.xcore.tg vdd vdd probe_p5 w=6.5 l=1
+xprobe_mtrc xchannel.xcore.tg xchannel.xcore.e xchannel.xcore.t xchannel.xcore.t probe_p5 w=200 l=0.7
+xprobe_mt xchannel.xcore.a xchannel.xcore.tg vdd vdd probe_p5 w=6.5 l=1
+xprobe_mjzs xchannel.xcore.jz xchannel.vbp vdd vdd probe_p5 w=3.2 l=1
+xprobe_mjzc xchannel.zout xchannel.vbpc xchannel.xcore.jz vdd probe_p5 w=3.2 l=1
+
 .control
 op
-let margin = vector(24)
-let margin[0] = @m.xchannel.xcore.xmf.msky130_fd_pr__nfet_05v0_nvt[vds] - @m.xchannel.xcore.xmf.msky130_fd_pr__nfet_05v0_nvt[vdsat]
-let margin[1] = @m.xchannel.xcore.xmn.msky130_fd_pr__nfet_05v0_nvt[vds] - @m.xchannel.xcore.xmn.msky130_fd_pr__nfet_05v0_nvt[vdsat]
-let margin[2] = @m.xchannel.xcore.xmj.msky130_fd_pr__nfet_05v0_nvt[vds] - @m.xchannel.xcore.xmj.msky130_fd_pr__nfet_05v0_nvt[vdsat]
-let margin[3] = @m.xchannel.xcore.xmfc.msky130_fd_pr__nfet_05v0_nvt[vds] - @m.xchannel.xcore.xmfc.msky130_fd_pr__nfet_05v0_nvt[vdsat]
-let margin[4] = @m.xchannel.xcore.xmi.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xchannel.xcore.xmi.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let margin[5] = @m.xchannel.xcore.xmic.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xchannel.xcore.xmic.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let margin[6] = @m.xchannel.xcore.xme.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xchannel.xcore.xme.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let margin[7] = @m.xchannel.xcore.xmec.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xchannel.xcore.xmec.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let margin[8] = @m.xchannel.xcore.xmb1.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xchannel.xcore.xmb1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let margin[9] = @m.xchannel.xcore.xmbc1.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xchannel.xcore.xmbc1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let margin[10] = @m.xchannel.xcore.xmb2.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xchannel.xcore.xmb2.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let margin[11] = @m.xchannel.xcore.xmbc2.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xchannel.xcore.xmbc2.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let margin[12] = @m.xchannel.xcore.xmr.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xchannel.xcore.xmr.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let margin[13] = @m.xchannel.xcore.xmrc.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xchannel.xcore.xmrc.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let margin[14] = @m.xchannel.xcore.xmp.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xchannel.xcore.xmp.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let margin[15] = @m.xchannel.xcore.xmd.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xchannel.xcore.xmd.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let margin[16] = @m.xchannel.xcore.xmpc.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xchannel.xcore.xmpc.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let margin[17] = @m.xchannel.xcore.xmdc.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xchannel.xcore.xmdc.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let margin[18] = @m.xchannel.xcore.xmjs0.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xchannel.xcore.xmjs0.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let margin[19] = @m.xchannel.xcore.xmjc0.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xchannel.xcore.xmjc0.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let margin[20] = @m.xchannel.xcore.xmtr.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xchannel.xcore.xmtr.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let margin[21] = @m.xchannel.xcore.xmtrc.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xchannel.xcore.xmtrc.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let margin[22] = @m.xchannel.xcore.xmt1.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xchannel.xcore.xmt1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let margin[23] = @m.xchannel.xcore.xmt2.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xchannel.xcore.xmt2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+let margin = vector(25)
+let margin[0] = @m.xprobe_mf.xdevice.msky130_fd_pr__nfet_05v0_nvt[vds] - @m.xprobe_mf.xdevice.msky130_fd_pr__nfet_05v0_nvt[vdsat]
+let margin[1] = @m.xprobe_mn.xdevice.msky130_fd_pr__nfet_05v0_nvt[vds] - @m.xprobe_mn.xdevice.msky130_fd_pr__nfet_05v0_nvt[vdsat]
+let margin[2] = @m.xprobe_mj.xdevice.msky130_fd_pr__nfet_05v0_nvt[vds] - @m.xprobe_mj.xdevice.msky130_fd_pr__nfet_05v0_nvt[vdsat]
+let margin[3] = @m.xprobe_mfc.xdevice.msky130_fd_pr__nfet_05v0_nvt[vds] - @m.xprobe_mfc.xdevice.msky130_fd_pr__nfet_05v0_nvt[vdsat]
+let margin[4] = @m.xprobe_mp.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mp.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+let margin[5] = @m.xprobe_md.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_md.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+let margin[6] = @m.xprobe_mpc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mpc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+let margin[7] = @m.xprobe_mdc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mdc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+let margin[8] = @m.xprobe_mjs.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mjs.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+let margin[9] = @m.xprobe_mjc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mjc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+let margin[10] = @m.xprobe_mi.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mi.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let margin[11] = @m.xprobe_mic.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mic.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let margin[12] = @m.xprobe_me.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_me.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let margin[13] = @m.xprobe_mec.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mec.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let margin[14] = @m.xprobe_mb.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mb.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let margin[15] = @m.xprobe_mbc.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mbc.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let margin[16] = @m.xprobe_mr.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mr.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let margin[17] = @m.xprobe_mrc.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mrc.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let margin[18] = @m.xprobe_mz.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mz.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let margin[19] = @m.xprobe_mzc.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mzc.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let margin[20] = @m.xprobe_mtr.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mtr.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+let margin[21] = @m.xprobe_mtrc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mtrc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+let margin[22] = @m.xprobe_mt.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mt.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+let margin[23] = @m.xprobe_mjzs.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mjzs.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+let margin[24] = @m.xprobe_mjzc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mjzc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 let sat_margin_mv = 1000 * vecmin(margin)
-let vds_mf_minus_vgs_mn_mv = 1000 * (@m.xchannel.xcore.xmf.msky130_fd_pr__nfet_05v0_nvt[vds] - @m.xchannel.xcore.xmn.msky130_fd_pr__nfet_05v0_nvt[vgs])
+let vds_mf_minus_vgs_mn_mv = 1000 * (@m.xprobe_mf.xdevice.msky130_fd_pr__nfet_05v0_nvt[vds] - @m.xprobe_mn.xdevice.msky130_fd_pr__nfet_05v0_nvt[vgs])
 let offset_mv = 1000 * (v(x) - v(y))
-let loop_current_ua = 1e6 * (@m.xchannel.xcore.xmf.msky130_fd_pr__nfet_05v0_nvt[id] + @m.xchannel.xcore.xmfb.msky130_fd_pr__nfet_05v0_nvt[id])
+let loop_current_ua = 2e6 * @m.xprobe_mf.xdevice.msky130_fd_pr__nfet_05v0_nvt[id]
 print sat_margin_mv vds_mf_minus_vgs_mn_mv offset_mv loop_current_ua
 print margin
 .endc

@@ -26,6 +26,20 @@ ac lin 1 1meg 1meg
 let rx_ohm = mag(v(x))
 let rx_real_ohm = real(v(x))
 let rx_imag_ohm = imag(v(x))
-print rx_ohm rx_real_ohm rx_imag_ohm
+
+* port fit, series r0 and l from the 1 mhz point
+let port_r0_ohm = rx_real_ohm
+let port_l_uh = rx_imag_ohm / (2 * pi * 1e6) * 1e6
+print rx_ohm rx_real_ohm rx_imag_ohm port_r0_ohm port_l_uh
+
+* z_x at the burst frequency and near the resonance with the transducer
+ac lin 1 5meg 5meg
+let zx_5mhz_real_ohm = real(v(x))
+let zx_5mhz_imag_ohm = imag(v(x))
+print zx_5mhz_real_ohm zx_5mhz_imag_ohm
+ac lin 1 26meg 26meg
+let zx_26mhz_real_ohm = real(v(x))
+let zx_26mhz_imag_ohm = imag(v(x))
+print zx_26mhz_real_ohm zx_26mhz_imag_ohm
 .endc
 .end
