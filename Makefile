@@ -8,19 +8,27 @@ CORNER ?= tt
 BENCH ?= op
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: main sim signoff crossings tables blocks rtl layout figures test venv clean
+.PHONY: main sim signoff schematic results crossings tables blocks rtl layout figures test venv clean
 
-main: rtl venv
+main: rtl venv layout
 	$(RUN) signoff sim signoff/ccii.toml system --corner tt
 
-sim: rtl venv
+sim: rtl venv layout
 	$(RUN) signoff sim signoff/ccii.toml $(BENCH) --corner $(CORNER)
 
-signoff: rtl venv
+signoff: rtl venv layout
 	$(RUN) signoff run signoff/ccii.toml
 
+# every bench with the core as its schematic, for the readme's schematic columns
+schematic: rtl venv
+	$(RUN) signoff sim signoff/ccii.toml op offset gain rx bw noise step startup trim system comparator dac --schematic -j 4 --out build/schematic
+
+# the readme's results table, from the schematic run above and the last sign-off run
+results: venv
+	$(RUN) python3 -m ccii.results --rows signoff/ccii.limits.toml signoff/ccii.toml --schematic build/schematic/spec --extracted build/signoff/ccii/spec --readme README.md
+
 # outside ci, each block's shortest bench at the crossings of the supply and temperature ranges
-crossings: rtl venv
+crossings: rtl venv layout
 	$(RUN) python3 -m ccii.crossings
 
 tables: venv

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before transistor work, by reading it against the requirements and the kit's model parameters. The first review found nine faults, the second four cases. Each entry below gives the failing case as it stood in the plan, its severity, the fix taken in the circuit or the reason for none, and the bench and row that cover it. Figures are from schematic runs of the benches named. Those of the present circuit are the ones of the README's run of ``signoff run signoff/ccii.toml``; earlier figures are marked as such.
+The architecture was reviewed twice before transistor work, by reading it against the requirements and the kit's model parameters. The first review found nine faults, the second four cases. Each entry below gives the failing case as it stood in the architecture, its severity, the fix taken in the circuit or the reason for none, and the bench and row that cover it. Figures are from schematic runs of the benches named. Those of the present circuit are the ones of the README's run of ``signoff run signoff/ccii.toml``; earlier figures are marked as such.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ The plan was reviewed twice before transistor work, by reading it against the re
    * - 4
      - The x2 path into A passes one mirror more than the x2 path out of B, and a slow MTR node makes Z_X inductive, with peaking against the transducer.
      - serious
-     - MTR at the full cell current was drawn, and the loop pairs were widened so that the inductance, which scales with 1/g_m of the loop, fell from about 5 uH to 3.7 uH at tt. The 5 MHz gain now meets its rows, but the resonance with the transducer still gives 61 % overshoot and 10.4 dB of system peaking at tt. Five attempts are recorded in the failure log, and the stability row stays open.
+     - MTR at the full cell current was drawn, and the loop pairs were widened so that the inductance, which scales with 1/g_m of the loop, fell from about 5 uH to 3.7 uH at tt in an earlier run. The present circuit holds the 5 MHz gain rows, but the resonance with the transducer still rings well past the stability row. Eight attempts in two rounds are recorded in the failure log, and the stability row stays open.
      - rx, bandwidth and stability rows; the bw bench prints the system bandwidth, its peaking and the 5 MHz system gain
    * - 5
      - r_X has no designed positive term, so a seed with negative r_X can latch.
@@ -50,8 +50,8 @@ The plan was reviewed twice before transistor work, by reading it against the re
    * - 8
      - MR and MTR were missing from the noise budget and reach Z four times over.
      - serious
-     - MR and MTR are in the noise bench, which reads 26.4 pA/rtHz at tt. MR is the largest single term (17.8 pA/rtHz), then the flicker of the other mirrors. Not fixed yet.
-     - noise row at three corners, pending
+     - The mirror units are degenerated with res_high_po (w=10 l=1 over 1.1 kohm) and the tail reference runs at the full tail current, so MR's noise reaches Z once. The noise row is met, see the README.
+     - noise row at three corners
    * - 9
      - 33 whole-circuit transients of 90 s would take 32 minutes on 2 cores before any fault.
      - moderate
@@ -70,10 +70,50 @@ The plan was reviewed twice before transistor work, by reading it against the re
    * - R3
      - An RC shunt at X' cannot meet the overshoot and 5 MHz gain rows together, and a slow step edge would hide the ringing.
      - serious
-     - The step bench uses a 0.5 ns edge. No shunt is fitted, because any shunt capacitance at X raises the 5 MHz gain further while the inductance is 3.7 uH. The 5 MHz gain meets its rows (1.016 at tt), the overshoot (61 %) does not.
+     - The step bench uses a 0.5 ns edge. No shunt is fitted, because any shunt capacitance at X raises the 5 MHz gain further while the inductance is near 4 uH; the networks tried are in the failure log. The 5 MHz gain meets its rows, the overshoot does not.
      - stability row, pending; function_typical and function rows
    * - R4
      - The rows that bind the extracted core are judged on schematics only, so routing resistance in the tail could add 1.4 mV unseen.
      - serious
-     - Not built yet. The core layout and a configuration of kind analog that repeats rx, bandwidth, offset, gain_error and trim on the extracted netlist stand on the pending list.
-     - pending rows core-layout and core-analog-config
+     - The core is drawn (layout/ccii_core.tcl) and every row of signoff/ccii.toml runs on its capacitance-only extraction. signoff/ccii_core.toml judges the drawn core alone, with DRC, LVS and the core_offset row.
+     - every row of signoff/ccii.toml; signoff/ccii_core.toml
+
+Review of the X port and layout
+-------------------------------
+
+A second reading of the plan's X-port and layout sections found five more faults, listed here with the run or row that covers each in the present circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - A pin network meets 20 % and the 5 MHz row only with L at or below about 1 uH and 45 to 70 pF of MIM, and its res and cap tolerances use most of the gain margin.
+     - serious
+     - The network was sized and simulated at tt, ss and ff (typical, high and low res and cap) with its area written down. With the present 3.9 to 5.0 uH it fails the bandwidth and function rows, so no network is fitted.
+     - the sizing table in the failure log (X-port overshoot, second round); stability, function_typical and function rows at three corners; the crossings with passives against transistors
+   * - 11
+     - L near 1 uH needs the mirror and tail nodes about 3.7 times faster, and shrinking the mirror gates for it raises the flicker beyond the noise row.
+     - serious
+     - The mirror units run at low g_m through poly degeneration (w=10 l=1 over 1.1 kohm, gm/ID 4.2), which cut the noise, and the tail reference runs at the full tail current. The inductance is 3.9 uH at tt, not 1 uH.
+     - noise and stability rows at three corners; the noise split in the README
+   * - 12
+     - Lowering L alone or Rp alone cannot reach 20 %.
+     - moderate
+     - Confirmed by attempt 2 of the failure log, which lowered L to 3.3 uH and raised the overshoot, because the real part of Zx fell with it.
+     - the recorded attempts in the failure log
+   * - 13
+     - Capacitance-only extraction hides the drop along source straps, and 0.2 mV between MT and MTR uses the whole tail budget.
+     - serious
+     - Each mirror unit, resistor and tail unit has its own equal source connection to a wide rail tapped at the centre of its row. The layout note gives the computed worst source-to-source drop of each row.
+     - the layout note; core_offset row on the extracted core
+   * - 14
+     - MZ and J_Z sat in ccii_output, outside the drawn matched rows, though MZ against MI sets the gain and J_Z against J the Z offset before trim.
+     - moderate
+     - MZ with its cascode and J_Z moved into ccii_core, and ccii_output is gone. The cell boundary now follows the matching: every device whose ratio sets a row (the mirror units and their resistors, the tail units, J against J_Z, the loop pairs) is drawn in one cell.
+     - function and trim rows on the extracted core

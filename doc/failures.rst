@@ -66,9 +66,9 @@ J and J_Z were drawn as one w=32 device mirrored from a w=3.2 bias device at the
 Inductive X impedance
 ---------------------
 
-The rx bench first showed Zx(1 MHz) = 37 + j32 ohm at tt, about 5 uH, which resonates with the transducer's 10 pF near 22 MHz. The system bench read a 5 MHz gain of 1.027 at tt against 1.02, and the step bench 58 to 64 % of overshoot against 20 %. A first-order analysis of the loop gives Z_X' = s (3 tau_M + 4 tau_T) / g_m, with tau_M the MI node and tau_T the tail node tg. Capacitance added at each node showed tg as about 80 % of the inductance, because MTR runs at gm/ID of about 1.8 to keep MTRC saturated at ff. Five attempts were made. The fifth brought the 5 MHz gain within its row, and the overshoot stays open:
+In an earlier run the rx bench first showed Zx(1 MHz) = 37 + j32 ohm at tt, about 5 uH, which resonates with the transducer's 10 pF near 22 MHz. The system bench read a 5 MHz gain of 1.027 at tt against 1.02, and the step bench 58 to 64 % of overshoot against 20 %. A first-order analysis of the loop gives Z_X' = s (3 tau_M + 4 tau_T) / g_m, with tau_M the MI node and tau_T the tail node tg. Capacitance added at each node showed tg as about 80 % of the inductance, because MTR runs at gm/ID of about 1.8 to keep MTRC saturated at ff. Five attempts were made. The fifth brought the 5 MHz gain within its row, and the overshoot stays open:
 
-1. Mirror units of w=10 l=0.5 instead of w=20 l=1 lowered the inductance to 3.3 uH, but the noise rose from 25.6 to 61 pA/rtHz (flicker) and the offset and r_X grew.
+1. Mirror units of w=10 l=0.5 instead of w=20 l=1 lowered the inductance to 3.3 uH, but the noise rose to 61 pA/rtHz (flicker) and the offset and r_X grew.
 2. The tail was resized (w from 3 to 24, l from 0.5 to 2) and MTRC shrunk or shortened. The inductance barely moved, or t no longer equalled A and the offset reached 14 mV, and a tail at l=0.5 raised the noise to 28.7 pA/rtHz.
 3. A capacitor at the MI cascode node (mi), or at the tail cascode source (t), gave phase lead and cut the inductance in AC, but the step bench oscillated from about 600 fF at mi and 1 pF at t up, and smaller values left the resonance less damped.
 4. The B sink was fed through a copy of the tail, to match the lags of the two x2 paths. The inductance fell to 3.6 uH, and the step bench oscillated.
@@ -77,4 +77,79 @@ The rx bench first showed Zx(1 MHz) = 37 + j32 ohm at tt, about 5 uH, which reso
 Current noise
 -------------
 
-The noise bench reads 25.6 pA/rtHz at tt against 20. Input-referred at 1 MHz, the largest contributions are MR (17.6 pA/rtHz, which reaches Z through the tail with a weight of about four), MI (9.6), each MB unit (8.1), MZ (7.9) and MTR (5.6), nearly all of it the flicker noise of the 5 V mirrors. A larger mirror area lowers the flicker but loads the MI node, which adds to the inductance above, so the two are to be solved together.
+In an earlier run (the circuit before the degenerated mirrors) the noise bench read 26.4 pA/rtHz at tt against 20. Input-referred at 1 MHz, the largest terms were MR (17.8 pA/rtHz, which reached Z through the 1:2 tail twice over), MI (9.5), each MB unit (8.3), MZ (8.2) and MTR (5.8), nearly all of it the flicker noise of the undegenerated w=20 l=1 mirror units. The mirror units are now w=10 l=1, each over its own 1.1 kohm res_high_po, which divides their flicker by about 1 + gm R and keeps the mirror pole near that of the old unit, and the tail reference runs at the full tail current (MR doubled, MT against MTR 1:1), so that MR's noise reaches Z once. The per-device split of the present circuit and its noise figures are in the README's results table and the design review. On the way there:
+
+- Units of w=20 l=1 over 1.5 kohm gave 15.2 pA/rtHz at tt but raised the X-port inductance from 3.7 to 4.9 uH, and the 5 MHz gain (small-signal, real part) to 1.040, which the function_typical row would not hold.
+- With the degeneration, the w=20 l=1 cascodes left MEC and MBC 64 mV from triode at tt. The cascodes became w=40 l=0.5, and the MIRC diode got a resistor of the same material under it, so MIRC follows the unit drop over the res corners.
+- The vc follower's sink MVS, degenerated like a unit, sat in triode (-17 mV at ss), because vc is only about 0.4 V above ground. It is now a plain w=1 l=4 device of about 3 uA.
+- MPC at w=20 l=0.5 raised the real part of Zx from 47 to 74 ohm at tt, because MIR now moves about 3.4 kohm times the signal current and modulates MPC's source-gate voltage, and so MP's drain. MPC and MDC are w=90 l=0.7.
+- Doubling the tail reference raised the power to 2.60 mW at tt against 2.6. The MIRC source was cut from 12.5 to 5 uA and the VBPC generator in the bias from 10 to 5 uA.
+- The pair, MTRC and MTRC2 at l=1 left the 5 MHz system gain at 1.0205 on the system bench at tt, against 1.02. At l=0.7 the inductance falls to 3.9 uH. A w=100 l=0.5 MTRC against a w=200 l=1 MP had put t 20 mV off A (3.3 mV of offset), so every device that must match MP's source-gate voltage shares its length.
+
+Fully-on switches in .noise
+---------------------------
+
+The comparator's four reset switches (nfet_g5v0d10v5, fully on while the strobe is low) give nan for their thermal noise in ``.noise``, the kit trap. Their share was checked at tt on a plain-ngspice copy of the noise bench: the root sum of every finite device contribution equals the total within 0.1 %, and the switches sit on the latch nodes behind the comparator's input gates, so the noise figure is not read low. The DAC's switches at code 32 are pMOS.
+
+X-port overshoot, second round
+------------------------------
+
+The port of the present circuit fits Zx = R0 + (sL || Rp) with R0 = 49 ohm, L = 3.9 uH and Rp of about 1.9 kohm at tt (rx bench, Zx = 49 + j24 ohm at 1 MHz and 244 + j620 ohm at 26 MHz). With the transducer's 10 pF, Z0 = 624 ohm and the damping ratio Z0/(2 Rp) + R0/(2 Z0) + Z0/(2 x 20 kohm) is 0.22, about 49 % of overshoot against the 53 % of the step bench. The row needs a damping ratio of about 0.46. Three attempts were made in the directions that the port analysis leaves open, each on the present circuit at tt, ss and ff, which are also the network's res and cap corners (typical, high and low). The table is the sizing table for the port. The figures are from plain-ngspice copies of the step, bw and noise benches, schematic. The 5 MHz gain is the real part of the small-signal i_Z over the transducer current, which reads about 0.016 above the system bench's burst figure at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - Overshoot (%) tt / ss / ff
+     - 5 MHz gain tt / ss / ff
+     - Bandwidth (MHz) tt / ss / ff
+     - Noise (pA/rtHz) tt / ss / ff
+     - Area added (um2)
+   * - present circuit, no network
+     - 53.2 / 48.1 / 53.5
+     - 1.027 / 1.003 / 1.044
+     - 97 / 95 / 80
+     - 15.3 / 14.6 / 16.3
+     - 0
+   * - 1a. pin network 300 ohm, 60 pF
+     - 18.7 / 10.0 / 26.5
+     - 1.103 / 0.994 / 1.187
+     - 16.1 / 15.8 / 14.5
+     - 17.9 / 17.4 / 19.0
+     - 29,700 of MIM
+   * - 1b. pin network 600 ohm, 31 pF
+     - 21.2 / 15.2 / 26.4
+     - 1.073 / 1.010 / 1.124
+     - 24.2 / 25.0 / 20.9
+     - 16.4 / 15.7 / 17.4
+     - 15,300 of MIM
+   * - 1c. pin network 1 kohm, 20 pF
+     - 27.5 / 23.2 / 29.8
+     - 1.056 / 1.008 / 1.094
+     - 32.2 / 33.9 / 26.8
+     - 15.9 / 15.2 / 16.9
+     - 9,900 of MIM
+   * - 2. wide-swing tail
+     - 62.7 / 57.6 / 68.6
+     - 1.048 / 1.026 / 1.077
+     - 120 / 125 / 107
+     - 16.9 / 16.2 / 17.9
+     - about 200
+   * - 3a. wide-swing tail, 600 ohm, 31 pF
+     - 27.9 / 21.7 / 37.0
+     - 1.108 / 1.053 / 1.175
+     - 27.0 / 28.9 / 24.1
+     - 18.1 / 17.5 / 19.1
+     - 15,500
+   * - 3b. wide-swing tail, 300 ohm, 60 pF
+     - 24.3 / 14.6 / 36.5
+     - 1.163 / 1.067 / 1.280
+     - 17.9 / 18.1 / 16.6
+     - 19.9 / 19.4 / 21.0
+     - 29,900
+
+1. A damping network on the pin side of RS, a res_generic_po in series with an array of 30 x 30 um MIM units to VSS, sized from the port fit. It brings the overshoot to the row at tt and ss only with 300 ohm and 60 pF, and then the bandwidth falls to 16 MHz, because the network shunts the transducer current ahead of the pin where i_X is sensed, and the 5 MHz gain reaches 1.10 to 1.19, because the capacitor resonates with the port's 3.9 to 5.0 uH. The analysis required L at or below about 1 uH for such a network. The lowest inductance reached on this circuit was 3.3 uH (attempt 2), and the mirror speed that 1 uH needs would undo the noise fix.
+2. A change to the loop, a wide-swing cascoded tail: MTR and MT (w=60 l=0.5, gm/ID about 7) keep equal source-drain voltages through cascodes gated from a bias diode, so the tail diode no longer runs at the gm/ID of 1.8 that keeping MTRC saturated at ff forces on it. The inductance fell to 3.3 uH at tt, but the real part of Zx fell with it (34 ohm), the current gain rose by 1 % from the cascodes' unequal drain voltages, and the overshoot grew to 58 to 69 %. A feed-forward capacitor from B to the tail gate, tried first, loaded the tail gate and cut the bandwidth to 7 MHz.
+3. The two together. The lower real part of the faster loop leaves less damping for the network, so every figure is worse than with the network alone. The startup bench with network 1b in place on the present circuit reads 0 us at tt, ss and ff (701 to 711 uA at the end of the ramp), so a network does not stop the core from starting.
+
+No attempt meets the stability row without failing the bandwidth or the function rows, so the present circuit carries no network and the row stays open with 48 to 54 % over the corners.
