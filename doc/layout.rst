@@ -1,17 +1,17 @@
 Core layout
 ===========
 
-The conveyor core ``ccii_core`` is drawn by ``layout/ccii_core.tcl``, a Magic script that places the kit's device generators (``magic::gencell``) in rows, wires them with explicit metal and writes ``build/layout/ccii_core.gds`` (``make layout``). The block is 121 um by 206 um. Every device has its own guard ring from the generator: a substrate tie ring around each nMOS and an n-well tie ring around each pMOS, each tapped to its body net on metal. The other blocks of the channel stay schematic with their wire-load estimates.
+The conveyor core ``ccii_core`` is drawn by ``layout/ccii_core.tcl``, a Magic script that places the kit's device generators (``magic::gencell``) in rows, wires them with explicit metal and writes ``build/layout/ccii_core.gds`` (``make layout``). The block is 144 um by 183 um. Every device has its own guard ring from the generator: a substrate tie ring around each nMOS and each resistor and an n-well tie ring around each pMOS, each tapped to its body net on metal. The other blocks of the channel stay schematic with their wire-load estimates.
 
 .. figure:: figures/ccii_core_layout.png
    :width: 60 %
 
-   The drawn core, rendered by ``make figures`` (``layout/render.py`` in KLayout) from the GDS of ``make layout``. This is the drawn layout, not a simulation. Rows run from the nMOS mirror at the bottom to the J cascodes at the top, and the metal3 trunks run down the left side.
+   The drawn core, rendered by ``make figures`` (``layout/render.py`` in KLayout) from the GDS of ``make layout``. This is the drawn layout, not a simulation. Rows run from the unit resistors at the bottom to the J cascodes at the top, and the metal3 trunks run down the left side.
 
 Floorplan
 ---------
 
-The rows are listed from the bottom. Unit cells of one row have equal size and orientation, and are placed 0.9 um apart, so that their pMOS wells merge into one.
+The rows are listed from the bottom. Unit cells of one row have equal size and orientation. In the resistor, mirror and cascode rows they are placed on one pitch of 3.82 um, so that each cascode half sits directly above its mirror half and each resistor midway between two mirror halves. Elsewhere they are placed 0.9 um apart, so that their pMOS wells merge into one.
 
 .. list-table::
    :header-rows: 1
@@ -20,27 +20,27 @@ The rows are listed from the bottom. Unit cells of one row have equal size and o
    * - Row
      - Cells, left to right
      - Matching
+   * - resistor
+     - dummy, RME, RMR, RMR2, RMB2, RMZ, RMB1, RMI, dummy
+     - One res_high_po for each mirror unit, all in the same orientation. The resistors of units near the mirror row's centre sit near this row's centre, so no source track reaches beyond its unit's halves.
    * - mirror
-     - dummy, MI, ME, MB1, MR, MZ, MB2, MB2, MZ, MR, MB1, ME, MI, dummy
-     - Each unit in two halves mirrored about the row centre, so every unit has its centroid there. MB1 and MB2 are the two units of MB.
+     - dummy, MI, ME, MB1, MR, MZ, MR2, MB2, MB2, MR2, MZ, MR, MB1, ME, MI, dummy
+     - Each unit in two halves mirrored about the row centre, so every unit has its centroid there.
    * - cascode
-     - dummy, MIC, MEC, MBC1, MRC, MZC, MBC2, MBC2, MZC, MRC, MBC1, MEC, MIC, dummy
+     - dummy, MIC, MEC, MBC1, MRC, MZC, MRC2, MBC2, the same mirrored, dummy, then MVS, MSS, MSI, MPC and MDC in wells of their own, MVC, MVCC, MGN and RGN
      - Each cascode half directly above its mirror half.
-   * - misc
-     - MVC, MVCC, MVS, MGN, MSS, MSI, RS
-     - None.
+   * - tail
+     - MTRC, then dummy, MT1, MTR, MTR2, MT2, dummy, then MTRC2
+     - MT1 and MT2 (together MT) outside MTR and MTR2, so both pairs have their centroid at the row centre. MTRC and MTRC2 are in wells tied to t.
+   * - pair
+     - MP, MD, MD, MP, MP, MD, MD, MP
+     - MP and MD interdigitated in quarters (ABBA ABBA) in one n-well, whose rings are tied to node a.
    * - loop, lower
-     - MNB, MFB, MFCB, MJB
+     - MNB, MFB, MFCB, MJB, RS
      - With the row above, MF against MN and MJ against MFC as two cross-coupled quads of natives.
    * - loop, upper
      - MF, MN, MJ, MFC
-     - As the row below.
-   * - pair
-     - MP, MD, MD, MP, MP, MD, MD, MP, then MPC and MDC in wells of their own
-     - MP and MD interdigitated in quarters (ABBA ABBA) in one n-well, whose rings are tied to node a.
-   * - tail
-     - dummy, MT1, MTR, MT2, dummy, then MTRC in a well tied to t
-     - MT1 and MT2 (together MT) on both sides of MTR, so the two share a centroid.
+     - As the row below. The row is offset by 5 um, which moves both halves of every pair alike and keeps the quads centred.
    * - source
      - dummy, J and J_Z units in the order J Z Z J repeated five times, dummy
      - Ten units each, with both centroids at the row centre.
@@ -48,7 +48,7 @@ The rows are listed from the bottom. Unit cells of one row have equal size and o
      - dummy, cascodes in the order of the row below, dummy, then MGP, MGPC, MSP
      - Each cascode directly above its unit.
 
-Dummies are full cells whose gate, source, drain and ring are all on the row's supply, so LVS drops them as shorted devices. Parallel devices are merged by LVS, so the halves and quarters compare against the schematic's instances. The drawn split is:
+Dummies are full cells whose terminals and ring are all on the row's supply, so LVS drops them as shorted devices. Parallel devices are merged by LVS, so the halves, quarters and the pairs MTRC, MTRC2 compare against the schematic's instances. Every device is drawn with the schematic's length, and the wide ones are split into equal parallel parts with the schematic's total width:
 
 .. list-table::
    :header-rows: 1
@@ -61,20 +61,26 @@ Dummies are full cells whose gate, source, drain and ring are all on the row's s
      - w=80 l=1 each
      - one cell each, 8 fingers of w=10
    * - MP, MD
-     - w=200 l=1 each
+     - w=200 l=0.7 each
      - four cells each, 4 fingers of w=12.5
+   * - MTRC, MTRC2
+     - w=200 l=0.7 each
+     - one cell each, 16 fingers of w=12.5
    * - MPC, MDC
-     - w=20 l=0.5 each
-     - one cell each, 4 fingers of w=5
-   * - mirror units and cascodes
-     - w=20 l=1 each
-     - two cells each, 2 fingers of w=5
-   * - MTR, MT1, MT2
+     - w=90 l=0.7 each
+     - one cell each, 8 fingers of w=11.25
+   * - MI, ME, MB1, MB2, MR, MR2, MZ
+     - w=10 l=1 each
+     - two cells each, one finger of w=5
+   * - MIC, MEC, MBC1, MBC2, MRC, MRC2, MZC
+     - w=40 l=0.5 each
+     - two cells each, 2 fingers of w=10
+   * - MTR, MTR2, MT1, MT2
      - w=6.5 l=1 each
      - one cell each, 2 fingers of w=3.25
-   * - MTRC
-     - w=200 l=1
-     - one cell, 8 fingers of w=25
+   * - XRMI to XRMZ, XRGN
+     - res_high_po w=1.41, l=3.6 and l=8
+     - one cell each from the generator
    * - J and J_Z units, MVC, MVCC, MVS, MGP, MGPC, MGN, MSP, MSS, MSI
      - as the schematic
      - one cell each, one finger
@@ -87,37 +93,72 @@ The extracted netlist keeps the drawn fingers, so its devices are binned at the 
 Wiring
 ------
 
-Within a cell, the even diffusion stripes (the outer ones) are joined by one metal2 strap and the odd stripes by another, and a metal1 bar joins the top gate contacts. Each terminal rises in metal3 to a metal4 track of its net in the channel above its row. Nets that appear in more than one channel are joined by metal3 trunks on the left side. Node labels on metal4 mark the ports Y, X, VBP, VBPC, VBNC and Z, and the probed inner nets e, b, a, xi, mir and tg. VDD and VSS are labelled on their metal5 spines.
+Within a cell, the even diffusion stripes (the outer ones) are joined by one metal2 strap and the odd stripes by another, and a metal1 bar joins the top gate contacts. Each terminal rises or drops in metal3 to a metal4 track of its net in the channel next to its row. Every row names the nets that it wires to the channel below, and all its other nets go to the channel above. In each channel the tracks of the row below lie lowest, then the nets that both rows share, then those of the row above, so that risers from the two sides meet only at shared tracks. The script stops if two risers of different nets would come closer than the metal3 rules allow. Nets that still appear in more than one channel are joined by metal3 trunks just left of the rows they pass.
+
+The nets of the X path are kept to one channel each, on tracks 0.5 um wide:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 35 50
+
+   * - Net
+     - Channel
+     - Terminals
+   * - mir
+     - mirror to cascode
+     - mirror gates from below, MIC and MPC drains, MVS and MSS gates and MSI source from above
+   * - tg
+     - cascode to tail
+     - MRC and MRC2 drains from below, tail gates and MTRC and MTRC2 drains from above
+   * - a
+     - tail to pair
+     - MT1 and MT2 drains from below, MP and MD sources and rings from above
+   * - xi, X
+     - between the loop rows
+     - MN, MNB, MJ, MJB and RS
+   * - e, b
+     - cascode to tail, pair, between the loop rows
+     - joined by trunks
+
+Labels on metal4 mark the ports Y, X, VBP, VBPC, VBNC and Z and every inner net on its first track, so the extracted netlist carries the schematic's net names. VDD and VSS are labelled on their metal5 spines.
 
 Source connections
 ------------------
 
-The mirror, tail and J source rows each have a metal4 rail 2 um wide in the channel above them, which carries every source, dummy and ring of that row and nothing else. The rail is tapped only at the row centre, by a via4 to a metal5 spine (VSS downwards for the mirror, VDD upwards for the tail and J rows). Every unit reaches its rail through the same strap, riser and via stack, so only the rail between the tap and the unit differs from unit to unit.
+The lower end and the ring of every resistor drop to a metal4 rail 2 um wide below the resistor row, which carries nothing else and is tapped only at the row centre, by a via4 to the VSS metal5 spine. The upper end of each resistor rises to a metal4 track 1 um wide of its unit's source net (si, se, sb1, sb2, sr, sr2, sz) in the channel above, into which the sources of both halves of that unit drop. Every unit thus reaches its resistor through the same straps, risers and via stacks, and only the length of the track differs from unit to unit. The tail and J source rows each have a metal4 rail 2 um wide in the channel above them, which carries every source, dummy and ring of that row and is tapped at the row centre by a via4 to the VDD spine.
 
-The extraction is capacitance only, so the drop along each rail is computed here from the drawn geometry, with the kit's typical metal4 sheet resistance of 0.047 ohm per square (0.0235 ohm per um of rail) and the design currents: 100 uA in each mirror unit (50 uA a half), 100 uA in each of MTR, MT1 and MT2, and 10 uA in each J and J_Z unit. The drop at a unit is the sum, over the rail segments between the tap and that unit, of segment resistance times the current of all units beyond the segment. The worst source-to-source drop is the difference between the largest and the smallest of these in the row.
+The extraction is capacitance only, so the drops are computed here from the drawn geometry, with the kit's typical metal4 sheet resistance of 0.047 ohm per square (0.0235 ohm per um of rail, 0.047 ohm per um of source track) and the design currents: 100 uA in each mirror unit and its resistor (50 uA a half), 100 uA in each of MT1, MT2, MTR and MTR2, and 10 uA in each J and J_Z unit. Along a rail, the drop at a unit is the sum, over the rail segments between the tap and that unit, of segment resistance times the current of all units beyond the segment. Along a source track, the drop of a mirror unit is the mean of the drops of its two halves, each 50 uA times the track resistance between the half and its resistor. The worst source-to-source drop is the difference between the largest and the smallest drop in the row.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 40
+   :widths: 28 18 18 36
 
    * - Row
      - Largest drop (uV)
      - Smallest drop (uV)
      - Worst source-to-source (uV)
-   * - mirror
-     - 111 (MI, left half)
-     - 8 (MB2, right half)
-     - 103
+   * - resistor (VSS rail)
+     - 62 (RME)
+     - 8 (RMB2)
+     - 54
+   * - mirror (source tracks)
+     - 58 (MI)
+     - 4 (MB2)
+     - 54
+   * - mirror and resistor in series
+     - 112 (ME)
+     - 13 (MB2)
+     - 99
    * - tail
-     - 17 (MT1)
-     - 6 (MTR)
-     - 11
+     - 29 (MT1)
+     - 5 (MTR2)
+     - 23
    * - source (J, J_Z)
      - 43 (J, left end)
      - 3 (Z, right of centre)
      - 40
 
-A source difference delta V gives a ratio error of about 2 delta V / V_ov. The 11 uV between MT1 and MTR is about a twentieth of the 0.2 mV that would use the whole tail budget. The mirror row's 103 uV, between units at the two ends of a half row, is about 0.07 % of a ratio at an overdrive of 0.3 V.
+The tail ratio depends on the mean of MT1 and MT2 (23 uV) against the mean of MTR and MTR2 (11 uV). A difference delta V gives a ratio error of about 2 delta V / V_ov, and the 11 uV between them are under a tenth of the 0.2 mV that would use the whole tail budget. A mirror unit is degenerated by its resistor, so a source difference delta V changes its current by about delta V (g_m / I) / (1 + g_m R), 2.9 per volt at gm/ID 4.2 and 110 mV across the resistor. The 99 uV between ME and MB2 are then about 0.03 % of a ratio, against the 0.6 % matching of the resistors.
 
 Verification
 ------------
@@ -136,15 +177,48 @@ One run of ``signoff run signoff/ccii_core.toml`` (signoff 1.6c) on this commit'
      - no violation in either deck
    * - lvs
      - pass
-     - circuits match uniquely, dummies dropped, area 24,825 um2
+     - circuits match uniquely, dummies dropped, area 26,324 um2
    * - pex
      - pass
-     - 1,586 fF of wiring capacitance
+     - 1,571 fF of wiring capacitance
    * - core_offset (at most 3 mV)
      - met
-     - 0.59 mV at tt, 0.81 mV at ss, 0.52 mV at ff, extracted layout
+     - 1.35 mV at tt, 2.81 mV at ss, 0.36 mV at ff, extracted layout
    * - faults
      - pass
      - ``tests/faults/pair_well_vdd.patch`` (pair rings tied to VDD) is caught by lvs
 
-Antenna and density rules were not run on this block, and no mismatch was simulated on the extracted core. The lock check found no shared lock folder beside this checkout and compared nothing.
+The same testbench on the schematic (``signoff sim signoff/ccii_core.toml offset --schematic``) gave 1.22 mV at tt, 2.78 mV at ss and 0.32 mV at ff, so the layout adds at most 0.13 mV and the margin at ss belongs to the circuit.
+
+The wiring capacitance of the nets in the X path, from ``signoff extract signoff/ccii_core.toml`` on the same layout, is listed below. The capacitance to VSS is to the substrate, and the total adds the coupling to every other net.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Net
+     - To VSS (fF)
+     - Total (fF)
+   * - mir
+     - 21.5
+     - 70.7
+   * - tg
+     - 7.0
+     - 105.3
+   * - a
+     - 81.5
+     - 182.2
+   * - b
+     - 21.3
+     - 141.2
+   * - e
+     - 23.5
+     - 178.8
+   * - xi
+     - 24.9
+     - 80.3
+   * - X
+     - 2.0
+     - 2.8
+
+Most of the coupling of tg is to t and e inside MTRC and MTRC2, whose drain stripes run beside their source stripes and gates over 400 um of width. Antenna and density rules were not run on this block, and no mismatch was simulated on the extracted core. The lock check found no shared lock folder beside this checkout and compared nothing.

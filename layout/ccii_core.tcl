@@ -1,56 +1,71 @@
-# unit sizes: device, finger width, length, fingers (w is per finger)
+# unit sizes: device, finger width, length, fingers (w is per finger), and "end" where the gate and the odd
+# stripes are tapped at opposite ends of the cell, because l=0.5 leaves no room for two risers side by side
 array set unit {
-    loop     {sky130_fd_pr__nfet_05v0_nvt  10    1   8}
-    pair     {sky130_fd_pr__pfet_g5v0d10v5 12.5  1   4}
-    paircas  {sky130_fd_pr__pfet_g5v0d10v5 5     0.5 4}
-    mirror   {sky130_fd_pr__nfet_g5v0d10v5 5     1   2}
-    tail     {sky130_fd_pr__pfet_g5v0d10v5 3.25  1   2}
-    tailcas  {sky130_fd_pr__pfet_g5v0d10v5 25    1   8}
-    bias     {sky130_fd_pr__pfet_g5v0d10v5 3.2   1   1}
-    mvc      {sky130_fd_pr__nfet_05v0_nvt  2     2   1}
-    mvcc     {sky130_fd_pr__nfet_g5v0d10v5 2     1   1}
-    mgp      {sky130_fd_pr__pfet_g5v0d10v5 4     1   1}
-    mgn      {sky130_fd_pr__nfet_g5v0d10v5 1     3   1}
-    msp      {sky130_fd_pr__pfet_g5v0d10v5 1     4   1}
-    mss      {sky130_fd_pr__nfet_g5v0d10v5 2     1   1}
-    msi      {sky130_fd_pr__nfet_g5v0d10v5 1     1   1}
-    rs       {sky130_fd_pr__res_generic_po 2     1.25 1}
+    loop     {sky130_fd_pr__nfet_05v0_nvt       10    1    8}
+    pair     {sky130_fd_pr__pfet_g5v0d10v5      12.5  0.7  4}
+    paircas  {sky130_fd_pr__pfet_g5v0d10v5      11.25 0.7  8}
+    mirror   {sky130_fd_pr__nfet_g5v0d10v5      5     1    1}
+    cascode  {sky130_fd_pr__nfet_g5v0d10v5      10    0.5  2 end}
+    tail     {sky130_fd_pr__pfet_g5v0d10v5      3.25  1    2}
+    tailcas  {sky130_fd_pr__pfet_g5v0d10v5      12.5  0.7  16}
+    bias     {sky130_fd_pr__pfet_g5v0d10v5      3.2   1    1}
+    mvc      {sky130_fd_pr__nfet_05v0_nvt       4     2    1}
+    mvcc     {sky130_fd_pr__nfet_g5v0d10v5      2     1    1}
+    mvs      {sky130_fd_pr__nfet_g5v0d10v5      1     4    1}
+    mgp      {sky130_fd_pr__pfet_g5v0d10v5      1.6   1    1}
+    mgn      {sky130_fd_pr__nfet_g5v0d10v5      0.5   3.3  1}
+    msp      {sky130_fd_pr__pfet_g5v0d10v5      1     4    1}
+    mss      {sky130_fd_pr__nfet_g5v0d10v5      2     1    1}
+    msi      {sky130_fd_pr__nfet_g5v0d10v5      1     1    1}
+    rs       {sky130_fd_pr__res_generic_po      2     1.25 1}
+    runit    {sky130_fd_pr__res_high_po_1p41    1.41  3.6  1}
+    rgn      {sky130_fd_pr__res_high_po_1p41    1.41  8    1}
 }
 
 # cells: name unit A B G ring, where A is the even stripes (outer) and B the odd ones
+# a resistor has A at its bottom end and B at its top end
 set cells {
-    ND1 mirror VSS VSS VSS VSS    ND2 mirror VSS VSS VSS VSS
-    MI1 mirror VSS mi  mir VSS    MI2 mirror VSS mi  mir VSS
-    ME1 mirror VSS me  mir VSS    ME2 mirror VSS me  mir VSS
-    MB1 mirror VSS mb  mir VSS    MB2 mirror VSS mb  mir VSS
-    MB3 mirror VSS mb  mir VSS    MB4 mirror VSS mb  mir VSS
-    MR1 mirror VSS mr  mir VSS    MR2 mirror VSS mr  mir VSS
-    MZ1 mirror VSS mz  mir VSS    MZ2 mirror VSS mz  mir VSS
-    CD1 mirror VSS VSS VSS VSS    CD2 mirror VSS VSS VSS VSS
-    CI1 mirror mi  mir mirc VSS   CI2 mirror mi  mir mirc VSS
-    CE1 mirror me  e   mirc VSS   CE2 mirror me  e   mirc VSS
-    CB1 mirror mb  b   mirc VSS   CB2 mirror mb  b   mirc VSS
-    CB3 mirror mb  b   mirc VSS   CB4 mirror mb  b   mirc VSS
-    CR1 mirror mr  tg  mirc VSS   CR2 mirror mr  tg  mirc VSS
-    CZ1 mirror mz  Z   mirc VSS   CZ2 mirror mz  Z   mirc VSS
-    MVC  mvc  vc   VDD  e    VSS
-    MVCC mvcc vcs  vc   VBNC VSS
-    MVS  mvcc VSS  vcs  mir  VSS
-    MGN  mgn  VSS  mirc mirc VSS
+    RD1 runit VSS VSS -   VSS   RD2 runit VSS VSS -   VSS
+    RME runit VSS se  -   VSS   RMR runit VSS sr  -   VSS
+    RMR2 runit VSS sr2 - VSS    RMB2 runit VSS sb2 - VSS
+    RMZ runit VSS sz  -   VSS   RMB1 runit VSS sb1 - VSS
+    RMI runit VSS si  -   VSS
+    ND1 mirror VSS VSS VSS VSS  ND2 mirror VSS VSS VSS VSS
+    MIa mirror si  mi  mir VSS  MIb mirror si  mi  mir VSS
+    MEa mirror se  me  mir VSS  MEb mirror se  me  mir VSS
+    MB1a mirror sb1 mb  mir VSS  MB1b mirror sb1 mb  mir VSS
+    MB2a mirror sb2 mb  mir VSS  MB2b mirror sb2 mb  mir VSS
+    MRa mirror sr  mr  mir VSS  MRb mirror sr  mr  mir VSS
+    MR2a mirror sr2 mr2 mir VSS  MR2b mirror sr2 mr2 mir VSS
+    MZa mirror sz  mz  mir VSS  MZb mirror sz  mz  mir VSS
+    CD1 cascode VSS VSS VSS VSS CD2 cascode VSS VSS VSS VSS
+    CIa cascode mi  mir mirc VSS  CIb cascode mi  mir mirc VSS
+    CEa cascode me  e   mirc VSS  CEb cascode me  e   mirc VSS
+    CB1a cascode mb  b   mirc VSS  CB1b cascode mb  b   mirc VSS
+    CB2a cascode mb  b   mirc VSS  CB2b cascode mb  b   mirc VSS
+    CRa cascode mr  tg  mirc VSS  CRb cascode mr  tg  mirc VSS
+    CR2a cascode mr2 tg  mirc VSS  CR2b cascode mr2 tg  mirc VSS
+    CZa cascode mz  Z   mirc VSS  CZb cascode mz  Z   mirc VSS
+    MVS  mvs  VSS  vcs  mir  VSS
     MSS  mss  VSS  su   mir  VSS
     MSI  msi  mir  VDD  su   VSS
-    RS   rs   xi   X    -    VSS
+    MPC  paircas pc mir vc pc
+    MDC  paircas dc b   vc dc
+    MVC  mvc  vc   VDD  e    VSS
+    MVCC mvcc vcs  vc   VBNC VSS
+    MGN  mgn  sgn  mirc mirc VSS
+    RGN  rgn  VSS  sgn  -    VSS
+    TD1 tail VDD VDD VDD VDD   TD2 tail VDD VDD VDD VDD
+    MT1 tail VDD a  tg  VDD    MT2 tail VDD a  tg  VDD
+    MTR tail VDD t  tg  VDD    MTR2 tail VDD t tg  VDD
+    MTRC tailcas t tg e t      MTRC2 tailcas t tg e t
+    MP1 pair a pc e a   MP2 pair a pc e a   MP3 pair a pc e a   MP4 pair a pc e a
+    MD1 pair a dc b a   MD2 pair a dc b a   MD3 pair a dc b a   MD4 pair a dc b a
     MF   loop e    f    Y    VSS   MFB  loop e    f    Y    VSS
     MN   loop b    xi   xi   VSS   MNB  loop b    xi   xi   VSS
     MJ   loop xi   h    h    VSS   MJB  loop xi   h    h    VSS
     MFC  loop f    VDD  h    VSS   MFCB loop f    VDD  h    VSS
-    MP1 pair a pc e a   MP2 pair a pc e a   MP3 pair a pc e a   MP4 pair a pc e a
-    MD1 pair a dc b a   MD2 pair a dc b a   MD3 pair a dc b a   MD4 pair a dc b a
-    MPC paircas pc mir vc pc
-    MDC paircas dc b   vc dc
-    TD1 tail VDD VDD VDD VDD   TD2 tail VDD VDD VDD VDD
-    MT1 tail VDD a  tg  VDD    MTR tail VDD t  tg  VDD    MT2 tail VDD a tg VDD
-    MTRC tailcas t tg e t
+    RS   rs   xi   X    -    VSS
     SD1 bias VDD VDD VDD VDD   SD2 bias VDD VDD VDD VDD
     KD1 bias VDD VDD VDD VDD   KD2 bias VDD VDD VDD VDD
     MGP  mgp VDD gp   VBP  VDD
@@ -62,34 +77,52 @@ foreach index {0 1 2 3 4 5 6 7 8 9} {
     lappend cells JC$index bias jc h VBPC VDD   ZC$index bias jz Z  VBPC VDD
 }
 
-# floorplan, bottom to top: row name, rail net, cells ("|" is a well gap)
-# matched rows are centred on one axis, where their rails are tapped
+# floorplan, bottom to top: row name, rail net, nets wired to the channel below, cells
+# "|" is a well gap, and the cells in parentheses are centred on the block axis, where the rails are tapped
+# without parentheses the cells up to the first gap are centred
 set rows {
-    mirror   VSS {ND1 MI1 ME1 MB1 MR1 MZ1 MB3 MB4 MZ2 MR2 MB2 ME2 MI2 ND2}
-    cascode  -   {CD1 CI1 CE1 CB1 CR1 CZ1 CB3 CB4 CZ2 CR2 CB2 CE2 CI2 CD2}
-    misc     -   {MVC MVCC MVS MGN MSS MSI RS}
-    loopb    -   {MNB MFB MFCB MJB}
-    loopt    -   {MF MN MJ MFC}
-    pair     -   {MP1 MD1 MD2 MP2 MP3 MD3 MD4 MP4 | MPC | MDC}
-    tail     VDD {TD1 MT1 MTR MT2 TD2 | MTRC}
-    source   VDD {SD1 JS0 ZS0 ZS1 JS1 JS2 ZS2 ZS3 JS3 JS4 ZS4 ZS5 JS5 JS6 ZS6 ZS7 JS7 JS8 ZS8 ZS9 JS9 SD2}
-    cascodej -   {KD1 JC0 ZC0 ZC1 JC1 JC2 ZC2 ZC3 JC3 JC4 ZC4 ZC5 JC5 JC6 ZC6 ZC7 JC7 JC8 ZC8 ZC9 JC9 KD2 | MGP MGPC MSP}
+    resistor VSS {VSS}
+        {RD1 RME RMR RMR2 RMB2 RMZ RMB1 RMI RD2}
+    mirror   -   {si se sb1 sb2 sr sr2 sz}
+        {ND1 MIa MEa MB1a MRa MZa MR2a MB2a MB2b MR2b MZb MRb MB1b MEb MIb ND2}
+    cascode  -   {mi me mb mr mr2 mz mir}
+        {CD1 CIa CEa CB1a CRa CZa CR2a CB2a CB2b CR2b CZb CRb CB1b CEb CIb CD2 | MVS MSS MSI | MPC | MDC | MVC MVCC MGN RGN}
+    tail     VDD {tg e}
+        {MTRC | ( TD1 MT1 MTR MTR2 MT2 TD2 ) | MTRC2}
+    pair     -   {a}
+        {MP1 MD1 MD2 MP2 MP3 MD3 MD4 MP4}
+    loopb    -   {}
+        {MNB MFB MFCB MJB RS}
+    loopt    -   {e f Y b xi h VDD VSS}
+        {MF MN MJ MFC}
+    source   VDD {}
+        {SD1 JS0 ZS0 ZS1 JS1 JS2 ZS2 ZS3 JS3 JS4 ZS4 ZS5 JS5 JS6 ZS6 ZS7 JS7 JS8 ZS8 ZS9 JS9 SD2}
+    cascodej -   {jc jz}
+        {KD1 JC0 ZC0 ZC1 JC1 JC2 ZC2 ZC3 JC3 JC4 ZC4 ZC5 JC5 JC6 ZC6 ZC7 JC7 JC8 ZC8 ZC9 JC9 KD2 | MGP MGPC MSP}
 }
-set centred {mirror cascode tail source cascodej}
-set centre 40.0
+set centre 50.0
+
+# the resistor, mirror and cascode rows share one pitch, so every riser of one row clears those of the next
+array set pitch {resistor 3.82 mirror 3.82 cascode 3.82}
+
+# the upper loop row sits off the lower one, so that their risers into the shared channel interleave
+array set shift {loopt 5.0}
 
 set ports {VDD VSS Y X VBP VBPC VBNC Z}
-set probes {e b a xi mir tg}
+set wide {si se sb1 sb2 sr sr2 sz}
 
 set wellgap 4.0
 set cellgap 0.9
-set track_pitch 1.0
+set track_width 0.5
+set wide_width 1.0
+set track_space 0.5
 set rail_height 2.0
 
 proc grid {v} {return [format %.3f [expr {round($v * 200.0) / 200.0}]]}
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    box values [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
+        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
     paint $layer
 }
 
@@ -101,17 +134,35 @@ proc pad {layer x y wx wy} {
 proc cellsize {name} {
     global unit cell
     lassign $unit([dict get $cell($name) unit]) device w l nf
-    if {[string match *res* $device]} {return [list [expr {$w + 1.13}] [expr {$l + 5.43}]]}
+    if {[string match *res_generic* $device]} {return [list [expr {$w + 1.13}] [expr {$l + 5.43}]]}
+    if {[string match *res_high* $device]} {return [list [expr {$w + 1.13}] [expr {$l + 5.29}]]}
     set edge [expr {[string match *pfet* $device] ? 1.01 : 0.965}]
     return [list [expr {$nf * ($l + 0.29) + 1.34}] [expr {$w + 2 * $edge}]]
 }
 
+# end contacts of a resistor: x offset of the vias, their height above the centre and the x offset of the
+# bottom riser, which the narrow high_po head moves out on metal2 to clear the riser of the top end
+proc resend {device l} {
+    if {[string match *res_generic* $device]} {return [list 0.5 [expr {$l / 2.0 + 1.08}] 0.5]}
+    return [list 0.3 [expr {$l / 2.0 + 1.0}] 0.9]
+}
+
+proc terminals {name} {
+    global cell
+    set terms {}
+    foreach key {A B G ring} {
+        set net [dict get $cell($name) $key]
+        if {$net ne "-"} {lappend terms $net}
+    }
+    return $terms
+}
+
 snap internal
 
-# resistors are drawn directly, because the checked generator raises l to its 1.65 um minimum
+# the generic poly resistor is drawn directly, because the checked generator raises l to its 1.65 um minimum
 foreach kind [array names unit] {
     lassign $unit($kind) device w l
-    if {![string match *res* $device]} continue
+    if {![string match *res_generic* $device]} continue
     set parameters [sky130::${device}_defaults]
     dict set parameters w $w
     dict set parameters l $l
@@ -126,40 +177,173 @@ foreach {name kind a b g ring} $cells {
     set cell($name) [dict create unit $kind A $a B $b G $g ring $ring]
 }
 
+# cell positions along each row
+set placed {}
+foreach {row rail down members} $rows {
+    set x 0.0
+    set items {}
+    set first {}
+    set last {}
+    set ingroup 0
+    if {"(" ni $members} {
+        set group [lsearch -exact $members |]
+        if {$group < 0} {set group [llength $members]}
+        set members [linsert [linsert $members $group )] 0 (]
+    }
+    foreach name $members {
+        switch -- $name {
+            | {set x [expr {$x + $wellgap}]}
+            ( {set ingroup 1; set first $x}
+            ) {set ingroup 0; set last [expr {$x - $step + [lindex [cellsize $previous] 0]}]}
+            default {
+                lassign [cellsize $name] cw ch
+                lappend items $name $x
+                if {$ingroup && [info exists pitch($row)]} {
+                    set step $pitch($row)
+                } else {
+                    set step [expr {$cw + $cellgap}]
+                }
+                set previous $name
+                set x [expr {$x + $step}]
+            }
+        }
+    }
+    set offset [expr {$centre - ($first + $last) / 2.0}]
+    if {[info exists shift($row)]} {set offset [expr {$offset + $shift($row)}]}
+    set positions {}
+    foreach {name cx} $items {lappend positions $name [expr {$cx + $offset}]}
+    lappend placed $row $positions
+}
+
+# channel k lies above row k, channel -1 below the first row
+# in each channel the nets of the row below come first, then the shared nets, then those of the row above
+set index 0
+set rowindex [dict create]
+foreach {row rail down members} $rows {
+    dict set rowindex $row $index
+    foreach {name cx} [dict get $placed $row] {
+        foreach net [terminals $name] {
+            if {$net in $down} {
+                dict set falling([expr {$index - 1}]) $net 1
+            } else {
+                dict set rising($index) $net 1
+            }
+        }
+    }
+    if {$rail ne "-"} {
+        set railchannel($row) [expr {$rail in $down ? $index - 1 : $index}]
+    }
+    incr index
+}
+set rowcount $index
+
+proc trackwidth {net rails} {
+    global wide track_width wide_width rail_height
+    if {$net in $rails} {return $rail_height}
+    if {$net in $wide} {return $wide_width}
+    return $track_width
+}
+
+set y 0.0
+set tracks [dict create]
+set rowy [dict create]
+for {set k -1} {$k < $rowcount} {incr k} {
+    if {$k >= 0} {
+        set row [lindex $rows [expr {4 * $k}]]
+        set height 0.0
+        foreach {name cx} [dict get $placed $row] {
+            set height [expr {max($height, [lindex [cellsize $name] 1])}]
+        }
+        dict set rowy $row $y
+        set y [expr {$y + $height + 0.75}]
+    }
+    set from [expr {[info exists rising($k)] ? [dict keys $rising($k)] : {}}]
+    set to [expr {[info exists falling($k)] ? [dict keys $falling($k)] : {}}]
+    set rails {}
+    foreach {row rail down members} $rows {
+        if {[info exists railchannel($row)] && $railchannel($row) == $k} {lappend rails $rail}
+    }
+    set order {}
+    foreach net $rails {if {$net in $from} {lappend order $net}}
+    foreach net $from {if {$net ni $to && $net ni $order} {lappend order $net}}
+    foreach net $from {if {$net in $to && $net ni $order} {lappend order $net}}
+    foreach net $to {if {$net ni $order && $net ni $rails} {lappend order $net}}
+    foreach net $rails {if {$net ni $order} {lappend order $net}}
+    set channel [dict create]
+    foreach net $order {
+        set width [trackwidth $net $rails]
+        dict set channel $net [list [expr {$y + $width / 2.0}] $width [expr {$net in $rails}]]
+        set y [expr {$y + $width + $track_space}]
+    }
+    dict set tracks $k $channel
+    set y [expr {$y + 1.0}]
+}
+set top $y
+
 # terminal points of every cell, for the risers
 set points {}
 proc point {net x y row} {
-    global points
-    lappend points [list $net [grid $x] [grid $y] $row]
+    global points rows rowindex
+    set k [dict get $rowindex $row]
+    set down [lindex $rows [expr {4 * $k + 2}]]
+    if {$net in $down} {incr k -1}
+    lappend points [list $net [grid $x] [grid $y] $k]
+}
+
+# the placement assumes the generator's ring box, so a kit change stops the script here
+proc checksize {name def width height} {
+    lassign [cellname property $def FIXED_BBOX] x1 y1 x2 y2
+    if {abs(($x2 - $x1) * 0.005 - $width) > 0.003 || abs(($y2 - $y1) * 0.005 - $height) > 0.003} {
+        error "$name: generator cell is [expr {($x2 - $x1) * 0.005}] x [expr {($y2 - $y1) * 0.005}], expected $width x $height"
+    }
+}
+
+# guard ring tapped just outside its top left corner, clear of the first stripe
+proc ringtap {name rx ry row} {
+    global cell
+    rect metal1 [expr {$rx - 0.26}] [expr {$ry - 0.115}] [expr {$rx + 0.3}] [expr {$ry + 0.115}]
+    pad via1 [expr {$rx - 0.1}] $ry 0.32 0.32
+    point [dict get $cell($name) ring] [expr {$rx - 0.1}] $ry $row
 }
 
 proc draw {name x y row} {
     global unit cell
-    lassign $unit([dict get $cell($name) unit]) device w l nf
+    lassign $unit([dict get $cell($name) unit]) device w l nf style
     lassign [cellsize $name] width height
-    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
     set cx [expr {$x + $width / 2.0}]
     set cy [expr {$y + $height / 2.0}]
+    set parameters [sky130::${device}_defaults]
+    dict set parameters w $w
+    dict set parameters l $l
+    # vias on the top side of the ring only, since the kit's corner vias clash
+    dict set parameters viagt 100
+
     if {[string match *res* $device]} {
-        box values [grid $cx]um [grid $cy]um [grid $cx]um [grid $cy]um
-        getcell ccii_core_[dict get $cell($name) unit] child 0 0
-        checksize $name ccii_core_[dict get $cell($name) unit] $width $height
-        set reach [expr {$l / 2.0 + 1.08}]
-        foreach {px py group} [list [expr {$cx + 0.5}] [expr {$cy + $reach}] B [expr {$cx - 0.5}] [expr {$cy - $reach}] A] {
+        if {[string match *res_generic* $device]} {
+            box values [grid $cx]um [grid $cy]um [grid $cx]um [grid $cy]um
+            getcell ccii_core_[dict get $cell($name) unit] child 0 0
+            checksize $name ccii_core_[dict get $cell($name) unit] $width $height
+        } else {
+            box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+            magic::gencell sky130::$device $name {*}$parameters
+            checksize $name [instance list celldef $name] $width $height
+        }
+        lassign [resend $device $l] dx reach jog
+        foreach {px py group} [list [expr {$cx + $dx}] [expr {$cy + $reach}] B [expr {$cx - $dx}] [expr {$cy - $reach}] A] {
             pad via1 $px $py 0.32 0.32
+            if {$group eq "A" && $jog > $dx} {
+                rect metal2 [expr {$cx - $jog - 0.16}] [expr {$py - 0.16}] [expr {$px + 0.16}] [expr {$py + 0.16}]
+                set px [expr {$cx - $jog}]
+            }
             point [dict get $cell($name) $group] $px $py $row
         }
         ringtap $name [expr {$cx - $width / 2.0}] [expr {$cy + $height / 2.0}] $row
         return
     }
-    set parameters [sky130::${device}_defaults]
-    dict set parameters w $w
-    dict set parameters l $l
-    dict set parameters nf $nf
-    # vias on the top side of the ring only, since the kit's corner vias clash
-    dict set parameters viagt 100
-    magic::gencell sky130::$device $name {*}$parameters
 
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    dict set parameters nf $nf
+    magic::gencell sky130::$device $name {*}$parameters
     checksize $name [instance list celldef $name] $width $height
 
     set pitch [expr {$l + 0.29}]
@@ -172,6 +356,8 @@ proc draw {name x y row} {
         [expr {$x0 + ($nf - 0.5) * $pitch + $reach}] [expr {$top + 0.38}]
     if {$nf == 1} {
         set gx $cx
+    } elseif {$style eq "end"} {
+        set gx [expr {$x0 + $pitch / 2.0}]
     } else {
         set gx [expr {$x0 + ($nf - 0.5) * $pitch}]
     }
@@ -193,148 +379,154 @@ proc draw {name x y row} {
             for {set k $first} {$k <= $nf} {incr k 2} {
                 pad via1 [expr {$x0 + $k * $pitch}] $ys 0.32 $strap
             }
-            point [dict get $cell($name) $group] [expr {$x0 + $first * $pitch}] $ys $row
+            set px [expr {$x0 + $first * $pitch}]
+            if {$style eq "end" && $group eq "B"} {set px [expr {$x0 + $nf * $pitch}]}
+            point [dict get $cell($name) $group] $px $ys $row
         }
     }
 
     ringtap $name [expr {$cx - $width / 2.0}] [expr {$cy + $height / 2.0}] $row
 }
 
-# the placement assumes the generator's ring box, so a kit change stops the script here
-proc checksize {name def width height} {
-    lassign [cellname property $def FIXED_BBOX] x1 y1 x2 y2
-    if {abs(($x2 - $x1) * 0.005 - $width) > 0.003 || abs(($y2 - $y1) * 0.005 - $height) > 0.003} {
-        error "$name: generator cell is [expr {($x2 - $x1) * 0.005}] x [expr {($y2 - $y1) * 0.005}], expected $width x $height"
-    }
-}
-
-# guard ring tapped just outside its top left corner, clear of the first stripe
-proc ringtap {name rx ry row} {
-    global cell
-    rect metal1 [expr {$rx - 0.26}] [expr {$ry - 0.115}] [expr {$rx + 0.3}] [expr {$ry + 0.115}]
-    pad via1 [expr {$rx - 0.1}] $ry 0.32 0.32
-    point [dict get $cell($name) ring] [expr {$rx - 0.1}] $ry $row
-}
-
-# rows and their channels
-set y 0.0
-set channels {}
-foreach {row rail members} $rows {
-    if {$row in $centred} {
-        # centre the unit group, which ends at the first well gap
-        set group [lsearch -exact $members |]
-        if {$group < 0} {set group [llength $members]}
-        set span [expr {-$cellgap}]
-        foreach name [lrange $members 0 [expr {$group - 1}]] {
-            set span [expr {$span + [lindex [cellsize $name] 0] + $cellgap}]
-        }
-        set x [expr {$centre - $span / 2.0}]
-    } else {
-        set x 0.0
+# cells
+set rowextent [dict create]
+foreach {row positions} $placed {
+    set y [dict get $rowy $row]
+    set left 1e9
+    foreach {name x} $positions {
+        draw $name $x $y $row
+        set left [expr {min($left, $x)}]
     }
     set height 0.0
-    foreach name $members {
-        if {$name eq "|"} {
-            set x [expr {$x + $wellgap}]
-            continue
-        }
-        lassign [cellsize $name] cw ch
-        draw $name $x $y $row
-        set x [expr {$x + $cw + $cellgap}]
-        set height [expr {max($height, $ch)}]
-    }
-    set base [expr {$y + $height + 1.0}]
-    set nets {}
-    foreach item $points {
-        lassign $item net px py prow
-        if {$prow ne $row || $net eq $rail || $net in $nets} continue
-        lappend nets $net
-    }
-    set tracks [dict create]
-    if {$rail ne "-"} {
-        dict set tracks $rail [expr {$base + $rail_height / 2.0}]
-        set base [expr {$base + $rail_height + 1.0}]
-    }
-    set index 0
-    foreach net $nets {
-        dict set tracks $net [expr {$base + $index * $track_pitch}]
-        incr index
-    }
-    lappend channels $row $rail $tracks
-    set y [expr {$base + $index * $track_pitch + 1.5}]
+    foreach {name x} $positions {set height [expr {max($height, [lindex [cellsize $name] 1])}]}
+    dict set rowextent $row [list $left $y [expr {$y + $height}]]
 }
-set top $y
 
-# risers in metal3 from every terminal up to its track or rail
+# risers in metal3 from every terminal up or down to its track or rail
 set spans [dict create]
 set risers [dict create]
-foreach {row rail tracks} $channels {
-    foreach item $points {
-        lassign $item net px py prow
-        if {$prow ne $row} continue
-        set ty [dict get $tracks $net]
-        pad via2 $px $py 0.37 0.37
-        rect metal3 [expr {$px - 0.15}] $py [expr {$px + 0.15}] $ty
-        pad via3 $px $ty 0.37 0.4
-        dict lappend spans "$row $net" $px
-        dict lappend risers "$row $net" [list $px $py $ty]
+foreach item $points {
+    lassign $item net px py k
+    set ty [lindex [dict get $tracks $k $net] 0]
+    pad via2 $px $py 0.37 0.37
+    rect metal3 [expr {$px - 0.15}] $py [expr {$px + 0.15}] $ty
+    set near 0
+    if {[dict exists $spans "$k $net"]} {
+        foreach other [dict get $spans "$k $net"] {
+            if {abs($other - $px) < 0.6} {set near 1}
+        }
+    }
+    # risers this close are merged below, and one via3 serves both
+    if {!$near} {pad via3 $px $ty 0.37 0.4}
+    dict lappend spans "$k $net" $px
+    set direction [expr {$ty > $py ? 1 : -1}]
+    dict lappend risers "$k $net $direction" [list $px $py $ty]
+}
+
+# risers of different nets must clear each other where they share a channel
+dict for {key list} $risers {
+    lassign $key k net
+    foreach item $list {lappend bychannel($k) [list $net {*}$item]}
+}
+foreach k [array names bychannel] {
+    set list [lsort -real -index 1 $bychannel($k)]
+    set count [llength $list]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $list $i] net1 x1 y1 t1
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $list $j] net2 x2 y2 t2
+            if {$x2 - $x1 >= 0.64} break
+            if {$net1 eq $net2} continue
+            if {min(max($y1, $t1), max($y2, $t2)) + 0.2 > max(min($y1, $t1), min($y2, $t2)) - 0.2} {
+                error "risers of $net1 at $x1 and $net2 at $x2 collide in channel $k"
+            }
+        }
     }
 }
 
 # risers of one net closer than a micron are filled into one, to avoid notches
 dict for {key list} $risers {
+    lassign $key k net direction
     set list [lsort -real -index 0 $list]
     foreach left [lrange $list 0 end-1] right [lrange $list 1 end] {
         lassign $left x1 y1 ty
         lassign $right x2 y2
         if {$x2 - $x1 < 1.0} {
-            rect metal3 $x1 [expr {max($y1, $y2) - 0.185}] $x2 [expr {$ty + 0.2}]
+            if {$direction > 0} {
+                rect metal3 $x1 [expr {max($y1, $y2) - 0.185}] $x2 [expr {$ty + 0.2}]
+            } else {
+                rect metal3 $x1 [expr {min($y1, $y2) + 0.185}] $x2 [expr {$ty - 0.2}]
+            }
         }
     }
 }
 
-# trunks in metal3 down the left side for nets that leave their row
-set present [dict create]
-foreach {row rail tracks} $channels {
-    dict for {net ty} $tracks {
-        if {$net ne $rail} {dict lappend present $net $ty}
+# risers of one net that meet a track from both sides get the same fill at the track
+dict for {key list} $spans {
+    lassign $key k net
+    set ty [lindex [dict get $tracks $k $net] 0]
+    set list [lsort -real $list]
+    foreach x1 [lrange $list 0 end-1] x2 [lrange $list 1 end] {
+        if {$x2 - $x1 < 1.0} {rect metal3 [expr {$x1 - 0.185}] [expr {$ty - 0.2}] [expr {$x2 + 0.185}] [expr {$ty + 0.2}]}
     }
 }
-set trunks [dict create]
-set index 0
-foreach net [lsort [dict keys $present]] {
-    if {[llength [dict get $present $net]] > 1 || $net in {VDD VSS}} {
-        dict set trunks $net [expr {-2.0 - $index * 1.0}]
-        incr index
+
+# trunks in metal3 beside the rows they pass, for nets in more than one channel
+set present [dict create]
+dict for {k channel} $tracks {
+    dict for {net track} $channel {
+        lassign $track ty width rail
+        if {!$rail} {dict lappend present $net $ty}
     }
 }
 set bottom -4.0
 set ceiling [expr {$top + 2.0}]
-dict for {net tx} $trunks {
+set trunks [dict create]
+set claimed {}
+foreach net [lsort [dict keys $present]] {
     set ys [dict get $present $net]
+    if {[llength $ys] < 2 && $net ni {VDD VSS}} continue
     set low [tcl::mathfunc::min {*}$ys]
     set high [tcl::mathfunc::max {*}$ys]
     if {$net eq "VSS"} {set low $bottom}
     if {$net eq "VDD"} {set high $ceiling}
+    set left 1e9
+    dict for {row extent} $rowextent {
+        lassign $extent x y1 y2
+        if {$y2 > $low && $y1 < $high} {set left [expr {min($left, $x)}]}
+    }
+    set tx [expr {$left - 1.5}]
+    set moved 1
+    while {$moved} {
+        set moved 0
+        foreach other $claimed {
+            lassign $other ox olow ohigh
+            if {abs($ox - $tx) < 1.0 && $olow < $high + 1.0 && $ohigh > $low - 1.0} {
+                set tx [expr {$ox - 1.0}]
+                set moved 1
+            }
+        }
+    }
+    lappend claimed [list $tx $low $high]
+    dict set trunks $net $tx
     rect metal3 [expr {$tx - 0.2}] [expr {$low - 0.2}] [expr {$tx + 0.2}] [expr {$high + 0.2}]
     foreach ty $ys {pad via3 $tx $ty 0.5 0.4}
 }
 
 # tracks and rails in metal4
-foreach {row rail tracks} $channels {
-    dict for {net ty} $tracks {
-        set xs [dict get $spans "$row $net"]
-        if {$net eq $rail} {
+dict for {k channel} $tracks {
+    dict for {net track} $channel {
+        lassign $track ty width rail
+        set xs [dict get $spans "$k $net"]
+        if {$rail} {
             lappend xs [expr {$centre - 1.0}] [expr {$centre + 1.0}]
-            set half [expr {$rail_height / 2.0}]
-        } else {
-            if {[dict exists $trunks $net]} {lappend xs [dict get $trunks $net]}
-            set half 0.25
+        } elseif {[dict exists $trunks $net]} {
+            lappend xs [dict get $trunks $net]
         }
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
-        rect metal4 $x1 [expr {$ty - $half}] $x2 [expr {$ty + $half}]
-        if {$net eq $rail} {
+        rect metal4 $x1 [expr {$ty - $width / 2.0}] $x2 [expr {$ty + $width / 2.0}]
+        if {$rail} {
             pad via4 $centre $ty 1.6 1.6
             lappend taps($net) $ty
         }
@@ -356,37 +548,31 @@ pad via4 $centre $ceiling 1.6 1.6
 rect metal5 [expr {$centre - 1.0}] [expr {[tcl::mathfunc::min {*}$taps(VDD)] - 1.0}] \
     [expr {$centre + 1.0}] [expr {$ceiling + 1.0}]
 
-# labels: ports, then the inner nets that the testbenches probe
+# labels: supplies on their spines, every other net on its first track, ports first in their order
+set first [dict create]
+dict for {k channel} $tracks {
+    dict for {net track} $channel {
+        if {$net in {VDD VSS} || [dict exists $first $net]} continue
+        dict set first $net [list [lindex [lsort -real [dict get $spans "$k $net"]] 0] [lindex $track 0]]
+    }
+}
 set order 0
-foreach net [concat $ports $probes] {
-    if {$net eq "VSS"} {
-        box values [grid [expr {$centre - 0.5}]]um [grid [expr {$bottom - 0.5}]]um \
-            [grid [expr {$centre + 0.5}]]um [grid [expr {$bottom + 0.5}]]um
-        label $net c metal5
-    } elseif {$net eq "VDD"} {
-        box values [grid [expr {$centre - 0.5}]]um [grid [expr {$ceiling - 0.5}]]um \
-            [grid [expr {$centre + 0.5}]]um [grid [expr {$ceiling + 0.5}]]um
+foreach net [concat $ports [lsort [dict keys $first]]] {
+    if {$net in $ports && $order >= [llength $ports]} break
+    if {$net eq "VSS" || $net eq "VDD"} {
+        set py [expr {$net eq "VSS" ? $bottom : $ceiling}]
+        box values [grid [expr {$centre - 0.5}]]um [grid [expr {$py - 0.5}]]um \
+            [grid [expr {$centre + 0.5}]]um [grid [expr {$py + 0.5}]]um
         label $net c metal5
     } else {
-        set found 0
-        foreach {row rail tracks} $channels {
-            if {[dict exists $tracks $net]} {
-                set ty [dict get $tracks $net]
-                set px [lindex [lsort -real [dict get $spans "$row $net"]] 0]
-                pad metal4 $px $ty 0.5 0.5
-                box values [grid [expr {$px - 0.2}]]um [grid [expr {$ty - 0.2}]]um \
-                    [grid [expr {$px + 0.2}]]um [grid [expr {$ty + 0.2}]]um
-                label $net c metal4
-                set found 1
-                break
-            }
-        }
-        if {!$found} {error "no track for $net"}
+        if {![dict exists $first $net]} {error "no track for $net"}
+        lassign [dict get $first $net] px ty
+        pad metal4 $px $ty 0.5 0.5
+        box values [grid [expr {$px - 0.2}]]um [grid [expr {$ty - 0.2}]]um \
+            [grid [expr {$px + 0.2}]]um [grid [expr {$ty + 0.2}]]um
+        label $net c metal4
     }
-    if {$net in $ports} {
-        incr order
-        port make $order
-    }
+    if {$net in $ports} {port make [incr order]}
 }
 
 select top cell
