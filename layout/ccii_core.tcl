@@ -558,7 +558,7 @@ dict for {k channel} $tracks {
 }
 set order 0
 foreach net [concat $ports [lsort [dict keys $first]]] {
-    if {$net in $ports && $order >= [llength $ports]} break
+    if {$net in $ports && $order >= [llength $ports]} continue
     if {$net eq "VSS" || $net eq "VDD"} {
         set py [expr {$net eq "VSS" ? $bottom : $ceiling}]
         box values [grid [expr {$centre - 0.5}]]um [grid [expr {$py - 0.5}]]um \
