@@ -8,7 +8,7 @@ CORNER ?= tt
 BENCH ?= op
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: main sim signoff schematic results crossings tables blocks rtl layout figures test venv clean
+.PHONY: main sim signoff schematic extracted results crossings tables blocks rtl layout figures test venv clean
 
 main: rtl venv layout
 	$(RUN) signoff sim signoff/ccii.toml system --corner tt
@@ -19,13 +19,17 @@ sim: rtl venv layout
 signoff: rtl venv layout
 	$(RUN) signoff run signoff/ccii.toml
 
-# every bench with the core as its schematic, for the readme's schematic columns
+# every bench at every corner with its seeds, the core as its schematic and as its extraction, for the readme
+BENCHES := op offset gain rx bw noise step startup trim system comparator dac
 schematic: rtl venv
-	$(RUN) signoff sim signoff/ccii.toml op offset gain rx bw noise step startup trim system comparator dac --schematic -j 4 --out build/schematic
+	$(RUN) signoff sim signoff/ccii.toml $(BENCHES) --schematic -j 4 --out build/schematic
 
-# the readme's results table, from the schematic run above and the last sign-off run
+extracted: rtl venv layout
+	$(RUN) signoff sim signoff/ccii.toml $(BENCHES) -j 4 --out build/extracted
+
+# the readme's results table, from the two runs above
 results: venv
-	$(RUN) python3 -m ccii.results --rows signoff/ccii.limits.toml signoff/ccii.toml --schematic build/schematic/spec --extracted build/signoff/ccii/spec --readme README.md
+	$(RUN) python3 -m ccii.results --rows signoff/ccii.limits.toml signoff/ccii.toml --schematic build/schematic/spec --extracted build/extracted/spec --readme README.md
 
 # outside ci, each block's shortest bench at the crossings of the supply and temperature ranges
 crossings: rtl venv layout

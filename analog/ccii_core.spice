@@ -14,7 +14,9 @@ XMPC mir vc pc pc sky130_fd_pr__pfet_g5v0d10v5 w=90 l=0.7 ad=26.1 as=26.1 pd=180
 XMDC b vc dc dc sky130_fd_pr__pfet_g5v0d10v5 w=90 l=0.7 ad=26.1 as=26.1 pd=180.6 ps=180.6
 XMVC VDD e vc VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vc about 0.6 V under e, follows a
 XMVCC vc VBNC vcs VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMVS vcs mir VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 3u, no resistor because vc leaves it no room
+XMVS vcs vn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 2u, gated from its own diode, because mir sits too high for it with vc 0.55 V up
+XMVN vn vn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMVP vn VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ about 2u from the j bias
 
 * x bias j and its native pair
 * ten copies of the bias unit, 100u at gm/id 4.5, interleaved with j_z
@@ -72,7 +74,7 @@ XMR2 mr2 mir sr2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6
 XRMR2 sr2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.6
 
 * tracking tail, 2i into a
-XMTR t tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.5 l=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ gm/id 1.8, so mtrc stays saturated at ff
+XMTR t tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.5 l=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ gm/id 1.8, so mtrc keeps 67 mV at ff with y at 1.3 V, though not below y = 1.1 V
 XMTR2 t tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.5 l=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
 XMTRC tg e t t sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.7 ad=58 as=58 pd=400.6 ps=400.6 $ one mp for each unit of current, so t sits at a
 XMTRC2 tg e t t sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.7 ad=58 as=58 pd=400.6 ps=400.6
@@ -103,7 +105,7 @@ XMJZC9 Z VBPC jz VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7
 
 * cascode gate for the mirror
 XMGP gp VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ 5u from the j bias
-XMGPC mirc VBPC gp VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78
+XMGPC mirc VBPC gp VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0 $ wider than mgp, so mgp keeps 0.15 V at ss
 XMGN mirc mirc sgn VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=3.3 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ weak diode, mirc about 0.45 V above the unit gates
 XRGN sgn VSS VSS sky130_fd_pr__res_high_po w=1.41 l=8 $ same material as the unit resistors, so mirc follows their drop over the res corners
 

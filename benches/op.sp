@@ -23,7 +23,10 @@ cz z 0 0.5p
 
 * probes
 * a copy of each core device at the bench level, driven by the node voltages of the channel, gives its
-* saturation voltage; the extracted core's own devices are renumbered and can't be named
+* saturation voltage, because the extracted core's own devices are renumbered and can't be named.
+* repeated units share their nodes, so one copy stands for each group. mss and mvcc are left out,
+* because both are closed switches (mss holds the start-up node low, mvcc passes the vc follower's 2 ua),
+* and so is the injector msi, which is off once the core runs
 .subckt probe_nvt d g s b w=1 l=1
 ed dp 0 d 0 1
 eg gp 0 g 0 1
@@ -71,10 +74,21 @@ xprobe_mtrc xchannel.xcore.tg xchannel.xcore.e xchannel.xcore.t xchannel.xcore.t
 xprobe_mt xchannel.xcore.a xchannel.xcore.tg vdd vdd probe_p5 w=6.5 l=1
 xprobe_mjzs xchannel.xcore.jz xchannel.vbp vdd vdd probe_p5 w=3.2 l=1
 xprobe_mjzc xchannel.zout xchannel.vbpc xchannel.xcore.jz vdd probe_p5 w=3.2 l=1
+xprobe_mr2 xchannel.xcore.mr2 xchannel.xcore.mir xchannel.xcore.sr2 0 probe_n5 w=10 l=1
+xprobe_mrc2 xchannel.xcore.tg xchannel.xcore.mirc xchannel.xcore.mr2 0 probe_n5 w=40 l=0.5
+xprobe_mtr2 xchannel.xcore.t xchannel.xcore.tg vdd vdd probe_p5 w=6.5 l=1
+xprobe_mtrc2 xchannel.xcore.tg xchannel.xcore.e xchannel.xcore.t xchannel.xcore.t probe_p5 w=200 l=0.7
+xprobe_mvc vdd xchannel.xcore.e xchannel.xcore.vc 0 probe_nvt w=4 l=2
+xprobe_mvs xchannel.xcore.vcs xchannel.xcore.vn 0 0 probe_n5 w=4 l=1
+xprobe_mvn xchannel.xcore.vn xchannel.xcore.vn 0 0 probe_n5 w=4 l=1
+xprobe_mvp xchannel.xcore.vn xchannel.vbp vdd vdd probe_p5 w=0.5 l=1
+xprobe_mgp xchannel.xcore.gp xchannel.vbp vdd vdd probe_p5 w=1.6 l=1
+xprobe_mgpc xchannel.xcore.mirc xchannel.vbpc xchannel.xcore.gp vdd probe_p5 w=3.2 l=1
+xprobe_mgn xchannel.xcore.mirc xchannel.xcore.mirc xchannel.xcore.sgn 0 probe_n5 w=0.5 l=3.3
 
 .control
 op
-let margin = vector(25)
+let margin = vector(36)
 let margin[0] = @m.xprobe_mf.xdevice.msky130_fd_pr__nfet_05v0_nvt[vds] - @m.xprobe_mf.xdevice.msky130_fd_pr__nfet_05v0_nvt[vdsat]
 let margin[1] = @m.xprobe_mn.xdevice.msky130_fd_pr__nfet_05v0_nvt[vds] - @m.xprobe_mn.xdevice.msky130_fd_pr__nfet_05v0_nvt[vdsat]
 let margin[2] = @m.xprobe_mj.xdevice.msky130_fd_pr__nfet_05v0_nvt[vds] - @m.xprobe_mj.xdevice.msky130_fd_pr__nfet_05v0_nvt[vdsat]
@@ -100,6 +114,17 @@ let margin[21] = @m.xprobe_mtrc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.
 let margin[22] = @m.xprobe_mt.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mt.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 let margin[23] = @m.xprobe_mjzs.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mjzs.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 let margin[24] = @m.xprobe_mjzc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mjzc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+let margin[25] = @m.xprobe_mr2.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mr2.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let margin[26] = @m.xprobe_mrc2.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mrc2.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let margin[27] = @m.xprobe_mtr2.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mtr2.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+let margin[28] = @m.xprobe_mtrc2.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mtrc2.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+let margin[29] = @m.xprobe_mvc.xdevice.msky130_fd_pr__nfet_05v0_nvt[vds] - @m.xprobe_mvc.xdevice.msky130_fd_pr__nfet_05v0_nvt[vdsat]
+let margin[30] = @m.xprobe_mvs.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mvs.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let margin[31] = @m.xprobe_mvn.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mvn.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let margin[32] = @m.xprobe_mvp.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mvp.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+let margin[33] = @m.xprobe_mgp.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mgp.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+let margin[34] = @m.xprobe_mgpc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mgpc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+let margin[35] = @m.xprobe_mgn.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mgn.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 let sat_margin_mv = 1000 * vecmin(margin)
 let vds_mf_minus_vgs_mn_mv = 1000 * (@m.xprobe_mf.xdevice.msky130_fd_pr__nfet_05v0_nvt[vds] - @m.xprobe_mn.xdevice.msky130_fd_pr__nfet_05v0_nvt[vgs])
 let offset_mv = 1000 * (v(x) - v(y))

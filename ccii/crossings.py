@@ -169,7 +169,8 @@ def write_table(path, corners, rows, processes, results, command, revision):
         "The locked corners pair the slow process with the low supply and the cold end, and the fast process "
         "with the high supply and the hot end. The crossings below take the other ends of the specification's "
         "ranges (0 to 85 C, 3.0 to 3.6 V) and set the passives against the transistors. Each block's shortest "
-        "bench runs once at each crossing, without mismatch, on the schematic with its estimated wire loads.",
+        "bench runs once at each crossing, without mismatch, with the core from its capacitance-only "
+        "extraction and the other blocks on their schematics with estimated wire loads.",
         "",
         f"The table was made by ``{command}`` on {revision}. Each figure is judged by ``signoff sim`` against "
         "the rows of the locked limits and the project's own rows. The configuration "

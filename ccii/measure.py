@@ -107,6 +107,7 @@ def main(argv=None):
 
     if args.command == "burst":
         print(f"gain = {gain.real:.6g}")
+        print(f"gain_magnitude = {abs(gain):.6g}")
         print(f"gain_phase_deg = {np.degrees(np.angle(gain)):.4g}")
     else:
         print(f"slope = {fitted:.6g}")

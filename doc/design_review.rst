@@ -117,3 +117,55 @@ A second reading of the plan's X-port and layout sections found five more faults
      - moderate
      - MZ with its cascode and J_Z moved into ccii_core, and ccii_output is gone. The cell boundary now follows the matching: every device whose ratio sets a row (the mirror units and their resistors, the tail units, J against J_Z, the loop pairs) is drawn in one cell.
      - function and trim rows on the extracted core
+
+Review of the core change
+-------------------------
+
+The core change (degenerated mirror units, the tail reference at the full tail current, faster loop pMOS, MZ and J_Z moved into the core) was written as a short note and given, with the specification, to one reviewer who had no part in it. The reviewer worked the cases below on the schematic with ``signoff sim`` and copies of the benches' decks: headroom at ss with Y at 1.05 and 1.55 V, the step with a 0.5 ns edge, noise by device, start-up from zero, and the tail ratio. The faults it found, and what was done, are listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5
+     - At the slow process and 3.0 V the offset row fails once the die is warm, 3.14 mV at 27 C and 4.02 mV at 85 C at Y = 1.55 V (2.24 mV before the change). The tail ratio reaches -1.0 % at Y = 1.55 V, because MT comes within 8 mV of triode there and t sits 14 to 19 mV below A, and the l=0.5 cascodes let tg reach the MR to MI ratio.
+     - serious
+     - Not fixed. Wider tail units (w=7.5) and longer cascodes (w=80 l=1) brought the offset at ss and 85 C to 2.95 mV in a plain-ngspice copy of the offset bench, but raised the small-signal 5 MHz gain from 1.027 to 1.033, enough to put the function_typical row, which has under 1 % of margin on the extracted core, over its limit. The case is kept as an own row.
+     - own row offset_ss_hot (ss, 85 C), pending
+   * - R6
+     - At the slow process, 3.0 V and 85 C the gain_error row fails with 1.55 %. At Y = 1.05 V with 10 kohm at X, MPC, MEC, MBC1 and MBC2 are in triode, because the degenerated units raised mir to 1.43 V while A fell to 1.88 V, which leaves MP and MPC 0.45 V.
+     - serious
+     - Not fixed, for the reason of R5: a lower mir costs flicker or mirror speed. The case is kept as an own row.
+     - own row gain_error_ss_hot (ss, 85 C), pending
+   * - R7
+     - The op bench's device list for the saturation row was not extended with the change, and three core devices miss 150 mV at ss, Y = 1.3 V: MVS (84 mV, gated from mir), MGP (146 mV), and MVCC, which is a closed switch.
+     - moderate
+     - MVS is now gated from a diode of its own (MVN, fed 2 uA by MVP from the J bias) and keeps 383 mV, and MGPC is twice as wide, so MGP keeps 293 mV. The op bench reads every core device through a bench-level copy, and names the two closed switches (MSS and MVCC) and the start-up injector that it leaves out.
+     - saturation row at ss
+   * - R8
+     - The function rows judge the in-phase part of the 5 MHz gain. The magnitudes are 1.028, 1.004 and 1.047 at tt, ss and ff (phase -10.6 to -11.6 degrees), so by magnitude function_typical is missed at tt.
+     - moderate
+     - The burst measurement prints the magnitude beside the in-phase part and the phase, and own rows hold the magnitude to the function rows' limits.
+     - own rows function_magnitude_typical (pending) and function_magnitude
+   * - R9
+     - Attempt 1 of the X-port round (a pin network) cannot meet both the overshoot and the 5 MHz gain rows at either example size while L is 3.6 to 5.0 uH.
+     - moderate
+     - Confirmed with kit devices in the failure log, and no network is fitted.
+     - the failure log's sizing table; stability and function rows
+   * - R10
+     - MTRC is in triode at ff with Y = 1.05 V (-130 mV), though its comment said gm/ID 1.8 keeps it saturated.
+     - minor
+     - The comment now says where MTRC leaves saturation. The offset at ff stays at 0.32 mV.
+     - offset row at ff
+   * - R11
+     - Several figures of the change note were from scratch runs and differ from the benches by a few percent.
+     - minor
+     - The present figures are taken from the benches, in the README's results table.
+     - none needed
+
+The reviewer found no fault in the step (it settles to 0.03 % by 500 ns at every corner, and a 10 uA step rings alike), in the noise split (the device shares add up to 99.6 % of the total), in the kit trap (only the comparator's four reset switches give negative drain noise, -2.3e-24 V^2/Hz at Z against a total of 3.7e-15), or in start-up (1 ms, 10 us and 1 us ramps, IREF held off for 30 us, and a quasi-static supply sweep up and down, with no second operating point).

@@ -86,6 +86,16 @@ In an earlier run (the circuit before the degenerated mirrors) the noise bench r
 - Doubling the tail reference raised the power to 2.60 mW at tt against 2.6. The MIRC source was cut from 12.5 to 5 uA and the VBPC generator in the bias from 10 to 5 uA.
 - The pair, MTRC and MTRC2 at l=1 left the 5 MHz system gain at 1.0205 on the system bench at tt, against 1.02. At l=0.7 the inductance falls to 3.9 uH. A w=100 l=0.5 MTRC against a w=200 l=1 MP had put t 20 mV off A (3.3 mV of offset), so every device that must match MP's source-gate voltage shares its length.
 
+Offset and gain error at the slow corner when warm
+--------------------------------------------------
+
+The review of the core change ran the offset and gain benches at the slow process and 3.0 V above the locked 0 C. On the extracted core at 85 C (``signoff sim signoff/ccii.toml offset gain --corner ss --at temp=85``) the offset reads 4.24 mV against 3 and the gain error 1.75 % against 1.5, where the circuit before the change read 2.24 mV and 0.65 %. The tail ratio is -1.0 % at Y = 1.55 V, because MT comes within 8 mV of triode and t sits 14 to 19 mV below A (MTRC at l=0.7 sees a larger drain voltage than MP), and at Y = 1.05 V the raised mir (1.43 V) leaves MP and MPC only 0.45 V. Wider tail units and longer cascodes fix the offset in a plain-ngspice copy (2.95 mV) but raise the 5 MHz gain over the function_typical row. The two cases are own rows on the pending list.
+
+MVS and MGP short of their margin
+---------------------------------
+
+The saturation row's device list had not grown with the change, and MVS (84 mV, gated from the raised mir) and MGP (146 mV) were below 150 mV at ss without the row seeing it. MVS is now gated from a diode of its own, MGPC is twice as wide, and the op bench reads every core device.
+
 Fully-on switches in .noise
 ---------------------------
 

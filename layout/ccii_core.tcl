@@ -11,8 +11,10 @@ array set unit {
     bias     {sky130_fd_pr__pfet_g5v0d10v5      3.2   1    1}
     mvc      {sky130_fd_pr__nfet_05v0_nvt       4     2    1}
     mvcc     {sky130_fd_pr__nfet_g5v0d10v5      2     1    1}
-    mvs      {sky130_fd_pr__nfet_g5v0d10v5      1     4    1}
+    mvs      {sky130_fd_pr__nfet_g5v0d10v5      4     1    1}
+    mvp      {sky130_fd_pr__pfet_g5v0d10v5      0.5   1    1}
     mgp      {sky130_fd_pr__pfet_g5v0d10v5      1.6   1    1}
+    mgpc     {sky130_fd_pr__pfet_g5v0d10v5      3.2   1    1}
     mgn      {sky130_fd_pr__nfet_g5v0d10v5      0.5   3.3  1}
     msp      {sky130_fd_pr__pfet_g5v0d10v5      1     4    1}
     mss      {sky130_fd_pr__nfet_g5v0d10v5      2     1    1}
@@ -46,7 +48,8 @@ set cells {
     CRa cascode mr  tg  mirc VSS  CRb cascode mr  tg  mirc VSS
     CR2a cascode mr2 tg  mirc VSS  CR2b cascode mr2 tg  mirc VSS
     CZa cascode mz  Z   mirc VSS  CZb cascode mz  Z   mirc VSS
-    MVS  mvs  VSS  vcs  mir  VSS
+    MVS  mvs  VSS  vcs  vn   VSS
+    MVN  mvs  VSS  vn   vn   VSS
     MSS  mss  VSS  su   mir  VSS
     MSI  msi  mir  VDD  su   VSS
     MPC  paircas pc mir vc pc
@@ -69,7 +72,8 @@ set cells {
     SD1 bias VDD VDD VDD VDD   SD2 bias VDD VDD VDD VDD
     KD1 bias VDD VDD VDD VDD   KD2 bias VDD VDD VDD VDD
     MGP  mgp VDD gp   VBP  VDD
-    MGPC mgp gp  mirc VBPC VDD
+    MGPC mgpc gp mirc VBPC VDD
+    MVP  mvp VDD vn   VBP  VDD
     MSP  msp VDD su   VBP  VDD
 }
 foreach index {0 1 2 3 4 5 6 7 8 9} {
@@ -86,7 +90,7 @@ set rows {
     mirror   -   {si se sb1 sb2 sr sr2 sz}
         {ND1 MIa MEa MB1a MRa MZa MR2a MB2a MB2b MR2b MZb MRb MB1b MEb MIb ND2}
     cascode  -   {mi me mb mr mr2 mz mir}
-        {CD1 CIa CEa CB1a CRa CZa CR2a CB2a CB2b CR2b CZb CRb CB1b CEb CIb CD2 | MVS MSS MSI | MPC | MDC | MVC MVCC MGN RGN}
+        {CD1 CIa CEa CB1a CRa CZa CR2a CB2a CB2b CR2b CZb CRb CB1b CEb CIb CD2 | MVS MVN MSS MSI | MPC | MDC | MVC MVCC MGN RGN}
     tail     VDD {tg e}
         {MTRC | ( TD1 MT1 MTR MTR2 MT2 TD2 ) | MTRC2}
     pair     -   {a}
@@ -98,7 +102,7 @@ set rows {
     source   VDD {}
         {SD1 JS0 ZS0 ZS1 JS1 JS2 ZS2 ZS3 JS3 JS4 ZS4 ZS5 JS5 JS6 ZS6 ZS7 JS7 JS8 ZS8 ZS9 JS9 SD2}
     cascodej -   {jc jz}
-        {KD1 JC0 ZC0 ZC1 JC1 JC2 ZC2 ZC3 JC3 JC4 ZC4 ZC5 JC5 JC6 ZC6 ZC7 JC7 JC8 ZC8 ZC9 JC9 KD2 | MGP MGPC MSP}
+        {KD1 JC0 ZC0 ZC1 JC1 JC2 ZC2 ZC3 JC3 JC4 ZC4 ZC5 JC5 JC6 ZC6 ZC7 JC7 JC8 ZC8 ZC9 JC9 KD2 | MGP MGPC MSP MVP}
 }
 set centre 50.0
 

@@ -66,10 +66,25 @@ def test_command_line(tmp_path):
     )
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert len(lines) == 2
+    assert len(lines) == 3
     assert lines[0].startswith("gain = ")
     assert float(lines[0].split("=")[1]) == pytest.approx(0.5, rel=0.002)
-    assert lines[1].startswith("gain_phase_deg = ")
+    assert lines[1].startswith("gain_magnitude = ")
+    assert lines[2].startswith("gain_phase_deg = ")
+
+
+@pytest.mark.parametrize("phase_deg", [-30.0, 30.0])
+def test_command_line_magnitude_and_phase(tmp_path, phase_deg):
+    path = burst(tmp_path / "burst.txt", gain=0.97, phase_deg=phase_deg)
+    result = subprocess.run(
+        [sys.executable, "-m", "ccii.measure", "burst", str(path), "--start", str(START), "--stop", str(STOP)],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["gain"]) == pytest.approx(0.97 * np.cos(np.radians(30)), rel=0.002)
+    assert float(figures["gain_magnitude"]) == pytest.approx(0.97, rel=0.002)
+    assert float(figures["gain_phase_deg"]) == pytest.approx(phase_deg, abs=0.2)
 
 
 def fails(path, match, start=START, stop=STOP):
