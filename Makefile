@@ -25,11 +25,11 @@ schematic: rtl venv
 	$(RUN) signoff sim signoff/ccii.toml $(BENCHES) --schematic -j 4 --out build/schematic
 
 extracted: rtl venv layout
-	$(RUN) signoff sim signoff/ccii.toml $(BENCHES) -j 4 --out build/extracted
+	$(RUN) signoff sim signoff/ccii.toml $(BENCHES) -j 4 --out build/extracted_run
 
 # the readme's results table, from the two runs above
 results: venv
-	$(RUN) python3 -m ccii.results --rows signoff/ccii.limits.toml signoff/ccii.toml --schematic build/schematic/spec --extracted build/extracted/spec --readme README.md
+	$(RUN) python3 -m ccii.results --rows signoff/ccii.limits.toml signoff/ccii.toml --schematic build/schematic/spec --extracted build/extracted_run/spec --readme README.md
 
 # outside ci, each block's shortest bench at the crossings of the supply and temperature ranges
 crossings: rtl venv layout

@@ -104,7 +104,7 @@ The comparator's four reset switches (nfet_g5v0d10v5, fully on while the strobe 
 X-port overshoot, second round
 ------------------------------
 
-The port of the present circuit fits Zx = R0 + (sL || Rp) with R0 = 49 ohm, L = 3.9 uH and Rp of about 1.9 kohm at tt (rx bench, Zx = 49 + j24 ohm at 1 MHz and 244 + j620 ohm at 26 MHz). With the transducer's 10 pF, Z0 = 624 ohm and the damping ratio Z0/(2 Rp) + R0/(2 Z0) + Z0/(2 x 20 kohm) is 0.22, about 49 % of overshoot against the 53 % of the step bench. The row needs a damping ratio of about 0.46. Three attempts were made in the directions that the port analysis leaves open, each on the present circuit at tt, ss and ff, which are also the network's res and cap corners (typical, high and low). The table is the sizing table for the port. The figures are from plain-ngspice copies of the step, bw and noise benches, schematic. The 5 MHz gain is the real part of the small-signal i_Z over the transducer current, which reads about 0.016 above the system bench's burst figure at tt.
+On the schematic, the port of the present circuit fits Zx = R0 + (sL || Rp) with R0 = 49 ohm, L = 3.9 uH and Rp of about 1.9 kohm at tt (rx bench, Zx = 49 + j24 ohm at 1 MHz and 244 + j620 ohm at 26 MHz); the extraction raises L, see the README. With the transducer's 10 pF, Z0 = 624 ohm and the damping ratio Z0/(2 Rp) + R0/(2 Z0) + Z0/(2 x 20 kohm) is 0.22, about 49 % of overshoot against the 53 % of the step bench. The row needs a damping ratio of about 0.46. Three attempts were made in the directions that the port analysis leaves open, each on the present circuit at tt, ss and ff, which are also the network's res and cap corners (typical, high and low). The table is the sizing table for the port. The figures are from plain-ngspice copies of the step, bw and noise benches, schematic. The 5 MHz gain is the real part of the small-signal i_Z over the transducer current, which reads about 0.016 above the system bench's burst figure at tt.
 
 .. list-table::
    :header-rows: 1
@@ -162,4 +162,4 @@ The port of the present circuit fits Zx = R0 + (sL || Rp) with R0 = 49 ohm, L = 
 2. A change to the loop, a wide-swing cascoded tail: MTR and MT (w=60 l=0.5, gm/ID about 7) keep equal source-drain voltages through cascodes gated from a bias diode, so the tail diode no longer runs at the gm/ID of 1.8 that keeping MTRC saturated at ff forces on it. The inductance fell to 3.3 uH at tt, but the real part of Zx fell with it (34 ohm), the current gain rose by 1 % from the cascodes' unequal drain voltages, and the overshoot grew to 58 to 69 %. A feed-forward capacitor from B to the tail gate, tried first, loaded the tail gate and cut the bandwidth to 7 MHz.
 3. The two together. The lower real part of the faster loop leaves less damping for the network, so every figure is worse than with the network alone. The startup bench with network 1b in place on the present circuit reads 0 us at tt, ss and ff (701 to 711 uA at the end of the ramp), so a network does not stop the core from starting.
 
-No attempt meets the stability row without failing the bandwidth or the function rows, so the present circuit carries no network and the row stays open with 48 to 54 % over the corners.
+No attempt meets the stability row without failing the bandwidth or the function rows, so the present circuit carries no network and the row stays open; its figures are in the README.

@@ -27,7 +27,7 @@ The rows are listed from the bottom. Unit cells of one row have equal size and o
      - dummy, MI, ME, MB1, MR, MZ, MR2, MB2, MB2, MR2, MZ, MR, MB1, ME, MI, dummy
      - Each unit in two halves mirrored about the row centre, so every unit has its centroid there.
    * - cascode
-     - dummy, MIC, MEC, MBC1, MRC, MZC, MRC2, MBC2, the same mirrored, dummy, then MVS, MSS, MSI, MPC and MDC in wells of their own, MVC, MVCC, MGN and RGN
+     - dummy, MIC, MEC, MBC1, MRC, MZC, MRC2, MBC2, the same mirrored, dummy, then MVS, MVN, MSS, MSI, MPC and MDC in wells of their own, MVC, MVCC, MGN and RGN
      - Each cascode half directly above its mirror half.
    * - tail
      - MTRC, then dummy, MT1, MTR, MTR2, MT2, dummy, then MTRC2
@@ -45,7 +45,7 @@ The rows are listed from the bottom. Unit cells of one row have equal size and o
      - dummy, J and J_Z units in the order J Z Z J repeated five times, dummy
      - Ten units each, with both centroids at the row centre.
    * - J cascode
-     - dummy, cascodes in the order of the row below, dummy, then MGP, MGPC, MSP
+     - dummy, cascodes in the order of the row below, dummy, then MGP, MGPC, MSP, MVP
      - Each cascode directly above its unit.
 
 Dummies are full cells whose terminals and ring are all on the row's supply, so LVS drops them as shorted devices. Parallel devices are merged by LVS, so the halves, quarters and the pairs MTRC, MTRC2 compare against the schematic's instances. Every device is drawn with the schematic's length, and the wide ones are split into equal parallel parts with the schematic's total width:
@@ -81,7 +81,7 @@ Dummies are full cells whose terminals and ring are all on the row's supply, so 
    * - XRMI to XRMZ, XRGN
      - res_high_po w=1.41, l=3.6 and l=8
      - one cell each from the generator
-   * - J and J_Z units, MVC, MVCC, MVS, MGP, MGPC, MGN, MSP, MSS, MSI
+   * - J and J_Z units, MVC, MVCC, MVS, MVN, MVP, MGP, MGPC, MGN, MSP, MSS, MSI
      - as the schematic
      - one cell each, one finger
    * - RS
@@ -106,7 +106,7 @@ The nets of the X path are kept to one channel each, on tracks 0.5 um wide:
      - Terminals
    * - mir
      - mirror to cascode
-     - mirror gates from below, MIC and MPC drains, MVS and MSS gates and MSI source from above
+     - mirror gates from below, MIC and MPC drains, MSS gate and MSI source from above
    * - tg
      - cascode to tail
      - MRC and MRC2 drains from below, tail gates and MTRC and MTRC2 drains from above
@@ -177,20 +177,20 @@ One run of ``signoff run signoff/ccii_core.toml`` (signoff 1.6c) on this commit'
      - no violation in either deck
    * - lvs
      - pass
-     - circuits match uniquely, dummies dropped, area 26,324 um2
+     - circuits match uniquely, dummies dropped; the area is in the README
    * - pex
      - pass
-     - 1,571 fF of wiring capacitance
+     - the wiring capacitance is in the README
    * - core_offset (at most 3 mV)
      - met
-     - 1.35 mV at tt, 2.81 mV at ss, 0.36 mV at ff, extracted layout
+     - figures in the README
    * - faults
      - pass
      - ``tests/faults/pair_well_vdd.patch`` (pair rings tied to VDD) is caught by lvs
 
-The same testbench on the schematic (``signoff sim signoff/ccii_core.toml offset --schematic``) gave 1.22 mV at tt, 2.78 mV at ss and 0.32 mV at ff, so the layout adds at most 0.13 mV and the margin at ss belongs to the circuit.
+In an earlier run, before MVN and MVP were added, the same testbench gave 1.35, 2.81 and 0.36 mV at tt, ss and ff on the extracted layout and 1.22, 2.78 and 0.32 mV on the schematic (``signoff sim signoff/ccii_core.toml offset --schematic``), so the layout adds at most 0.13 mV and the small margin at ss belongs to the circuit.
 
-The wiring capacitance of the nets in the X path, from ``signoff extract signoff/ccii_core.toml`` on the same layout, is listed below. The capacitance to VSS is to the substrate, and the total adds the coupling to every other net.
+The wiring capacitance of the nets in the X path, from ``signoff extract signoff/ccii_core.toml`` on the layout before MVN and MVP were added (neither touches these nets), is listed below. The capacitance to VSS is to the substrate, and the total adds the coupling to every other net.
 
 .. list-table::
    :header-rows: 1
@@ -221,4 +221,4 @@ The wiring capacitance of the nets in the X path, from ``signoff extract signoff
      - 2.0
      - 2.8
 
-Most of the coupling of tg is to t and e inside MTRC and MTRC2, whose drain stripes run beside their source stripes and gates over 400 um of width. Antenna and density rules were not run on this block, and no mismatch was simulated on the extracted core. The lock check found no shared lock folder beside this checkout and compared nothing.
+Most of the coupling of tg is to t and e inside MTRC and MTRC2, whose drain stripes run beside their source stripes and gates over 400 um of width. Antenna and density rules were not run on this block, and no mismatch was simulated on the extracted core.
