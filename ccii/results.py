@@ -59,7 +59,7 @@ def read_table(path):
         if len(cells) != 8:
             raise ResultsError(f"{path}: unread line {line!r}")
         about, limit, worst, unit, where, _, _, status = cells
-        table[about] = {"limit": limit, "worst": worst, "unit": unit, "where": where, "status": status}
+        table.setdefault(about, []).append({"limit": limit, "worst": worst, "unit": unit, "where": where, "status": status})
     return table
 
 
@@ -68,7 +68,7 @@ def number(value):
 
 
 def typical(entries):
-    found = [value for where, value, _ in entries if where.split(",")[0].split()[0] == "tt"]
+    found = [value for where, value, _ in entries if corner_of(where) == "tt"]
     if not found:
         return ""
     low, high = min(found), max(found)
@@ -86,11 +86,41 @@ def limit_text(row):
     return "printed"
 
 
-def worst_text(row, table):
-    entry = table.get(row.get("about", ""))
+def corner_of(where):
+    return where.split(",")[0].split()[0]
+
+
+def signoff_limit(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']}")
+    if "max" in row:
+        parts.append(f"at most {row['max']}")
+    return ", ".join(parts) or "no limit"
+
+
+def find_entry(row, table):
+    """Rows may share a description, so the limit tells them apart."""
+    entries = table.get(row.get("about", ""), [])
+    if len(entries) > 1:
+        entries = [entry for entry in entries if entry["limit"] == signoff_limit(row)]
+    if len(entries) > 1:
+        raise ResultsError(f"row {row['name']}: {len(entries)} table lines with its description and limit")
+    return entries[0] if entries else None
+
+
+def worst_text(row, table, entries):
+    """signoff's worst figure, or for a row held at named corners only, the figures at those corners."""
+    entry = find_entry(row, table)
     if entry is None:
         return "", ""
-    return f"{entry['worst']} ({entry['where']})", entry["status"]
+    status = re.sub(r" on the (schematic|extracted core)", "", entry["status"])
+    if "corners" in row and corner_of(entry["where"]) not in row["corners"]:
+        held = [(where, value) for where, value, _ in entries if corner_of(where) in row["corners"]]
+        if not held:
+            return "", status
+        return ", ".join(f"{number(value)} ({where})" for where, value in held), status
+    return f"{entry['worst']} ({entry['where']})", status
 
 
 def build(rows, schematic, extracted):
@@ -100,8 +130,8 @@ def build(rows, schematic, extracted):
     ]
     for row in rows:
         name = row["name"]
-        schematic_worst, _ = worst_text(row, schematic["table"])
-        extracted_worst, status = worst_text(row, extracted["table"])
+        schematic_worst, _ = worst_text(row, schematic["table"], schematic["values"].get(name, []))
+        extracted_worst, status = worst_text(row, extracted["table"], extracted["values"].get(name, []))
         if name not in schematic["values"] and name not in extracted["values"]:
             status = status or "not run"
         lines.append(

@@ -28,15 +28,15 @@ def line_of(text, name):
 def test_known_table(tmp_path):
     code, text = run_main(tmp_path)
     assert code == 0
-    assert line_of(text, "rx") == "| rx | at most 100 ohm | 54.86 | 73.8 (ss) | 61.2 | 80.1 (ss) | met on the extracted core |"
-    assert line_of(text, "function") == "| function | 0.95 to 1.05 | 1.011 | 1.0391 (ff) | 1.015 | 1.044 (ff) | met on the extracted core |"
+    assert line_of(text, "rx") == "| rx | at most 100 ohm | 54.86 | 73.8 (ss) | 61.2 | 80.1 (ss) | met |"
+    assert line_of(text, "function") == "| function | 0.95 to 1.05 | 1.011 | 1.0391 (ff) | 1.015 | 1.044 (ff) | met |"
     assert text.startswith("intro\n") and text.endswith(f"{results.END}\nafter\n")
     assert "old" not in text
 
 
 def test_seeds_at_tt_give_a_range(tmp_path):
     _, text = run_main(tmp_path)
-    assert line_of(text, "trim_code") == "| trim_code | printed |  |  | 31 to 36 | 36 (tt, seed 2) | measured on the extracted core (stretch) |"
+    assert line_of(text, "trim_code") == "| trim_code | printed |  |  | 31 to 36 | 36 (tt, seed 2) | measured (stretch) |"
 
 
 def test_range_is_ordered_whatever_the_file_order(tmp_path):
@@ -73,3 +73,8 @@ def test_readme_without_markers_fails(tmp_path):
     code = results.main(["--rows", str(CASES / "rows.toml"), "--schematic", str(CASES / "schematic"),
                          "--extracted", str(CASES / "extracted"), "--readme", str(path)])
     assert code == 1
+
+
+def test_row_at_named_corners_shows_those_corners(tmp_path):
+    _, text = run_main(tmp_path)
+    assert line_of(text, "function_typical") == "| function_typical | 0.98 to 1.02 | 1.011 | 1.011 (tt) | 1.015 | 1.015 (tt) | missed |"

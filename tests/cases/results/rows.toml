@@ -18,3 +18,11 @@ figure = "trim.code"
 samples = 8
 stretch = true
 about = "trim code, printed for each seed"
+
+[[spec]]
+name = "function_typical"
+figure = "system.gain"
+min = 0.98
+max = 1.02
+corners = ["tt"]
+about = "5 MHz gain"
