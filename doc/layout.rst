@@ -177,13 +177,13 @@ One run of ``signoff run signoff/ccii_core.toml`` (signoff 1.6c) on this commit'
      - no violation in either deck
    * - lvs
      - pass
-     - circuits match uniquely, dummies dropped; the area is in the README
+     - circuits match uniquely, dummies dropped; the area is in the README's results section
    * - pex
      - pass
-     - the wiring capacitance is in the README
+     - the wiring capacitance is in the README's results section
    * - core_offset (at most 3 mV)
      - met
-     - figures in the README
+     - figures in the README's results section
    * - faults
      - pass
      - ``tests/faults/pair_well_vdd.patch`` (pair rings tied to VDD) is caught by lvs
