@@ -18,7 +18,7 @@ BLOCKS = [
 
 ROW_LINE = re.compile(
     r"row (?P<name>\w+), (?P<verdict>met|missed) on the (?P<netlist>\w+): "
-    r"(?P<value>[-+0-9.eE]+)(?: (?P<unit>[^\s(]+))? \((?P<limit>[^)]*)\) at (?P<corner>\S+)$"
+    r"(?P<value>[-+0-9.eE]+)(?: (?P<unit>[^\s(]+))? \((?P<limit>[^)]*)\) at (?P<corner>\S+)(?P<conditions>(?: \S+=\S+)*)$"
 )
 
 
@@ -80,6 +80,8 @@ def parse_run(text, bench, corner):
             if not match or match["corner"] != corner:
                 raise CrossingsError(f"unread row line {line!r}")
             verdicts[match["name"]] = {
+                # a row with conditions of its own (at = ...) runs beside the crossing, not at it
+                "aside": bool(match["conditions"]),
                 "met": match["verdict"] == "met",
                 "value": float(match["value"]),
                 "unit": match["unit"] or "",
@@ -113,6 +115,8 @@ def cell(result, row, binding):
     if "error" in result:
         return "run failed"
     verdict = result["verdicts"].get(row["name"])
+    if verdict is not None and verdict["aside"]:
+        return "own conditions"
     if verdict is None:
         figure = row["figure"].split(".", 1)[1]
         if figure in result["figures"]:
@@ -211,7 +215,7 @@ def write_table(path, corners, rows, processes, results, command, revision):
                     binding = binds(row, corner, processes)
                     fields.append(cell(result, row, binding))
                     verdict = result.get("verdicts", {}).get(row["name"])
-                    if not verdict or verdict["met"] or row.get("stretch"):
+                    if not verdict or verdict["met"] or row.get("stretch") or verdict["aside"]:
                         continue
                     line = f"``{row['name']}`` at {name}: {number(verdict['value'])} {verdict['unit']}".rstrip()
                     (misses if binding else short).append(line)

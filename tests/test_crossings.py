@@ -14,7 +14,7 @@ Not a sign-off. Schematic of ccii_bias, ccii_core; runs in build/crossings/ss_co
 def test_figures_and_verdicts():
     figures, verdicts = crossings.parse_run(RUN, "rx", "ss_cold_3v6")
     assert figures == {"rx_ohm": 38.702, "rx_real_ohm": 32.827, "rx_imag_ohm": 20.5}
-    assert verdicts["rx"] == {"met": True, "value": 38.70191, "unit": "ohm", "limit": "at most 100"}
+    assert verdicts["rx"] == {"aside": False, "met": True, "value": 38.70191, "unit": "ohm", "limit": "at most 100"}
     assert verdicts["rx_stretch"]["met"] is False
     assert verdicts["rx_real"]["value"] == -3.5
 
@@ -22,7 +22,7 @@ def test_figures_and_verdicts():
 def test_row_without_unit():
     text = "system ff_hot_3v0: gain=1.0101\nrow function, missed on the schematic: 1.0601 (at least 0.95, at most 1.05) at ff_hot_3v0\n"
     _, verdicts = crossings.parse_run(text, "system", "ff_hot_3v0")
-    assert verdicts["function"] == {"met": False, "value": 1.0601, "unit": "", "limit": "at least 0.95, at most 1.05"}
+    assert verdicts["function"] == {"aside": False, "met": False, "value": 1.0601, "unit": "", "limit": "at least 0.95, at most 1.05"}
 
 
 def test_missed_row_is_marked():
@@ -90,3 +90,19 @@ def test_table_lists_misses_and_failures(tmp_path, monkeypatch):
 def test_missing_or_garbled_output_fails(text):
     with pytest.raises(crossings.CrossingsError):
         crossings.parse_run(text, "rx", "ss_cold_3v6")
+
+
+def test_row_with_own_conditions_is_kept_aside():
+    text = (
+        "offset ss_cold_3v0: error_at_bias=0.0017, offset_mv=2.78, offset_at_bias_mv=1.7\n"
+        "offset ss_cold_3v0 temp=85.0: error_at_bias=0.0025, offset_mv=4.18, offset_at_bias_mv=2.5\n"
+        "row offset, met on the schematic: 2.78 mV (at most 3) at ss_cold_3v0\n"
+        "row offset_ss_hot, missed on the schematic: 4.18 mV (at most 3) at ss_cold_3v0 temp=85\n"
+    )
+    figures, verdicts = crossings.parse_run(text, "offset", "ss_cold_3v0")
+    assert figures["offset_mv"] == 2.78
+    assert verdicts["offset"]["aside"] is False and verdicts["offset"]["met"]
+    assert verdicts["offset_ss_hot"]["aside"] is True and not verdicts["offset_ss_hot"]["met"]
+    assert verdicts["offset_ss_hot"]["value"] == 4.18
+    row = {"name": "offset_ss_hot", "figure": "offset.offset_mv", "max": 3}
+    assert crossings.cell({"figures": figures, "verdicts": verdicts}, row, True) == "own conditions"
