@@ -93,9 +93,9 @@ def corner_of(where):
 def signoff_limit(row):
     parts = []
     if "min" in row:
-        parts.append(f"at least {row['min']}")
+        parts.append(f"at least {row['min']:g}")
     if "max" in row:
-        parts.append(f"at most {row['max']}")
+        parts.append(f"at most {row['max']:g}")
     return ", ".join(parts) or "no limit"
 
 

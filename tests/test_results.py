@@ -51,18 +51,14 @@ def test_missing_run_fails(tmp_path):
     assert "old" in text
 
 
-def test_garbled_value_fails(tmp_path):
+@pytest.mark.parametrize("name, text", [
+    ("values.csv", "row,where,value,unit,netlist\nrx,tt,sixty,ohm,extracted\n"),
+    ("table.md", "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|\n| only | three | cells |\n"),
+])
+def test_garbled_run_fails(tmp_path, name, text):
     broken = tmp_path / "broken"
     shutil.copytree(CASES / "extracted", broken)
-    (broken / "values.csv").write_text("row,where,value,unit,netlist\nrx,tt,sixty,ohm,extracted\n")
-    code, _ = run_main(tmp_path, extracted=broken)
-    assert code == 1
-
-
-def test_garbled_table_fails(tmp_path):
-    broken = tmp_path / "broken"
-    shutil.copytree(CASES / "extracted", broken)
-    (broken / "table.md").write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|\n| only | three | cells |\n")
+    (broken / name).write_text(text)
     code, _ = run_main(tmp_path, extracted=broken)
     assert code == 1
 
