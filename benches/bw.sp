@@ -43,5 +43,6 @@ let system_bw_mhz = system_bw_hz / 1e6
 let system_peaking_db = system_peak_db - system_1mhz_db
 let system_5mhz_gain = 10^(system_5mhz_db / 20)
 print bw_mhz system_bw_mhz system_peaking_db system_5mhz_gain conveyed_1mhz_db
+wrdata bw.txt conveyed_db system_db
 .endc
 .end

@@ -29,5 +29,11 @@ noise v(z, yr) itransducer lin 1 1meg 1meg
 setplot noise1
 let noise_pa = 1e12 * inoise_spectrum
 print noise_pa
+
+* spectrum for the datasheet
+noise v(z, yr) itransducer dec 10 10k 100meg
+setplot previous
+let spectrum_pa = 1e12 * inoise_spectrum
+wrdata noise.txt spectrum_pa
 .endc
 .end

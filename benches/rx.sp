@@ -41,5 +41,11 @@ ac lin 1 26meg 26meg
 let zx_26mhz_real_ohm = real(v(x))
 let zx_26mhz_imag_ohm = imag(v(x))
 print zx_26mhz_real_ohm zx_26mhz_imag_ohm
+
+* curve for the datasheet
+ac dec 20 100k 300meg
+let zx_real = real(v(x))
+let zx_imag = imag(v(x))
+wrdata zx.txt zx_real zx_imag
 .endc
 .end

@@ -33,5 +33,6 @@ meas tran peak max response from=200n to=600n
 let overshoot_pct = 100 * (peak - after) / (after - before)
 let step_ua = 1e6 * (after - before)
 print overshoot_pct step_ua
+wrdata step.txt response
 .endc
 .end

@@ -6,6 +6,8 @@ import numpy as np
 
 SAMPLES_PER_CYCLE = 256
 SMALLEST_SOURCE = 0.01
+SMALL_SIGNAL = 5e-6
+LINEAR_ERROR = 0.01
 
 
 class MeasureError(Exception):
@@ -85,6 +87,32 @@ def follower_slope(data):
     return np.sum(spread * (follower_out - follower_out.mean())) / np.sum(spread**2)
 
 
+def linear_range(data):
+    """Ends of the input current range whose large-signal gain stays within 1 % of the small-signal gain."""
+    if np.any(data[:, 0] != data[:, 2]):
+        raise MeasureError("the two time columns differ")
+    source, conveyed = data[:, 1], data[:, 3]
+    order = np.argsort(source, kind="stable")
+    source, conveyed = source[order], conveyed[order]
+    if not (source[0] < -SMALL_SIGNAL and source[-1] > SMALL_SIGNAL):
+        raise MeasureError("the sweep does not cross zero by more than the small-signal span")
+
+    small = np.abs(source) <= SMALL_SIGNAL
+    if np.count_nonzero(small) < 3:
+        raise MeasureError("too few points in the small-signal span")
+    gain, offset = np.polyfit(source[small], conveyed[small], 1)
+    if gain == 0:
+        raise MeasureError("no conveyed current")
+
+    error = np.abs(conveyed - offset - gain * source)
+    outside = (error > LINEAR_ERROR * np.abs(gain * source)) & ~small
+    below = np.flatnonzero(outside & (source < 0))
+    above = np.flatnonzero(outside & (source > 0))
+    if below.size == 0 or above.size == 0:
+        raise MeasureError("the sweep ends inside the linear range")
+    return source[below[-1] + 1], source[above[0] - 1], gain
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ccii.measure")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -95,11 +123,15 @@ def main(argv=None):
     burst.add_argument("--freq", type=float, default=5e6)
     slope = commands.add_parser("slope", help="least-squares gain of the follower, v_X against v_Y")
     slope.add_argument("file", type=Path)
+    linear = commands.add_parser("linear", help="linear range of the conveyed current, from a slow ramp")
+    linear.add_argument("file", type=Path)
     args = parser.parse_args(argv)
 
     try:
         if args.command == "burst":
             gain = burst_gain(read_wrdata(args.file), args.start, args.stop, args.freq)
+        elif args.command == "linear":
+            low, high, small_gain = linear_range(read_wrdata(args.file))
         else:
             fitted = follower_slope(read_wrdata(args.file))
     except (MeasureError, OSError, UnicodeDecodeError) as error:
@@ -109,6 +141,10 @@ def main(argv=None):
         print(f"gain = {gain.real:.6g}")
         print(f"gain_magnitude = {abs(gain):.6g}")
         print(f"gain_phase_deg = {np.degrees(np.angle(gain)):.4g}")
+    elif args.command == "linear":
+        print(f"low_ua = {1e6 * low:.4g}")
+        print(f"high_ua = {1e6 * high:.4g}")
+        print(f"small_signal_gain = {small_gain:.5g}")
     else:
         print(f"slope = {fitted:.6g}")
         print(f"gain_error_pct = {100 * abs(1 - fitted):.4g}")

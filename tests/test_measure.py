@@ -133,3 +133,53 @@ def test_partial_cycle_window(tmp_path):
 
 def test_silent_source(tmp_path):
     fails(burst(tmp_path / "burst.txt", on=(0.0, 0.3e-6)), "below 1 %")
+
+
+def ramp(path, descending=False, sweep=(-150e-6, 150e-6), gain=0.99):
+    source = np.linspace(sweep[0], sweep[1], 3001)
+    if descending:
+        source = source[::-1]
+    conveyed = gain * np.clip(source, -80e-6, None)
+    conveyed = np.where(source > 50e-6, gain * 50e-6 + 0.5 * gain * (source - 50e-6), conveyed) - 3e-6
+    time = np.arange(source.size) * 1e-8
+    np.savetxt(path, np.column_stack([time, source, time, conveyed]), fmt="%.10e")
+    return path
+
+
+@pytest.mark.parametrize("descending", [False, True])
+def test_linear_range_known_ends(tmp_path, descending):
+    low, high, gain = measure.linear_range(measure.read_wrdata(ramp(tmp_path / "linear.txt", descending)))
+
+    # clipped at -80 ua, the 1 % point is at -80 / 0.99 ua; halved slope above 50 ua, at 50 / 0.98 ua
+    assert low == pytest.approx(-80.81e-6, abs=0.15e-6)
+    assert high == pytest.approx(51.02e-6, abs=0.15e-6)
+    assert gain == pytest.approx(0.99, rel=1e-6)
+
+
+def test_linear_range_sweep_inside_range_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="inside the linear range"):
+        measure.linear_range(measure.read_wrdata(ramp(tmp_path / "linear.txt", sweep=(-60e-6, 45e-6))))
+
+
+def test_linear_range_one_sided_sweep_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="does not cross zero"):
+        measure.linear_range(measure.read_wrdata(ramp(tmp_path / "linear.txt", sweep=(1e-6, 150e-6))))
+
+
+def test_linear_range_command_prints_microamps(tmp_path):
+    result = subprocess.run(
+        [sys.executable, "-m", "ccii.measure", "linear", str(ramp(tmp_path / "linear.txt"))],
+        cwd=ROOT, capture_output=True, text=True, check=True,
+    )
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["low_ua"]) == pytest.approx(-80.8, abs=0.15)
+    assert float(figures["high_ua"]) == pytest.approx(51.0, abs=0.15)
+
+
+def test_linear_range_missing_file_fails(tmp_path):
+    result = subprocess.run(
+        [sys.executable, "-m", "ccii.measure", "linear", str(tmp_path / "none.txt")],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+    assert result.returncode != 0
+    assert "no such file" in result.stderr

@@ -1,0 +1,33 @@
+* linear range of the conveyed current, slow ramp into x
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $ROOT/analog/ccii_analog.spice
+.include $ROOT/benches/ccii_channel_idle.spice
+.param vdd=3.3 vdd18=1.8
+
+* supplies and reference
+vdd vdd 0 {vdd}
+vdd18 vdd18 0 {vdd18}
+iref vdd iref 10u
+
+* y bias and load return
+vbias bias 0 1.3
+ry bias y 100
+ryr bias yr 100
+
+* current into x
+* a 20 us ramp is quasi-static against the 60 mhz conveyor, and runs faster than a dc
+* sweep, which needs gmin stepping at every point on the extracted core
+itest 0 xs pwl(0 -200u 1u -200u 21u 200u)
+vxsense xs x 0
+
+* channel at code 32, strobe off
+xchannel vdd vdd18 0 iref y yr x z ccii_channel_idle
+cz z 0 0.5p
+
+.control
+tran 10n 21u 1u 10n
+let conveyed = -v.xchannel.vzsense#branch
+let source = i(vxsense)
+wrdata linear.txt source conveyed
+.endc
+.end
