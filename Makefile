@@ -8,7 +8,7 @@ CORNER ?= tt
 BENCH ?= op
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: main sim signoff schematic extracted results crossings tables blocks rtl layout figures test venv clean
+.PHONY: main sim signoff schematic extracted results crossings tables blocks logic rtl layout figures test venv clean
 
 main: rtl venv layout
 	$(RUN) signoff sim signoff/ccii.toml system --corner tt
@@ -37,6 +37,10 @@ crossings: rtl venv layout
 
 tables: venv
 	$(RUN) python3 -m ccii.gmid --out build/gmid
+
+# the trim logic's testbench and reset test in icarus
+logic:
+	$(PYTHON) -m ccii.logic build/logic
 
 rtl: $(VVP)
 

@@ -119,6 +119,7 @@ make test    # the project's own tests
 | `make tables` | gm/ID tables of nfet_05v0_nvt, nfet_g5v0d10v5 and pfet_g5v0d10v5 at tt into build/gmid (ngspice sweeps by `ccii/gmid.py`) |
 | `make blocks` | the DAC and comparator benches through `signoff sim` at tt without mismatch, then the comparator's delay and kickback bench and the trim logic bench in plain ngspice |
 | `make crossings` | each block's shortest bench at the crossings of the supply and temperature ranges, outside CI, into `doc/crossings.rst` |
+| `make logic` | the trim logic's self-checking testbench and its reset test in Icarus, into build/logic |
 | `make rtl` | the Icarus build of the trim logic for d_cosim |
 | `make layout` | the core layout, drawn by Magic from `layout/ccii_core.tcl` into build/layout/ccii_core.gds |
 | `make figures` | the layout picture doc/figures/ccii_core_layout.png, rendered by KLayout from that GDS |
