@@ -4,11 +4,12 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 VENV := build/venv
 VVP := build/rtl/ccii_trim_cosim.vvp
+FLOW_NETLIST := build/flow/results/sky130hd/ccii_trim/base/6_final.v
 CORNER ?= tt
 BENCH ?= op
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: main sim signoff schematic extracted results crossings tables blocks rtl layout figures test venv clean
+.PHONY: main sim signoff schematic extracted results crossings tables blocks rtl flow gates layout figures test venv clean
 
 main: rtl venv layout
 	$(RUN) signoff sim signoff/ccii.toml system --corner tt
@@ -54,6 +55,15 @@ blocks: rtl venv
 	sed 's#$$ROOT#$(CURDIR)#g' benches/ccii_trim_logic.spice > build/blocks/ccii_trim_logic.spice
 	sed 's#$$ROOT/benches/ccii_trim_logic.spice#ccii_trim_logic.spice#; s#$$ROOT#$(CURDIR)#g' benches/blocks/trim_logic.sp > build/blocks/trim_logic.sp
 	cd build/blocks && ngspice -b trim_logic.sp
+
+# stock OpenROAD flow of the trim logic, then its violations and slack at the slow and fast corners
+flow: venv
+	$(RUN) flow/run.sh
+
+# trim bench at tt on the rtl and on the routed netlist of the flow
+gates: rtl venv layout
+	test -f $(FLOW_NETLIST) || $(RUN) flow/run.sh
+	$(RUN) flow/gates.sh
 
 # core layout; magic stays at its prompt after a script error, so the GDS is checked
 layout:

@@ -99,6 +99,45 @@ The input-referred noise split at 1 MHz (schematic, per-device summary of a plai
 
 Each unit resistor adds 1.5 to 1.7 pA/rtHz of thermal noise; the kit's res_high_po has no flicker term. The comparator's four reset switches, fully on while the strobe is off, give a nan or slightly negative thermal noise in `.noise` (a kit trap); their share at Z is below 1e-9 of the total, so the figure is not read low.
 
+## Trim logic flow
+
+`flow/run.sh` takes `rtl/ccii_trim.sv` through the stock OpenROAD flow for sky130hd at a 10 MHz clock, on a 60 um by 60 um die, into build/flow. Yosys reads the SystemVerilog through its slang front end. The flow repairs timing at two corners of the 1.8 V supply, whose range is 1.62 to 1.98 V over 0 to 85 C. The kit has no Liberty at those points, so each corner takes the nearest library outside the range:
+
+| Corner | Library | Reason |
+|---|---|---|
+| slow | ss, 1.60 V, -40 C | the lowest supply at or below 1.62 V, where the registers are slower cold than hot |
+| fast | ff, 1.95 V, -40 C | the highest supply in the kit, 30 mV short of 1.98 V, which the 5 % early derate covers |
+
+The constraints are in `flow/ccii_trim.sdc`, with a derate of 0.95 early and 1.05 late on cells and wires:
+
+| Port | Constraint |
+|---|---|
+| CLK | 100 ns period, 200 ps edges, 0.25 ns setup and 0.1 ns hold uncertainty |
+| DECISION | valid 1 to 40 ns after the falling edge, since the comparator decides within 22 ns at ss |
+| PGOOD | asynchronous, its release bounded to 50 ns with no removal check, because it reaches the search only through the two-register synchronizer |
+| CODE[5:0], strobe_enable, DONE | settled 40 ns before the falling edge, 10 fF load |
+| STROBE | at most 5 ns from CLK through the gate |
+
+After the flow, OpenSTA times the final database with its extracted parasitics one library at a time, at both corners and at the same supplies at 100 C. The bench `flow` prints the routing and antenna violations, which must agree between the router's report and its count, and the worst slack over the four libraries. A missing or unread report fails the bench.
+
+| Library | Setup slack (ns) | Hold slack (ns) |
+|---|---|---|
+| ss, 1.60 V, -40 C | 3.326 | 0.781 |
+| ss, 1.60 V, 100 C | 3.581 | 0.769 |
+| ff, 1.95 V, -40 C | 4.270 | 0.197 |
+| ff, 1.95 V, 100 C | 4.300 | 0.214 |
+
+The routed block has no routing or antenna violation. The worst setup path is the strobe bound from CLK, and the worst hold path is the code[5] register's own loop. The flow's KLayout DRC and LVS of the logic's GDS are not run.
+
+`make gates` compiles the routed netlist (6_final.v) with the kit's functional cell models into a second Icarus build, and runs the trim bench at tt without mismatch, once on the RTL and once on that netlist. The routed netlist is used rather than the synthesized one because it holds the clock tree and the port and hold buffers that the flow added after synthesis. The functional models give every register 1 ns from clock to output, so DONE rises 1 ns later on the netlist. The core is extracted and the other blocks are schematics in both runs.
+
+| Logic | Code | Offset after trim (uA) | DONE after power-good (us) |
+|---|---|---|---|
+| RTL | 32 | 0.1434 | 0.8512 |
+| routed netlist | 32 | 0.1434 | 0.8522 |
+
+Code 32 is also the reset code, so the same two runs were made with two mismatch samples as well (`--samples 2`). Both trimmed sample 1 to code 34 (0.456 uA) and sample 2 to code 33 (0.977 uA).
+
 ## Commands
 
 On a fresh machine with ngspice, Icarus and `signoff` installed, these two commands do all the set-up:
@@ -120,6 +159,8 @@ make test    # the project's own tests
 | `make blocks` | the DAC and comparator benches through `signoff sim` at tt without mismatch, then the comparator's delay and kickback bench and the trim logic bench in plain ngspice |
 | `make crossings` | each block's shortest bench at the crossings of the supply and temperature ranges, outside CI, into `doc/crossings.rst` |
 | `make rtl` | the Icarus build of the trim logic for d_cosim |
+| `make flow` | the trim logic through the stock OpenROAD flow and its sign-off timing (`flow/run.sh`), as the bench `flow` runs it |
+| `make gates` | the trim bench at tt on the RTL and on the routed netlist of the flow, side by side (`flow/gates.sh`) |
 | `make layout` | the core layout, drawn by Magic from `layout/ccii_core.tcl` into build/layout/ccii_core.gds |
 | `make figures` | the layout picture doc/figures/ccii_core_layout.png, rendered by KLayout from that GDS |
 
