@@ -8,7 +8,7 @@ CORNER ?= tt
 BENCH ?= op
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: main sim signoff schematic extracted results crossings tables blocks rtl layout figures test venv clean
+.PHONY: main sim signoff schematic extracted results crossings echo tables blocks rtl layout figures test venv clean
 
 main: rtl venv layout
 	$(RUN) signoff sim signoff/ccii.toml system --corner tt
@@ -20,7 +20,7 @@ signoff: rtl venv layout
 	$(RUN) signoff run signoff/ccii.toml
 
 # every bench at every corner with its seeds, the core as its schematic and as its extraction, for the readme
-BENCHES := op offset gain rx bw noise step startup trim system comparator dac
+BENCHES := op offset gain rx bw noise step startup trim system comparator dac model
 schematic: rtl venv
 	$(RUN) signoff sim signoff/ccii.toml $(BENCHES) --schematic -j 4 --out build/schematic
 
@@ -34,6 +34,11 @@ results: venv
 # outside ci, each block's shortest bench at the crossings of the supply and temperature ranges
 crossings: rtl venv layout
 	$(RUN) python3 -m ccii.crossings
+
+# outside ci, the model fitted at tt, then a 200 us echo train through it
+echo: venv layout
+	$(RUN) signoff sim signoff/ccii.toml model --corner tt --out build/model/echo
+	$(RUN) python3 -m ccii.echo build/model/echo/spec/model/tt/model.json --plot doc/figures/echo_train.png
 
 tables: venv
 	$(RUN) python3 -m ccii.gmid --out build/gmid

@@ -99,6 +99,73 @@ The input-referred noise split at 1 MHz (schematic, per-device summary of a plai
 
 Each unit resistor adds 1.5 to 1.7 pA/rtHz of thermal noise; the kit's res_high_po has no flicker term. The comparator's four reset switches, fully on while the strobe is off, give a nan or slightly negative thermal noise in `.noise` (a kit trap); their share at Z is below 1e-9 of the total, so the figure is not read low.
 
+## Model
+
+The Python model of the channel (`ccii/model.py`) holds a few parameters fitted to the transistors at one corner:
+
+| Quantity | Model |
+|---|---|
+| X port | Z_X = R0 + (jωL ∥ Rp ∥ 1/(jωCp)) |
+| Port share of the transducer current | i_X/i_source = Z_T/(Z_T + Z_X), Z_T = 20 kohm ∥ 10 pF |
+| Conveyor | i_Z/i_X = G/(1 + jf/f_p) |
+| Follower | gain error, the magnitude of 1 - g |
+| Z offset current | I_os before trim, I_os + (code - 32) x 0.5 uA after it |
+| Trim search | 6 bits from the MSB, starting at code 32; a trial bit is cleared when (I_os + I_DAC) x R_L exceeds the comparator offset (Z above YR) |
+| Input-referred current noise | i_n = i_w sqrt(1 + f_c/f) |
+
+The command bench `model` (`ccii/model_bench.py`) fits these parameters at each corner from simulations of the idle channel at code 32, with the transducer model at X and the core extracted, and writes them to `model.json` in its run folder. It then reads that file back and compares the model with a separate ac run of the transistors on i_Z/i_X at 1 MHz, i_X sensed at the X pin (the model_agreement row). A failed simulation, a missing or non-finite result or a fit without a physical solution stops the bench with a non-zero exit. Each corner takes 37 to 46 s.
+
+| Parameter | Simulation that sets it |
+|---|---|
+| G, I_os, R_L | DC sweep of the transducer current at -10, 0 and +10 uA |
+| f_p | -3 dB point of the magnitude of i_Z/i_X against G, ac sweep from 10 MHz to 1 GHz |
+| R0, L, Rp, Cp | Z_X at 1 and 5 MHz, which the model meets exactly; the bench prints its error at 2, 3 and 4 MHz |
+| g | least-squares slope of v_X on v_Y over 1.05 to 1.55 V, 10 kohm at X |
+| comparator offset | trip point of the comparator alone by bisection, from both sides of its hysteresis |
+| i_w, f_c | `.noise` at 0.3, 0.6, 1.2, 2.4 and 4.8 MHz, fitted in relative error |
+
+Figures of the model bench (`signoff sim signoff/ccii.toml model --corner CORNER`), without mismatch. The first thirteen lines are parameters fitted to the extracted core with the other blocks as schematics, the next four are figures of the model, and the last line is the transistors.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| G | 0.99424 | 0.97559 | 0.99852 |
+| f_p (MHz) | 63.1 | 60.8 | 54.1 |
+| R0 (ohm) | 49.0 | 70.5 | 46.5 |
+| L (uH) | 4.80 | 4.48 | 6.18 |
+| Rp (ohm) | 3073 | 2523 | 3197 |
+| Cp (pF) | 2.69 | 1.91 | 2.77 |
+| Z_X fit error at 2 to 4 MHz (%) | 0.20 | 0.08 | 0.34 |
+| R_L (ohm) | 3986 | 4445 | 3537 |
+| comparator offset (mV) | 0.00 | -0.06 | 0.57 |
+| i_w (pA/rtHz) | 9.85 | 9.41 | 10.74 |
+| f_c (kHz) | 1384 | 1353 | 1288 |
+| follower gain error (%) | 0.74 | 0.80 | 0.90 |
+| I_os before trim (uA) | 0.146 | 0.920 | -0.353 |
+| magnitude of Z_X at 1 MHz (ohm) | 57.8 | 76.2 | 61.0 |
+| code, I_os after trim (uA) | 31, -0.354 | 30, -0.080 | 33, 0.147 |
+| i_n at 1 MHz (pA/rtHz) | 15.20 | 14.43 | 16.25 |
+| i_Z/i_X at 1 MHz (dB) | -0.0512 | -0.2158 | -0.0143 |
+| i_Z/i_X at 1 MHz, transistors (dB) | -0.0488 | -0.2107 | -0.0059 |
+
+The difference of the last two lines is the model_agreement figure (error_db): 0.0025, 0.0051 and 0.0084 dB. The own row offset_before_model holds the systematic I_os to -1.6 to +2.1 uA. The DAC cancels an offset from -15.5 to +16 uA, and the random part of I_os has a sigma of 2.31 uA (8 seeds at tt on the extracted core, the offset_before_trim row above), so six sigma of it leaves that window for the systematic part. The planted fault `tests/faults/jz_one_unit_short.patch` draws J_Z one unit short and moves I_os to -9.81 uA at tt, which the trim still cancels (code 51), so only this row catches it.
+
+### Echo train
+
+`make echo` fits the model at tt and runs a 200 us record through it (`ccii/echo.py`), sampled at 250 MHz. The transducer current holds 20 echoes, one every 10 us, each a 5 MHz cosine under a Gaussian envelope of 0.3 us sigma, falling from 10 uA to 0.1 uA (40 dB). The model's input-referred noise is a numpy sequence with the fixed seed 5, shaped to the fitted white floor and 1/f corner, and is added to the transducer current. The record passes through the port share and the conveyor pole, and the offset after trim is added at Z. Noise is counted in the echo band, 2.5 to 7.5 MHz.
+
+| Figure (model, tt) | Value |
+|---|---|
+| largest echo at Z | 10.38 uA |
+| smallest echo at Z | 103.8 nA |
+| noise at Z, 2.5 to 7.5 MHz | 26.0 nA rms |
+| dynamic range, largest echo over noise | 52.0 dB |
+| smallest echo over noise | 12.0 dB |
+| offset after trim | -0.354 uA |
+| error of the noiseless echoes against i_Z = i_source, over the source's rms | -18.8 dB |
+| whole error with noise and offset, over the source's rms | -4.0 dB (372 nA rms) |
+
+The linear error comes from the model's i_Z/i_source at 5 MHz, 1.037 at -6 degrees, set by the port's share of the transducer current (the system bench gives a magnitude of 1.038 on the transistors). The whole error is mostly the offset left by the trim, which the record carries as a constant. The record is shown in `doc/figures/echo_train.png`.
+
 ## Commands
 
 On a fresh machine with ngspice, Icarus and `signoff` installed, these two commands do all the set-up:
@@ -122,6 +189,7 @@ make test    # the project's own tests
 | `make rtl` | the Icarus build of the trim logic for d_cosim |
 | `make layout` | the core layout, drawn by Magic from `layout/ccii_core.tcl` into build/layout/ccii_core.gds |
 | `make figures` | the layout picture doc/figures/ccii_core_layout.png, rendered by KLayout from that GDS |
+| `make echo` | the model bench at tt into build/model/echo, then the echo-train record through the fitted model, outside CI |
 
 The project needs `signoff`, the machine's tested sign-off command, which runs every bench at the three corners of `signoff/ccii.limits.toml` (a locked copy of the specification's limits) and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands on the pending list. `.ci/run` installs what is missing, runs `make test`, draws the core layout, runs `signoff run` on each configuration in `signoff/`, prints the pending list and the wall time. `signoff/ccii.toml` judges every row on the whole channel with the core extracted (capacitance only); `signoff/ccii_core.toml` judges the drawn core alone, with DRC in KLayout and Magic, LVS, and its core_offset row. Python packages (numpy, matplotlib, pytest) are installed with pip into `build/venv`.
 
