@@ -9,7 +9,7 @@ CORNER ?= tt
 BENCH ?= op
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: main sim signoff schematic extracted results crossings echo tables blocks logic rtl flow gates layout figures test venv clean
+.PHONY: main sim signoff schematic extracted datasheet crossings echo tables blocks logic rtl flow gates layout figures test venv clean
 
 main: rtl venv layout
 	$(RUN) signoff sim signoff/ccii.toml system --corner tt
@@ -18,6 +18,8 @@ sim: rtl venv layout
 	$(RUN) signoff sim signoff/ccii.toml $(BENCH) --corner $(CORNER)
 
 signoff: rtl venv layout
+	mkdir -p build
+	git describe --always --dirty > build/signoff.commit
 	$(RUN) signoff run signoff/ccii.toml
 
 # every bench at every corner with its seeds, the core as its schematic and as its extraction, for the readme
@@ -28,9 +30,16 @@ schematic: rtl venv
 extracted: rtl venv layout
 	$(RUN) signoff sim signoff/ccii.toml $(BENCHES) -j 4 --out build/extracted_run
 
-# the readme's results table, from the two runs above
-results: venv
-	$(RUN) python3 -m ccii.results --rows signoff/ccii.limits.toml signoff/ccii.toml --schematic build/schematic/spec --extracted build/extracted_run/spec --readme README.md
+# the readme's results table, the datasheet's tables and curves and the flow's slack table, from the
+# sign-off run, the schematic run and the echo-train record
+datasheet: venv
+	test -s build/signoff.commit
+	test -s build/model/echo.commit
+	$(RUN) python3 -m ccii.datasheet --rows signoff/ccii.limits.toml signoff/ccii.toml \
+		--run build/signoff/ccii/spec --name "make signoff on commit $$(cat build/signoff.commit)" \
+		--schematic build/schematic/spec --flow build/flow/sta --echo build/model/echo/echo.txt \
+		--echo-name "make echo on commit $$(cat build/model/echo.commit)" \
+		--readme README.md --datasheet doc/datasheet.rst --logic doc/trim_logic.rst --figures doc/figures
 
 # outside ci, each block's shortest bench at the crossings of the supply and temperature ranges
 crossings: rtl venv layout
@@ -38,8 +47,12 @@ crossings: rtl venv layout
 
 # outside ci, the model fitted at tt, then a 200 us echo train through it
 echo: venv layout
+	mkdir -p build/model
+	git describe --always --dirty > build/model/echo.commit
 	$(RUN) signoff sim signoff/ccii.toml model --corner tt --out build/model/echo
-	$(RUN) python3 -m ccii.echo build/model/echo/spec/model/tt/model.json --plot doc/figures/echo_train.png
+	$(RUN) python3 -m ccii.echo build/model/echo/spec/model/tt/model.json --plot doc/figures/echo_train.png \
+		> build/model/echo/echo.txt
+	cat build/model/echo/echo.txt
 
 tables: venv
 	$(RUN) python3 -m ccii.gmid --out build/gmid

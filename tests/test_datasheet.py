@@ -107,3 +107,44 @@ def test_generated_part_is_replaced_once():
 def test_datasheet_without_marks_fails():
     with pytest.raises(datasheet.DatasheetError, match="markers"):
         datasheet.replace_part("no marks\n", "characteristics", "run", "table")
+
+
+def test_flow_table_per_library(tmp_path):
+    flows = Path(__file__).resolve().parent / "cases" / "flow"
+    for corner, source in [("slow_cold", "sta_slow"), ("slow_hot", "sta_slow"), ("fast_cold", "sta_fast"), ("fast_hot", "sta_fast")]:
+        (tmp_path / f"{corner}.log").write_text((flows / f"{source}.log").read_text())
+    lines = datasheet.flow_table(tmp_path).splitlines()
+    assert "ss, 1.60 V, -40 C" in lines[3] and "3.325" in lines[3] and "0.781" in lines[3]
+    assert "ff, 1.95 V, 100 C" in lines[6] and "4.270" in lines[6] and "0.197" in lines[6]
+
+
+def test_flow_table_missing_library_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.flow_table(tmp_path)
+
+
+def echo_log(path, skip=None):
+    printed = {"largest_echo_ua": 10.38, "smallest_echo_na": 103.8, "noise_rms_na": 26.0, "dynamic_range_db": 52.0,
+               "smallest_echo_snr_db": 12.0, "offset_after_ua": -0.354, "transfer_error_db": -18.8,
+               "error_rms_na": 372.0, "error_db": -4.0}
+    path.write_text("".join(f"{name} = {value}\n" for name, value in printed.items() if name != skip))
+    return path
+
+
+def test_echo_table_known_figures(tmp_path):
+    table = datasheet.echo_table(echo_log(tmp_path / "echo.txt"))
+    assert "52.0" in table and "-0.354" in table and "103.8" in table
+
+
+def test_echo_table_missing_figure_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="dynamic_range_db was not printed"):
+        datasheet.echo_table(echo_log(tmp_path / "echo.txt", skip="dynamic_range_db"))
+
+
+def test_model_table_gives_each_corner_its_own_column(tmp_path):
+    for offset, corner in zip((0.146, 0.920, -0.353), datasheet.CORNERS):
+        (tmp_path / "model" / corner).mkdir(parents=True)
+        printed = {name: 1.0 for name, _, _ in datasheet.MODEL_FIGURES} | {"offset_before_ua": offset}
+        (tmp_path / "model" / corner / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in printed.items()))
+    line = next(line for line in datasheet.model_table(tmp_path).splitlines() if line.startswith("I_os before"))
+    assert line.split()[-3:] == ["0.146", "0.920", "-0.353"]
