@@ -76,3 +76,18 @@ Gate-level trim
 ---------------
 
 ``make gates`` (``flow/gates.sh``) compiles the routed netlist of the flow (6_final.v) with the kit's functional cell models (``-DFUNCTIONAL -DUNIT_DELAY=#1``) into a second Icarus build, and runs the trim bench at tt, once with the RTL and once with that netlist in d_cosim, through ``signoff sim``. The routed netlist is used rather than the synthesized one because it holds the clock tree and the port and hold buffers that the flow adds after synthesis. The core is extracted and the other blocks are schematics in both runs. The functional models give every register 1 ns from clock to output, so DONE rises 1 ns later on the netlist.
+
+The nominal runs are those of ``make gates`` on commit 290184e. Code 32 is also the reset code, so the same two configurations were run with two mismatch samples as well (``signoff sim signoff/ccii.toml trim --corner tt --samples 2``, and the same on the configuration that ``make gates`` writes into build/gates), on the same commit.
+
+==============  ===============  ====  ==========================  ==========================
+Logic           Devices          Code  Offset after trim (uA)      DONE after PGOOD (us)
+==============  ===============  ====  ==========================  ==========================
+RTL             nominal          32    0.1434                      0.8512
+routed netlist  nominal          32    0.1434                      0.8522
+RTL             sample 1         34    0.4563                      0.8512
+routed netlist  sample 1         34    0.4563                      0.8522
+RTL             sample 2         33    0.9770                      0.8512
+routed netlist  sample 2         33    0.9770                      0.8522
+==============  ===============  ====  ==========================  ==========================
+
+The routed netlist trims every run to the code of the RTL, with the same offset after trim.

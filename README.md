@@ -83,7 +83,7 @@ Rows that move by more than 10 % between the schematic and the extraction:
 - offset_sigma, offset_before_trim and trim_code: the extracted devices are drawn as fingers, and each finger takes its own mismatch draw, so the same seeds give other offsets. The spread is alike (3.7 and 3.0 mV of offset sigma over 30 seeds).
 - The 5 MHz gain moves by only 0.4 % at tt, but that is half of function_typical's margin.
 
-The drawn core alone (`signoff/ccii_core.toml`, `.ci/run` on a clean clone of commit fa73b6f, SIGNOFF PASS) is DRC clean in the kit's KLayout deck and in Magic, matches its schematic in LVS, and holds its core_offset row with 1.35, 2.88 and 0.42 mV at tt, ss and ff on the extracted layout. Its area is 26,895 um2 and its extracted wiring capacitance 1,615 fF. The layout note gives its floorplan and computed source drops. The same CI run gave the channel's figures in the table above, value for value.
+The drawn core alone (`signoff/ccii_core.toml`, `.ci/run` on a clean clone of commit 04969b3, SIGNOFF PASS) is DRC clean in the kit's KLayout deck and in Magic, matches its schematic in LVS, and holds its core_offset row with 1.35, 2.88 and 0.42 mV at tt, ss and ff on the extracted layout. Its area is 26,895 um2 and its extracted wiring capacitance 1,615 fF. The layout note gives its floorplan and computed source drops.
 
 The X port is inductive, and with the transducer's 10 pF it forms a series resonance near 25 MHz: the step overshoot (stability row) stays near 50 % at every corner, and the magnitude of the 5 MHz gain exceeds the function rows' limits at tt and ff, while its in-phase part, which those rows judge, meets them. The analysis and the eight attempts made on the port are in the failure log. At the slow process and 3.0 V the offset and gain error rows fail once the die is warm (own rows offset_ss_hot and gain_error_ss_hot at 85 C); the design review gives the cause and why it is not fixed yet.
 
