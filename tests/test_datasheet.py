@@ -148,3 +148,19 @@ def test_model_table_gives_each_corner_its_own_column(tmp_path):
         (tmp_path / "model" / corner / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in printed.items()))
     line = next(line for line in datasheet.model_table(tmp_path).splitlines() if line.startswith("I_os before"))
     assert line.split()[-3:] == ["0.146", "0.920", "-0.353"]
+
+
+def test_missing_run_fails_and_writes_nothing(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text(f"{results.BEGIN}\nold\n{results.END}\n")
+    sheet = tmp_path / "datasheet.rst"
+    sheet.write_text("old sheet\n")
+    logic = tmp_path / "logic.rst"
+    logic.write_text("old logic\n")
+    code = datasheet.main(["--rows", str(CASES / "rows.toml"), "--run", str(tmp_path / "none"), "--name", "run",
+                           "--schematic", str(SPEC), "--flow", str(tmp_path), "--echo", str(tmp_path / "echo.txt"),
+                           "--echo-name", "echo", "--readme", str(readme), "--datasheet", str(sheet),
+                           "--logic", str(logic), "--figures", str(tmp_path / "figures")])
+    assert code == 1
+    assert readme.read_text() == f"{results.BEGIN}\nold\n{results.END}\n"
+    assert sheet.read_text() == "old sheet\n" and logic.read_text() == "old logic\n"
