@@ -6,6 +6,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from ccii.results import signoff_limit
+
 CONFIG = "crossings/ccii.toml"
 ROWS = ["signoff/ccii.limits.toml", "signoff/ccii.toml", CONFIG]
 BLOCKS = [
@@ -134,14 +136,11 @@ def cell(result, row, binding):
 
 
 def limit_text(row):
-    bounds = []
-    if "min" in row:
-        bounds.append(f"at least {row['min']:g}")
-    if "max" in row:
-        bounds.append(f"at most {row['max']:g}")
-    text = ", ".join(bounds) or "printed"
+    if "min" not in row and "max" not in row:
+        return "printed"
     unit = row.get("unit")
-    return f"{text} {unit}" if unit and bounds else text
+    text = signoff_limit(row)
+    return f"{text} {unit}" if unit else text
 
 
 def list_table(header, lines, widths):

@@ -113,69 +113,20 @@ wrdata agreement.txt conveyed_real conveyed_imag
 """,
 }
 
-# comparator trip point by bisection, as the comparator bench, once from each side of its hysteresis
-COMPARATOR = """\
-.param preset=-20m
-.csparam vdd={vdd}
+# the comparator's offset comes from the comparator bench itself, its corner lines left to the header
+COMPARATOR = ROOT / "benches" / "comparator.sp"
+CORNER_LINES = (".lib ", ".include ", ".param vdd=")
 
-* supplies
-vsupply vdd 0 {vdd}
-vsupply18 vdd18 0 {vdd18}
 
-* strobe from the up shifter, 100 ns period
-vstrobe strobesrc 0 pulse(0 {vdd} 30n 1n 1n 49n 100n)
-rstrobe strobesrc strobe 1k
-
-* yr return and the z node with its load
-vbias bias 0 1.3
-rinn bias inn 100
-vpreset inpsrc testsrc pulse({preset} 0 90n 1n 1n 1 2)
-vtest testsrc inn dc 0
-xrz inpsrc inp 0 sky130_fd_pr__res_high_po w=1.41 l=16.1
-cz inp 0 0.5p
-
-xdut vdd 0 inp inn strobe out ccii_comparator
-xdown vdd18 0 out decision ccii_shift_down
-cdecision decision 0 5f
-
-.save v(out)
-
-.control
-let range = 12m
-let steps = 11
-let half = vdd/2
-let trip = vector(2)
-let pass = 0
-while pass < 2
-  if pass = 1
-    alterparam preset=20m
-    reset
-  end
-  let low = -range
-  let high = range
-  let count = 0
-  while count < steps
-    let mid = (low + high)/2
-    alter vtest dc = $&mid
-    tran 0.1n 178n 0 0.5n
-    let decided = v(out)[length(v(out)) - 1]
-    if decided > half
-      let high = mid
-    else
-      let low = mid
-    end
-    let count = count + 1
-  end
-  let trip[pass] = (low + high)/2
-  let pass = pass + 1
-end
-let trip_low = trip[0]
-let trip_high = trip[1]
-echo "trip_low_v = $&trip_low"
-echo "trip_high_v = $&trip_high"
-echo "trip_range_v = $&range"
-.endc
-"""
+def comparator_body(path=COMPARATOR):
+    """The comparator bench without its title, corner lines and .end."""
+    lines = Path(path).read_text().splitlines()
+    if not lines or lines[-1].strip() != ".end":
+        raise ModelError(f"{path}: does not end with .end")
+    dropped = [line for line in lines[1:-1] if line.startswith(CORNER_LINES)]
+    if len(dropped) != len(CORNER_LINES) + 1:
+        raise ModelError(f"{path}: expected one .lib, two .include and one .param vdd= line, found {dropped}")
+    return "\n".join(line for line in lines[1:-1] if not line.startswith(CORNER_LINES)) + "\n"
 
 
 def environment():
@@ -258,7 +209,7 @@ def simulate(folder, header, netlist):
         (folder / name).unlink(missing_ok=True)
     for name, body in DECKS.items():
         ngspice(folder, name, deck(name, body, header, netlist))
-    comparator = ngspice(folder, "comparator", deck("comparator", COMPARATOR, header, netlist, channel=False))
+    comparator = ngspice(folder, "comparator", deck("comparator", comparator_body(), header, netlist, channel=False))
     return comparator
 
 
@@ -292,11 +243,8 @@ def fit(folder, comparator):
     parameters |= model_fit.port(port[low, 0], impedance[low], port[high, 0], impedance[high])
     parameters |= model_fit.noise(noise[:, 0], noise[:, 1])
 
-    trips = [echoed(comparator, name) for name in ("trip_low_v", "trip_high_v")]
-    trip_range = echoed(comparator, "trip_range_v")
-    if max(abs(trip) for trip in trips) > 0.99 * trip_range:
-        raise ModelError("comparator: the trip search hit the end of its range")
-    parameters["comparator_offset_v"] = sum(trips) / 2
+    # the bench exits non-zero when its trip search hits the end of its range
+    parameters["comparator_offset_v"] = 1e-3 * echoed(comparator, "offset_mv")
 
     inner = [index for index in range(len(port)) if index not in (low, high)]
     port_error = np.abs(model.port_impedance(port[inner, 0], parameters) / impedance[inner] - 1)

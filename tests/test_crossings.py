@@ -106,3 +106,13 @@ def test_row_with_own_conditions_is_kept_aside():
     assert verdicts["offset_ss_hot"]["value"] == 4.18
     row = {"name": "offset_ss_hot", "figure": "offset.offset_mv", "max": 3}
     assert crossings.cell({"figures": figures, "verdicts": verdicts}, row, True) == "own conditions"
+
+
+@pytest.mark.parametrize("row, text", [
+    ({"min": 0.95, "max": 1.05}, "at least 0.95, at most 1.05"),
+    ({"max": 20, "unit": "%"}, "at most 20 %"),
+    ({"min": -16.5, "unit": "uA"}, "at least -16.5 uA"),
+    ({"unit": "uA"}, "printed"),
+])
+def test_limit_text(row, text):
+    assert crossings.limit_text(row) == text

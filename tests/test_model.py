@@ -211,7 +211,7 @@ def synthetic_run(folder, p, bend_at=None):
            np.column_stack([pole_freq, np.abs(model.conveyor_transfer(pole_freq, p))]))
     noise_freq = 300e3 * 2.0 ** np.arange(5)
     wrdata(folder / "noise.txt", ["frequency", "inoise_spectrum"], np.column_stack([noise_freq, model.noise_density(noise_freq, p)]))
-    return "trip_low_v = 1.0e-3\ntrip_high_v = 0.5e-3\ntrip_range_v = 12e-3\n"
+    return "offset_mv = 7.5e-01\nhysteresis_mv = 5.0e-01\n"
 
 
 def test_fit_from_a_run(tmp_path, parameters):
@@ -238,10 +238,30 @@ def test_port_without_5mhz(tmp_path, parameters):
         model_bench.fit(tmp_path, comparator)
 
 
-def test_comparator_search_at_its_end(tmp_path, parameters):
+def test_comparator_without_its_offset(tmp_path, parameters):
     synthetic_run(tmp_path, parameters)
-    with pytest.raises(ModelError, match="end of its range"):
-        model_bench.fit(tmp_path, "trip_low_v = 11.99e-3\ntrip_high_v = 11.99e-3\ntrip_range_v = 12e-3\n")
+    with pytest.raises(ModelError, match="offset_mv: printed 0 times"):
+        model_bench.fit(tmp_path, "hysteresis_mv = 5.0e-01\n")
+
+
+def test_comparator_body_of_the_bench():
+    body = model_bench.comparator_body()
+    assert "xdut vdd 0 inp inn strobe out ccii_comparator" in body
+    assert "print offset_mv hysteresis_mv" in body
+    assert "quit 1" in body
+    for line in body.splitlines():
+        assert not line.startswith((".lib", ".include", ".param vdd="))
+    assert body.splitlines()[-1] == ".endc"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* bench\n.lib x tt\n.include a\n.include b\n.param vdd=3.3\nr1 a 0 1k\n", "does not end"),
+    ("* bench\n.lib x tt\n.include a\n.param vdd=3.3\nr1 a 0 1k\n.end\n", "expected one .lib"),
+])
+def test_comparator_body_garbled(tmp_path, text, message):
+    (tmp_path / "comparator.sp").write_text(text)
+    with pytest.raises(ModelError, match=message):
+        model_bench.comparator_body(tmp_path / "comparator.sp")
 
 
 @pytest.mark.parametrize("missing", ["dc.txt", "noise.txt"])
@@ -266,11 +286,11 @@ def test_garbled_table(tmp_path, text, message):
 
 
 def test_echoed_once():
-    assert model_bench.echoed("x\ntrip_low_v = -5.8e-06\n", "trip_low_v") == pytest.approx(-5.8e-6)
+    assert model_bench.echoed("x\noffset_mv = -2.414062500e+00\n", "offset_mv") == pytest.approx(-2.4140625)
     with pytest.raises(ModelError):
-        model_bench.echoed("x\n", "trip_low_v")
+        model_bench.echoed("x\n", "offset_mv")
     with pytest.raises(ModelError):
-        model_bench.echoed("trip_low_v = 1\ntrip_low_v = 2\n", "trip_low_v")
+        model_bench.echoed("offset_mv = 1\noffset_mv = 2\n", "offset_mv")
 
 
 @pytest.mark.parametrize("transistor_db", [-0.03, -0.07])
@@ -285,6 +305,12 @@ def test_ngspice_error_fails(tmp_path):
     deck = "* failing deck\nr1 a 0 1k\n.control\nop\nprint v(nosuchnode)\n.endc\n.end\n"
     with pytest.raises(ModelError, match="ngspice failed"):
         model_bench.ngspice(tmp_path, "failing", deck)
+
+
+def test_ngspice_quit_fails(tmp_path):
+    deck = "* deck that gives up\nr1 a 0 1k\n.control\nop\nquit 1\n.endc\n.end\n"
+    with pytest.raises(ModelError, match="exit 1"):
+        model_bench.ngspice(tmp_path, "quitting", deck)
 
 
 def test_bench_outside_signoff_fails():

@@ -45,9 +45,7 @@ module ccii_trim_tb;
         .decision (decision)
     );
 
-    // the bench keeps its own copy of the channel for the expected codes
-    real comparator_offset_mv = 0.0;
-    real step_error_ua [1:63];
+    // the expected codes are computed here from the channel's settings, not from its functions
     int  seed = 11;
 
     real boundary_comparator_mv [2] = '{0.0, 1.5};
@@ -123,11 +121,11 @@ module ccii_trim_tb;
     function automatic real dac_ua(input int level);
         dac_ua = (level - RESET_CODE) * STEP_UA;
         for (int k = 1; k <= level; k++)
-            dac_ua += step_error_ua[k];
+            dac_ua += channel.step_error_ua[k];
     endfunction
 
     function automatic real threshold_ua();
-        threshold_ua = comparator_offset_mv / LOAD_KOHM;
+        threshold_ua = channel.comparator_offset_mv / LOAD_KOHM;
     endfunction
 
     function automatic int scanned_code(input real offset_ua);
@@ -156,21 +154,19 @@ module ccii_trim_tb;
 
     // channel settings
     task automatic set_comparator(input real offset_mv);
-        comparator_offset_mv = offset_mv;
         channel.comparator_offset_mv = offset_mv;
     endtask
 
     task automatic set_step_errors(input real spread_ua);
         for (int k = 1; k <= 63; k++) begin
-            step_error_ua[k] = spread_ua * ($random(seed) % 1000) / 1000.0;
-            channel.step_error_ua[k] = step_error_ua[k];
+            channel.step_error_ua[k] = spread_ua * ($random(seed) % 1000) / 1000.0;
         end
     endtask
 
     // one search
     task automatic raise_pgood(input real offset_ua);
         channel.offset_ua = offset_ua;
-        label = $sformatf("offset %0.4f uA, comparator %0.3f mV", offset_ua, comparator_offset_mv);
+        label = $sformatf("offset %0.4f uA, comparator %0.3f mV", offset_ua, channel.comparator_offset_mv);
         @(posedge clk);
         #(rise_phases_ns[run_index % 6]);
         pgood = 1'b1;
