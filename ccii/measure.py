@@ -138,8 +138,8 @@ def main(argv=None):
         sys.exit(f"ccii.measure: {error}")
 
     if args.command == "burst":
-        print(f"gain = {gain.real:.6g}")
-        print(f"gain_magnitude = {abs(gain):.6g}")
+        print(f"gain = {abs(gain):.6g}")
+        print(f"gain_real = {gain.real:.6g}")
         print(f"gain_phase_deg = {np.degrees(np.angle(gain)):.4g}")
     elif args.command == "linear":
         print(f"low_ua = {1e6 * low:.4g}")

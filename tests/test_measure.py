@@ -69,7 +69,7 @@ def test_command_line(tmp_path):
     assert len(lines) == 3
     assert lines[0].startswith("gain = ")
     assert float(lines[0].split("=")[1]) == pytest.approx(0.5, rel=0.002)
-    assert lines[1].startswith("gain_magnitude = ")
+    assert lines[1].startswith("gain_real = ")
     assert lines[2].startswith("gain_phase_deg = ")
 
 
@@ -82,8 +82,8 @@ def test_command_line_magnitude_and_phase(tmp_path, phase_deg):
     )
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(figures["gain"]) == pytest.approx(0.97 * np.cos(np.radians(30)), rel=0.002)
-    assert float(figures["gain_magnitude"]) == pytest.approx(0.97, rel=0.002)
+    assert float(figures["gain"]) == pytest.approx(0.97, rel=0.002)
+    assert float(figures["gain_real"]) == pytest.approx(0.97 * np.cos(np.radians(30)), rel=0.002)
     assert float(figures["gain_phase_deg"]) == pytest.approx(phase_deg, abs=0.2)
 
 
