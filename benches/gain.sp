@@ -2,17 +2,8 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/analog/ccii_analog.spice
 .include $ROOT/benches/ccii_channel_idle.spice
+.include $ROOT/benches/ccii_channel_bench.spice
 .param vdd=3.3 vdd18=1.8
-
-* supplies and reference
-vdd vdd 0 {vdd}
-vdd18 vdd18 0 {vdd18}
-iref vdd iref 10u
-
-* y bias and load return
-vbias bias 0 1.3
-ry bias y 100
-ryr bias yr 100
 
 * test load
 vload load 0 1.3
