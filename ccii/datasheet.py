@@ -10,7 +10,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from ccii import flow, measure, results
+from ccii import flow, measure, model_bench, results
+from ccii.model import ModelError
 
 CORNERS = ("tt", "ss", "ff")
 COLOURS = {"tt": "tab:blue", "ss": "tab:orange", "ff": "tab:green"}
@@ -46,7 +47,11 @@ CHARACTERISTICS = [
     ("DAC current at code 63", "dac_high", "uA", BLOCK),
     ("DAC step error", "dac_step", "uA", BLOCK),
     ("Systematic Z offset before trim", "offset_before_model", "uA", "model of the extracted core"),
+    ("Systematic Z offset after the model's trim", "offset_after_model", "uA", "model of the extracted core"),
     ("Model against transistors, i_Z/i_X at 1 MHz", "model_agreement", "dB", "model and extracted core"),
+    ("Model against transistors, i_L/i_source at 5 MHz, magnitude", "model_system_magnitude", "dB",
+     "model and extracted core"),
+    ("Model against transistors, i_L/i_source at 5 MHz, phase", "model_system_phase", "deg", "model and extracted core"),
 ]
 
 # figure printed by the model bench, label, format
@@ -59,6 +64,7 @@ MODEL_FIGURES = [
     ("cp_pf", "Cp (pF)", ".2f"),
     ("port_fit_error_pct", "Z_X fit error at 2 to 4 MHz (%)", ".2f"),
     ("load_ohm", "R_L (ohm)", ".0f"),
+    ("cz_pf", "C_Z (pF)", ".3f"),
     ("comparator_offset_mv", "comparator offset (mV)", ".2f"),
     ("noise_white_pa", "i_w (pA/rtHz)", ".2f"),
     ("noise_corner_khz", "f_c (kHz)", ".0f"),
@@ -70,6 +76,12 @@ MODEL_FIGURES = [
     ("model_db", "i_Z/i_X at 1 MHz, model (dB)", ".4f"),
     ("transistor_db", "i_Z/i_X at 1 MHz, transistors (dB)", ".4f"),
     ("error_db", "model_agreement figure (dB)", ".4f"),
+    ("model_5mhz_db", "i_L/i_source at 5 MHz, model (dB)", ".3f"),
+    ("transistor_5mhz_db", "i_L/i_source at 5 MHz, transistors (dB)", ".3f"),
+    ("magnitude_error_db", "model_system_magnitude figure (dB)", ".3f"),
+    ("model_5mhz_deg", "i_L/i_source at 5 MHz, model (deg)", ".2f"),
+    ("transistor_5mhz_deg", "i_L/i_source at 5 MHz, transistors (deg)", ".2f"),
+    ("phase_error_deg", "model_system_phase figure (deg)", ".2f"),
 ]
 
 ECHO_FIGURES = [
@@ -104,22 +116,10 @@ def read_printed(log, name):
     log = Path(log)
     if not log.is_file():
         raise DatasheetError(f"{log}: no such file")
-    found = []
-    for line in log.read_text(errors="replace").splitlines():
-        match = re.fullmatch(rf"\s*{re.escape(name)}\s*=\s*(\S+)\s*", line)
-        if match:
-            found.append(match.group(1))
-    if not found:
-        raise DatasheetError(f"{log}: {name} was not printed")
-    if len(set(found)) > 1:
-        raise DatasheetError(f"{log}: {name} printed with {len(set(found))} values")
     try:
-        value = float(found[0])
-    except ValueError:
-        raise DatasheetError(f"{log}: unread value {found[0]!r} of {name}") from None
-    if not np.isfinite(value):
-        raise DatasheetError(f"{log}: {name} is {found[0]}")
-    return value
+        return model_bench.printed(log.read_text(errors="replace"), name)
+    except ModelError as error:
+        raise DatasheetError(f"{log}: {error}") from None
 
 
 def corner_values(source, values, spec):

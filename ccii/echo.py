@@ -52,7 +52,7 @@ def input_noise(count, p, rng):
 
 
 def conveyed(current, p):
-    """i_Z for a transducer current, through the port share and the conveyor's pole."""
+    """i_Z for a transducer current, through the port's share, the conveyor's pole and the Z node."""
     count = len(current)
     return np.fft.irfft(np.fft.rfft(current) * model.system_transfer(frequencies(count), p), count)
 

@@ -8,6 +8,9 @@ import numpy as np
 TRANSDUCER_OHM = 20e3
 TRANSDUCER_FARAD = 10e-12
 
+# y bias source, which also returns the z load
+SOURCE_OHM = 100
+
 # trim DAC and search
 BITS = 6
 RESET_CODE = 32
@@ -24,6 +27,7 @@ KEYS = (
     "offset_before_a",
     "comparator_offset_v",
     "load_ohm",
+    "cz_f",
     "noise_white_a",
     "noise_corner_hz",
 )
@@ -60,7 +64,7 @@ def check(parameters, where="parameters"):
     for key in ("gain", "pole_hz", "l_h", "rp_ohm", "load_ohm", "noise_white_a"):
         if parameters[key] <= 0:
             raise ModelError(f"{where}: {key} = {parameters[key]!r} must be positive")
-    for key in ("r0_ohm", "cp_f", "noise_corner_hz"):
+    for key in ("r0_ohm", "cp_f", "cz_f", "noise_corner_hz"):
         if parameters[key] < 0:
             raise ModelError(f"{where}: {key} = {parameters[key]!r} must not be negative")
     return {key: float(parameters[key]) for key in KEYS}
@@ -100,9 +104,15 @@ def conveyor_transfer(freq, p):
     return p["gain"] / (1 + 1j * np.asarray(freq, dtype=float) / p["pole_hz"])
 
 
+def z_node_transfer(freq, p):
+    """i_L / i_Z, the conveyed current divided between the load and the capacitance at Z"""
+    omega = 2 * np.pi * np.asarray(freq, dtype=float)
+    return 1 / (1 + 1j * omega * (p["load_ohm"] + SOURCE_OHM) * p["cz_f"])
+
+
 def system_transfer(freq, p):
-    """i_Z / i_source"""
-    return conveyor_transfer(freq, p) * port_transfer(freq, p)
+    """i_L / i_source"""
+    return port_transfer(freq, p) * conveyor_transfer(freq, p) * z_node_transfer(freq, p)
 
 
 def follower_gain_error(p):

@@ -13,7 +13,11 @@ ROOT = Path(__file__).resolve().parents[1]
 CHANNEL = ROOT / "benches" / "ccii_channel_idle.spice"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\n"
 NGSPICE_TIMEOUT_S = 600
-OUTPUTS = ("dc.txt", "follower.txt", "port.txt", "conveyed.txt", "noise.txt", "agreement.txt", "model.json")
+OUTPUTS = ("dc.txt", "follower.txt", "port.txt", "znode.txt", "conveyed.txt", "noise.txt", "agreement.txt", "model.json")
+
+# compared on the transistors, the conveyor alone and the channel from the transducer current to the load
+CONVEYOR_HZ = 1e6
+SYSTEM_HZ = 5e6
 
 # every analysis of the extracted core needs gmin stepping, so that warning is the one expected
 FAILURE = re.compile(r"error|fatal|abort|warning|no such vector|not available|timestep too small|singular matrix|"
@@ -77,7 +81,7 @@ dc vbias 1.05 1.55 0.05
 wrdata follower.txt v(y) v(x)
 .endc
 """,
-    # x port at 1 to 5 mhz, and the fall of i_z/i_x above 10 mhz for the pole
+    # x port and z node at 1 to 5 mhz, and the fall of i_z/i_x above 10 mhz for the pole
     "ac": TRANSDUCER + CHANNEL_AT_RESET + """
 .control
 set wr_singlescale
@@ -86,6 +90,11 @@ ac lin 5 1meg 5meg
 let zx_real = real(v(x) / i(vxsense))
 let zx_imag = imag(v(x) / i(vxsense))
 wrdata port.txt zx_real zx_imag
+""" + CURRENTS + """* the load current less the current into the core's z output charges the capacitance at z
+let yz = (i(vyrsense) - iz) / v(z)
+let yz_real = real(yz)
+let yz_imag = imag(yz)
+wrdata znode.txt yz_real yz_imag
 ac dec 40 10meg 1g
 """ + CURRENTS + """let conveyed = mag(iz / ix)
 wrdata conveyed.txt conveyed
@@ -100,15 +109,18 @@ setplot noise1
 wrdata noise.txt inoise_spectrum
 .endc
 """,
-    # the compared figure, i_z/i_x at 1 mhz on the transistors
+    # the compared figures on the transistors, i_z/i_x at 1 mhz and the load current at 5 mhz
     "agreement": TRANSDUCER + CHANNEL_AT_RESET + """
 .control
 set wr_singlescale
 set wr_vecnames
-ac lin 1 1meg 1meg
+ac lin 5 1meg 5meg
 """ + CURRENTS + """let conveyed_real = real(iz / ix)
 let conveyed_imag = imag(iz / ix)
-wrdata agreement.txt conveyed_real conveyed_imag
+* the transducer source is 1 A in ac, so the load current is the transfer from it
+let system_real = real(i(vyrsense))
+let system_imag = imag(i(vyrsense))
+wrdata agreement.txt conveyed_real conveyed_imag system_real system_imag
 .endc
 """,
 }
@@ -190,16 +202,21 @@ def table(path, names):
     return data
 
 
-def echoed(output, name):
-    found = re.findall(rf"^{name} = (\S+)\s*$", output, re.MULTILINE)
-    if len(found) != 1:
-        raise ModelError(f"{name}: printed {len(found)} times")
+def printed(text, name):
+    """The figure that a bench printed as 'name = number', the same value if printed more than once."""
+    pattern = re.compile(rf"\s*{re.escape(name)}\s*=\s*(\S+)\s*")
+    found = {match.group(1) for match in map(pattern.fullmatch, text.splitlines()) if match}
+    if not found:
+        raise ModelError(f"{name} was not printed")
+    if len(found) > 1:
+        raise ModelError(f"{name} printed with {len(found)} values")
+    field = found.pop()
     try:
-        value = float(found[0])
+        value = float(field)
     except ValueError:
-        raise ModelError(f"{name}: {found[0]!r} is not a number") from None
+        raise ModelError(f"unread value {field!r} of {name}") from None
     if not np.isfinite(value):
-        raise ModelError(f"{name}: {value}")
+        raise ModelError(f"{name} is {field}")
     return value
 
 
@@ -228,6 +245,7 @@ def fit(folder, comparator):
     port = table(folder / "port.txt", ["frequency", "zx_real", "zx_imag"])
     conveyed = table(folder / "conveyed.txt", ["frequency", "conveyed"])
     noise = table(folder / "noise.txt", ["frequency", "inoise_spectrum"])
+    node = table(folder / "znode.txt", ["frequency", "yz_real", "yz_imag"])
 
     gain = model_fit.slope(dc[:, 1], dc[:, 2])
     parameters = {
@@ -236,6 +254,7 @@ def fit(folder, comparator):
         "follower_gain": model_fit.slope(follower[:, 1], follower[:, 2]),
         "offset_before_a": dc[1, 3],
         "load_ohm": model_fit.slope(dc[:, 3], dc[:, 4]),
+        "cz_f": model_fit.capacitance(node[:, 0], node[:, 1] + 1j * node[:, 2]),
     }
 
     impedance = port[:, 1] + 1j * port[:, 2]
@@ -244,7 +263,7 @@ def fit(folder, comparator):
     parameters |= model_fit.noise(noise[:, 0], noise[:, 1])
 
     # the bench exits non-zero when its trip search hits the end of its range
-    parameters["comparator_offset_v"] = 1e-3 * echoed(comparator, "offset_mv")
+    parameters["comparator_offset_v"] = 1e-3 * printed(comparator, "offset_mv")
 
     inner = [index for index in range(len(port)) if index not in (low, high)]
     port_error = np.abs(model.port_impedance(port[inner, 0], parameters) / impedance[inner] - 1)
@@ -252,17 +271,23 @@ def fit(folder, comparator):
 
 
 def compared(folder):
-    data = table(folder / "agreement.txt", ["frequency", "conveyed_real", "conveyed_imag"])
-    if len(data) != 1 or abs(data[0, 0] - 1e6) > 1:
-        raise ModelError("agreement.txt: expected one point at 1 MHz")
-    return complex(data[0, 1], data[0, 2])
+    """i_Z/i_X at 1 MHz and i_L/i_source at 5 MHz on the transistors."""
+    data = table(folder / "agreement.txt", ["frequency", "conveyed_real", "conveyed_imag", "system_real", "system_imag"])
+    conveyor = index(data[:, 0], CONVEYOR_HZ, "agreement.txt")
+    system = index(data[:, 0], SYSTEM_HZ, "agreement.txt")
+    return complex(data[conveyor, 1], data[conveyor, 2]), complex(data[system, 3], data[system, 4])
 
 
-def figures(p, port_error, conveyed):
-    freq = 1e6
+def phase_deg(value):
+    return float(np.degrees(np.angle(value)))
+
+
+def figures(p, port_error, conveyed, system):
+    freq = CONVEYOR_HZ
     model_db = float(model.db(model.conveyor_transfer(freq, p)))
     model_system_db = float(model.db(model.system_transfer(freq, p)))
     transistor_db = float(model.db(conveyed))
+    model_system = model.system_transfer(SYSTEM_HZ, p)
     offset = p["offset_before_a"]
     return {
         # fitted parameters
@@ -274,6 +299,7 @@ def figures(p, port_error, conveyed):
         "cp_pf": p["cp_f"] * 1e12,
         "port_fit_error_pct": 100 * port_error,
         "load_ohm": p["load_ohm"],
+        "cz_pf": p["cz_f"] * 1e12,
         "comparator_offset_mv": 1e3 * p["comparator_offset_v"],
         "noise_white_pa": p["noise_white_a"] * 1e12,
         "noise_corner_khz": p["noise_corner_hz"] / 1e3,
@@ -289,6 +315,13 @@ def figures(p, port_error, conveyed):
         # transistors at 1 mhz against the model
         "transistor_db": transistor_db,
         "error_db": abs(model_db - transistor_db),
+        # transistors at 5 mhz against the model, from the transducer current to the load
+        "model_5mhz_db": float(model.db(model_system)),
+        "model_5mhz_deg": phase_deg(model_system),
+        "transistor_5mhz_db": float(model.db(system)),
+        "transistor_5mhz_deg": phase_deg(system),
+        "magnitude_error_db": float(abs(model.db(model_system) - model.db(system))),
+        "phase_error_deg": abs(phase_deg(model_system / system)),
     }
 
 
@@ -300,7 +333,7 @@ def main():
         path = folder / "model.json"
         model.save(path, fitted)
         parameters = model.load(path)
-        results = figures(parameters, port_error, compared(folder))
+        results = figures(parameters, port_error, *compared(folder))
     except (ModelError, OSError) as error:
         sys.exit(f"ccii.model_bench: {error}")
 

@@ -56,6 +56,20 @@ def port(freq_low, z_low, freq_high, z_high):
     return {"r0_ohm": float(r0), "l_h": float(1 / inverse_l), "rp_ohm": float(rp), "cp_f": float(cp)}
 
 
+def capacitance(freq, admittance):
+    """Least-squares C of a node admittance G + jwC, from its imaginary part."""
+    freq = np.asarray(freq, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    finite("capacitance", freq, admittance)
+    if len(freq) < 1 or len(freq) != len(admittance) or np.any(freq <= 0):
+        raise ModelError("capacitance: needs one or more positive frequencies in pairs")
+    omega = 2 * np.pi * freq
+    farad = np.sum(omega * admittance.imag) / np.sum(omega**2)
+    if farad <= 0:
+        raise ModelError(f"capacitance: {farad:.3g} F is not a capacitance")
+    return float(farad)
+
+
 def pole(freq, magnitude, gain):
     """Single pole at the -3 dB point of |i_Z/i_X| against the low-frequency gain."""
     freq = np.asarray(freq, dtype=float)

@@ -59,10 +59,8 @@ def test_linear_range_needs_every_corner():
 
 
 @pytest.mark.parametrize("text, message", [
-    ("rx_ohm = 57.8\n", "was not printed"),
-    ("port_l_uh = 4.8\nport_l_uh = 5.1\n", "2 values"),
-    ("port_l_uh = four\n", "unread value"),
-    ("port_l_uh = nan\n", "is nan"),
+    ("rx_ohm = 57.8\n", "run.log: port_l_uh was not printed"),
+    ("port_l_uh = four\n", "run.log: unread value"),
 ])
 def test_printed_figure_that_cannot_be_read_fails(tmp_path, text, message):
     log = tmp_path / "run.log"

@@ -21,6 +21,7 @@ IDEAL = {
     "offset_before_a": 0.0,
     "comparator_offset_v": 0.0,
     "load_ohm": 4000.0,
+    "cz_f": 0.0,
     "noise_white_a": 1e-18,
     "noise_corner_hz": 0.0,
 }
@@ -39,6 +40,13 @@ def test_half_gain():
     results = echo.figures(echo.record({**IDEAL, "gain": 0.5}))
     assert results["largest_echo_ua"] == pytest.approx(5.0, rel=5e-3)
     assert results["transfer_error_db"] == pytest.approx(-6.02, abs=0.01)
+
+
+def test_z_node_pole_at_the_echo_frequency():
+    # 3900 ohm and the 100 ohm source with 7.96 pF put the z node's pole at 5 MHz
+    p = {**IDEAL, "load_ohm": 3900.0, "cz_f": 1 / (2 * np.pi * 4000 * 5e6)}
+    results = echo.figures(echo.record(p))
+    assert results["largest_echo_ua"] == pytest.approx(10.0 / np.sqrt(2), rel=0.01)
 
 
 @pytest.mark.parametrize("order", [1, -1])

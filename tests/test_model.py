@@ -56,9 +56,23 @@ def test_pole_is_3db_down(parameters):
     assert np.degrees(np.angle(at_pole)) == pytest.approx(-45.0)
 
 
-def test_system_is_port_times_conveyor(parameters):
+def test_z_node_pole_counts_the_source(parameters):
+    # 3900 ohm of load and the 100 ohm source put the pole of 1/(2 pi 4 kohm 7.96 pF) at 5 MHz
+    p = with_values(parameters, load_ohm=3900.0, cz_f=1 / (2 * np.pi * 4000 * 5e6))
+    assert model.z_node_transfer(5e6, p) == pytest.approx(0.5 - 0.5j, rel=1e-9)
+    assert model.z_node_transfer(0.0, p) == pytest.approx(1.0)
+
+
+def test_z_node_at_5mhz(parameters):
+    # 4086 ohm and 0.666 pF, the tt figures, lag by 4.9 degrees
+    assert np.degrees(np.angle(model.z_node_transfer(5e6, parameters))) == pytest.approx(-4.88, abs=0.01)
+    assert model.z_node_transfer(5e6, with_values(parameters, cz_f=0.0)) == 1.0
+
+
+def test_system_is_port_times_conveyor_times_z_node(parameters):
     freq = np.array([1e6, 5e6])
-    expected = model.port_transfer(freq, parameters) * model.conveyor_transfer(freq, parameters)
+    expected = (model.port_transfer(freq, parameters) * model.conveyor_transfer(freq, parameters)
+                * model.z_node_transfer(freq, parameters))
     assert model.system_transfer(freq, parameters) == pytest.approx(expected)
 
     # the transducer's 10 pF takes a share of the current at 5 MHz, and the port's inductance gives some back
@@ -119,7 +133,8 @@ def test_bad_parameter_file(name, message):
         model.load(CASES / name)
 
 
-@pytest.mark.parametrize("key, value", [("pole_hz", -63e6), ("gain", True), ("load_ohm", "4k"), ("extra", 1.0)])
+@pytest.mark.parametrize("key, value", [("pole_hz", -63e6), ("gain", True), ("load_ohm", "4k"), ("cz_f", -0.6e-12),
+                                        ("extra", 1.0)])
 def test_bad_parameter(tmp_path, parameters, key, value):
     (tmp_path / "model.json").write_text(json.dumps({**parameters, key: value}))
     with pytest.raises(ModelError, match=key):
@@ -150,6 +165,25 @@ def test_port_fit(parameters):
 def test_port_fit_capacitive():
     with pytest.raises(ModelError):
         model_fit.port(1e6, 49 - 30j, 5e6, 50 - 6j)
+
+
+def test_capacitance_fit():
+    freq = np.arange(1, 6) * 1e6
+    admittance = 2e-6 + 2j * np.pi * freq * 0.666e-12
+    assert model_fit.capacitance(freq, admittance) == pytest.approx(0.666e-12, rel=1e-9)
+    assert model_fit.capacitance(freq[:1], admittance[:1]) == pytest.approx(0.666e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("freq, admittance", [
+    ([1e6, 2e6], [1e-6 - 4e-6j, 1e-6 - 8e-6j]),
+    ([1e6, 2e6], [1e-6 + 4e-6j, np.nan]),
+    ([1e6, 2e6], [1e-6 + 4e-6j]),
+    ([], []),
+    ([0.0], [4e-6j]),
+])
+def test_capacitance_fit_garbled(freq, admittance):
+    with pytest.raises(ModelError, match="capacitance"):
+        model_fit.capacitance(freq, admittance)
 
 
 def test_pole_fit(parameters):
@@ -211,6 +245,8 @@ def synthetic_run(folder, p, bend_at=None):
            np.column_stack([pole_freq, np.abs(model.conveyor_transfer(pole_freq, p))]))
     noise_freq = 300e3 * 2.0 ** np.arange(5)
     wrdata(folder / "noise.txt", ["frequency", "inoise_spectrum"], np.column_stack([noise_freq, model.noise_density(noise_freq, p)]))
+    node = 2e-6 + 2j * np.pi * port_freq * p["cz_f"]
+    wrdata(folder / "znode.txt", ["frequency", "yz_real", "yz_imag"], np.column_stack([port_freq, node.real, node.imag]))
     return "offset_mv = 7.5e-01\nhysteresis_mv = 5.0e-01\n"
 
 
@@ -240,7 +276,7 @@ def test_port_without_5mhz(tmp_path, parameters):
 
 def test_comparator_without_its_offset(tmp_path, parameters):
     synthetic_run(tmp_path, parameters)
-    with pytest.raises(ModelError, match="offset_mv: printed 0 times"):
+    with pytest.raises(ModelError, match="offset_mv was not printed"):
         model_bench.fit(tmp_path, "hysteresis_mv = 5.0e-01\n")
 
 
@@ -264,7 +300,7 @@ def test_comparator_body_garbled(tmp_path, text, message):
         model_bench.comparator_body(tmp_path / "comparator.sp")
 
 
-@pytest.mark.parametrize("missing", ["dc.txt", "noise.txt"])
+@pytest.mark.parametrize("missing", ["dc.txt", "noise.txt", "znode.txt"])
 def test_fit_without_a_file(tmp_path, parameters, missing):
     comparator = synthetic_run(tmp_path, parameters)
     (tmp_path / missing).unlink()
@@ -285,20 +321,76 @@ def test_garbled_table(tmp_path, text, message):
         model_bench.table(tmp_path / "conveyed.txt", ["frequency", "conveyed"])
 
 
-def test_echoed_once():
-    assert model_bench.echoed("x\noffset_mv = -2.414062500e+00\n", "offset_mv") == pytest.approx(-2.4140625)
-    with pytest.raises(ModelError):
-        model_bench.echoed("x\n", "offset_mv")
-    with pytest.raises(ModelError):
-        model_bench.echoed("offset_mv = 1\noffset_mv = 2\n", "offset_mv")
+# printed figures
 
+def test_printed_figure():
+    assert model_bench.printed("x\noffset_mv = -2.414062500e+00\n", "offset_mv") == pytest.approx(-2.4140625)
+    assert model_bench.printed("  port_l_uh=4.8 \nport_l_uh = 4.8\n", "port_l_uh") == pytest.approx(4.8)
+    assert model_bench.printed("port_l_uh2 = 9\nport_l_uh = 4.8\n", "port_l_uh") == pytest.approx(4.8)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("rx_ohm = 57.8\n", "was not printed"),
+    ("", "was not printed"),
+    ("port_l_uh = 4.8\nport_l_uh = 5.1\n", "2 values"),
+    ("port_l_uh = four\n", "unread value"),
+    ("port_l_uh = 4.8 5.1\n", "was not printed"),
+    ("port_l_uh = nan\n", "is nan"),
+])
+def test_printed_figure_that_cannot_be_read_fails(text, message):
+    with pytest.raises(ModelError, match=message):
+        model_bench.printed(text, "port_l_uh")
+
+
+# compared figures
 
 @pytest.mark.parametrize("transistor_db", [-0.03, -0.07])
 def test_error_either_side(parameters, transistor_db):
     p = with_values(parameters, gain=10 ** (-0.05 / 20), pole_hz=1e12)
-    results = model_bench.figures(p, 0.0, 10 ** (transistor_db / 20) * np.exp(-0.02j))
+    system = model.system_transfer(5e6, p)
+    results = model_bench.figures(p, 0.0, 10 ** (transistor_db / 20) * np.exp(-0.02j), system)
     assert results["model_db"] == pytest.approx(-0.05, abs=1e-9)
     assert results["error_db"] == pytest.approx(0.02, abs=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_5mhz_errors_either_side(parameters, sign):
+    system = model.system_transfer(5e6, parameters)
+    transistors = system * 10 ** (sign * 0.05 / 20) * np.exp(sign * 1j * np.radians(1.2))
+    results = model_bench.figures(parameters, 0.0, 1.0, transistors)
+    assert results["magnitude_error_db"] == pytest.approx(0.05, abs=1e-9)
+    assert results["phase_error_deg"] == pytest.approx(1.2, abs=1e-9)
+    assert results["transistor_5mhz_deg"] - results["model_5mhz_deg"] == pytest.approx(sign * 1.2, abs=1e-9)
+
+
+def test_5mhz_figures_of_the_model(parameters):
+    results = model_bench.figures(parameters, 0.0, 1.0, model.system_transfer(5e6, parameters))
+    assert results["model_5mhz_deg"] == pytest.approx(-10.94, abs=0.02)
+    assert results["model_5mhz_db"] == pytest.approx(0.29, abs=0.01)
+    assert results["cz_pf"] == pytest.approx(0.666)
+    assert results["magnitude_error_db"] == pytest.approx(0.0, abs=1e-12)
+    assert results["phase_error_deg"] == pytest.approx(0.0, abs=1e-12)
+
+
+def agreement(folder, freq, system):
+    conveyed = np.full(len(freq), 0.994 - 0.02j)
+    wrdata(folder / "agreement.txt", ["frequency", "conveyed_real", "conveyed_imag", "system_real", "system_imag"],
+           np.column_stack([freq, conveyed.real, conveyed.imag, system.real, system.imag]))
+
+
+def test_compared_points(tmp_path):
+    freq = np.arange(1, 6) * 1e6
+    agreement(tmp_path, freq, 1.0 + 0.01j * np.arange(1, 6))
+    conveyed, system = model_bench.compared(tmp_path)
+    assert conveyed == pytest.approx(0.994 - 0.02j)
+    assert system == pytest.approx(1.0 + 0.05j)
+
+
+def test_compared_without_5mhz(tmp_path):
+    freq = np.arange(1, 5) * 1e6
+    agreement(tmp_path, freq, np.ones(4, dtype=complex))
+    with pytest.raises(ModelError, match="no point at 5e"):
+        model_bench.compared(tmp_path)
 
 
 def test_ngspice_error_fails(tmp_path):
