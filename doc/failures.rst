@@ -163,3 +163,41 @@ On the schematic, the port of the present circuit fits Zx = R0 + (sL || Rp) with
 3. The two together. The lower real part of the faster loop leaves less damping for the network, so every figure is worse than with the network alone. The startup bench with network 1b in place on the present circuit reads 0 us at tt, ss and ff (701 to 711 uA at the end of the ramp), so a network does not stop the core from starting.
 
 No attempt meets the stability row without failing the bandwidth or the function rows, so the present circuit carries no network and the row stays open; its figures are in the README.
+
+DAC full scale outside its rows
+-------------------------------
+
+The dac bench (``signoff sim signoff/ccii.toml dac --corner C -j 3``, schematic, 8 seeds) read code 0 from -16.22 to -14.91 uA and code 63 from 14.35 to 15.96 uA at tt, with sigmas of 0.44 and 0.47 uA, and -14.76 and 14.18 uA at worst at ss, against -16.5 to -15.5 and 15.0 to 16.0 uA. The DAC's 8 uA reference was a copy of the bias diode XMR0 (w=4 l=2) by XMS4 (w=3.2 l=2), which scales all 31.5 uA of sources and the 16 uA sink together. In operating-point copies of the bench over the same seeds this copy had 2.2 % of sigma (gm/ID 6), and the two-unit sink input (w=1.2 l=4) added 1.7 % on the sink. A systematic error took part of the window at ss. Without mismatch (``--samples 0``) the bench read -15.86 and 15.35 uA there, because XMS4 differed from XMR0 in width and drain voltage and its copy came out 1 % low.
+
+Two attempts were made. Their sigmas are from operating-point copies of the bench at codes 0 and 63 in plain ngspice over seeds 1 to 40 at tt (schematic), which give the same currents as the bench's slots.
+
+1. The n0 mirror of the bias was rebuilt from one unit, w=4.8 l=12 at 2 uA (five for XMR0, five for XMS1, four for XMS4), and the sink input and sink units became w=3.6 l=12 at 2 uA. The sigma fell to 0.145 uA at code 0 and 0.155 uA at code 63. The reference copy was then within 0.4 % and the sink input within 0.5 %, and the largest part left was the 4 uA sink copy against the pMOS reference diode (0.7 %).
+2. In addition, every pMOS unit of the DAC (reference diode, sources, sink copy and cascode gate) went from two w=1.6 l=4 devices in series to two w=1.6 l=8, which doubles its area and lowers its gm/ID from 4.9 to 3.3. The sigma is 0.10 uA at both codes over the same 40 seeds. A unit of two l=12 devices would leave XMS4C 34 mV of margin at ss, against 168 mV with l=8.
+
+The second attempt is the present circuit. Its dac bench figures (schematic) are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0, 8 seeds (uA)
+     - Code 63, 8 seeds (uA)
+     - Worst step error (uA)
+     - Codes 0 and 63 without mismatch (uA)
+   * - tt
+     - -16.12 to -15.84
+     - 15.46 to 15.60
+     - 0.086
+     - -16.02 and 15.51
+   * - ss
+     - -16.09 to -15.78
+     - 15.41 to 15.55
+     - 0.090
+     - -15.98 and 15.47
+   * - ff
+     - -16.14 to -15.89
+     - 15.50 to 15.63
+     - 0.078
+     - -16.05 and 15.55
+
+The J bias is now made of the same units as the diode and carries 9.99 uA at each corner, where the w=4 l=2 copy gave 9.94 to 9.96 uA. The whole channel (extracted core) therefore runs slightly closer to its design current. At tt the supply power rose from 2.565 to 2.574 mW (system bench) and the noise fell from 15.25 to 15.19 pA/rtHz (noise bench), with the DAC's part at Z falling from 3.7 to 3.4 pA/rtHz (per-device summary of a plain-ngspice copy). At ss the op bench's saturation margin fell from 162.3 to 157.4 mV, on MJS, because VBPC rose by 5 mV. The trim bench at tt (``signoff sim signoff/ccii.toml noise trim --corner tt -j 3``) reads at most 0.93 uA after trim. The added instances change the mismatch draws of every later device, so the 8 seeds' offset before trim now spreads with a sigma of 3.46 uA instead of 2.31 uA. Over 24 seeds (``--samples 24``) it is 2.99 uA, against 2.82 uA for the circuit before the change, so the spread itself has not grown.

@@ -96,9 +96,9 @@ The input-referred noise split at 1 MHz (schematic, per-device summary of a plai
 | MB1 and MB2, each | 4.9 | 4.5 | 5.2 |
 | MZ | 4.8 | 4.6 | 5.1 |
 | MT1, MT2, MTR and MTR2, each | 2.9 | 2.7 to 2.8 | 3.0 |
-| DAC sink inputs, each | 1.9 | 1.9 | 1.9 |
+| DAC sink inputs, each | 1.8 | 1.8 | 1.8 |
 | each J and J_Z unit | 0.9 | 0.9 | 0.9 |
-| total | 15.4 | 14.6 | 16.3 |
+| total | 15.3 | 14.6 | 16.3 |
 
 Each unit resistor adds 1.5 to 1.7 pA/rtHz of thermal noise; the kit's res_high_po has no flicker term. The comparator's four reset switches, fully on while the strobe is off, give a nan or slightly negative thermal noise in `.noise` (a kit trap); their share at Z is below 1e-9 of the total, so the figure is not read low.
 
