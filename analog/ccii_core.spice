@@ -46,31 +46,31 @@ XMFC VDD h f VSS sky130_fd_pr__nfet_05v0_nvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 p
 XMFCB VDD h f VSS sky130_fd_pr__nfet_05v0_nvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
 
 * mirror units
-* each unit is w=10 l=1 over its own 1.1 kohm res_high_po, so its flicker is divided by 1 + gm r
-* and its pole stays near that of the undegenerated w=20 unit; the cascodes are wide for the room at e and b
+* each unit is w=15 l=1 over its own 1.1 kohm res_high_po, so its flicker is divided by 1 + gm r;
+* w=15 lowers mir enough that mpc keeps its margin at y = 1.05 v, ss, 3.0 v, 85 c
 XMIC mir mirc mi VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
-XMI mi mir si VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ gm/id 4.2 at 100u
+XMI mi mir si VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ gm/id 5 at 100u
 XRMI si VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.6 $ 0.11 V at 100u, w=1.41 for 0.6 % matching
 XMEC e mirc me VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
-XME me mir se VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XME me mir se VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XRME se VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.6
 XMBC1 b mirc mb VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
-XMB1 mb mir sb1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMB1 mb mir sb1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XRMB1 sb1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.6
 XMBC2 b mirc mb VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
-XMB2 mb mir sb2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMB2 mb mir sb2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XRMB2 sb2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.6
 XMZC Z mirc mz VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
-XMZ mz mir sz VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ i_z, matched to mi in the unit row
+XMZ mz mir sz VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ i_z, matched to mi in the unit row
 XRMZ sz VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.6
 
 * tail reference at the full tail current
 * two units into a 1:1 tail, so the flicker of mr reaches z once and not twice over
 XMRC tg mirc mr VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
-XMR mr mir sr VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMR mr mir sr VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XRMR sr VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.6
 XMRC2 tg mirc mr2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
-XMR2 mr2 mir sr2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMR2 mr2 mir sr2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XRMR2 sr2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.6
 
 * tracking tail, 2i into a
@@ -107,12 +107,45 @@ XMJZC9 Z VBPC jz VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7
 XMGP gp VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ 5u from the j bias
 XMGPC mirc VBPC gp VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0 $ wider than mgp, so mgp keeps 0.15 V at ss
 XMGN mirc mirc sgn VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=3.3 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ weak diode, mirc about 0.45 V above the unit gates
-XRGN sgn VSS VSS sky130_fd_pr__res_high_po w=1.41 l=8 $ same material as the unit resistors, so mirc follows their drop over the res corners
+XRGN sgn VSS VSS sky130_fd_pr__res_high_po w=1.41 l=8 $ about 10 mv at 5u, far below the 110 mv of a unit, so mirc does not track the unit drop
 
 * start-up
 XMSP su VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1u pull-up
 XMSS su mir VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds su low once mi conducts
 XMSI VDD su mir VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ feeds mi from the zero-current state, off by 1.4 V once running
+
+* x port damping
+* ca bypasses mn and md into a, cb to b offsets the inductance that ca adds,
+* and the lead capacitors speed up the e and b sinks only; on the tail units they cut the damping.
+* bottom plates (the second pin, metal 3) on x', where the transducer's 10 pf already sits
+XCA1 a xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCA2 a xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCA3 a xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCA4 a xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCA5 a xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB1 b xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB2 b xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB3 b xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB4 b xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB5 b xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB6 b xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB7 b xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB8 b xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB9 b xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB10 b xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB11 b xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB12 b xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB13 b xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB14 b xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB15 b xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB16 b xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB17 b xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB18 b xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB19 b xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB20 b xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCLE se VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=38 $ 2.3 pf across the 1.1 kohm, a zero near 65 mhz
+XCLB1 sb1 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=38
+XCLB2 sb2 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=38
 
 * x pin
 XRS X xi sky130_fd_pr__res_generic_po w=2 l=1.25 $ about 30 ohm, the positive floor of r_x

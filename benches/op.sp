@@ -59,22 +59,22 @@ xprobe_mpc xchannel.xcore.mir xchannel.xcore.vc xchannel.xcore.pc xchannel.xcore
 xprobe_mdc xchannel.xcore.b xchannel.xcore.vc xchannel.xcore.dc xchannel.xcore.dc probe_p5 w=90 l=0.7
 xprobe_mjs xchannel.xcore.jc xchannel.vbp vdd vdd probe_p5 w=3.2 l=1
 xprobe_mjc xchannel.xcore.h xchannel.vbpc xchannel.xcore.jc vdd probe_p5 w=3.2 l=1
-xprobe_mi xchannel.xcore.mi xchannel.xcore.mir xchannel.xcore.si 0 probe_n5 w=10 l=1
+xprobe_mi xchannel.xcore.mi xchannel.xcore.mir xchannel.xcore.si 0 probe_n5 w=15 l=1
 xprobe_mic xchannel.xcore.mir xchannel.xcore.mirc xchannel.xcore.mi 0 probe_n5 w=40 l=0.5
-xprobe_me xchannel.xcore.me xchannel.xcore.mir xchannel.xcore.se 0 probe_n5 w=10 l=1
+xprobe_me xchannel.xcore.me xchannel.xcore.mir xchannel.xcore.se 0 probe_n5 w=15 l=1
 xprobe_mec xchannel.xcore.e xchannel.xcore.mirc xchannel.xcore.me 0 probe_n5 w=40 l=0.5
-xprobe_mb xchannel.xcore.mb xchannel.xcore.mir xchannel.xcore.sb1 0 probe_n5 w=10 l=1
+xprobe_mb xchannel.xcore.mb xchannel.xcore.mir xchannel.xcore.sb1 0 probe_n5 w=15 l=1
 xprobe_mbc xchannel.xcore.b xchannel.xcore.mirc xchannel.xcore.mb 0 probe_n5 w=40 l=0.5
-xprobe_mr xchannel.xcore.mr xchannel.xcore.mir xchannel.xcore.sr 0 probe_n5 w=10 l=1
+xprobe_mr xchannel.xcore.mr xchannel.xcore.mir xchannel.xcore.sr 0 probe_n5 w=15 l=1
 xprobe_mrc xchannel.xcore.tg xchannel.xcore.mirc xchannel.xcore.mr 0 probe_n5 w=40 l=0.5
-xprobe_mz xchannel.xcore.mz xchannel.xcore.mir xchannel.xcore.sz 0 probe_n5 w=10 l=1
+xprobe_mz xchannel.xcore.mz xchannel.xcore.mir xchannel.xcore.sz 0 probe_n5 w=15 l=1
 xprobe_mzc xchannel.zout xchannel.xcore.mirc xchannel.xcore.mz 0 probe_n5 w=40 l=0.5
 xprobe_mtr xchannel.xcore.t xchannel.xcore.tg vdd vdd probe_p5 w=6.5 l=1
 xprobe_mtrc xchannel.xcore.tg xchannel.xcore.e xchannel.xcore.t xchannel.xcore.t probe_p5 w=200 l=0.7
 xprobe_mt xchannel.xcore.a xchannel.xcore.tg vdd vdd probe_p5 w=6.5 l=1
 xprobe_mjzs xchannel.xcore.jz xchannel.vbp vdd vdd probe_p5 w=3.2 l=1
 xprobe_mjzc xchannel.zout xchannel.vbpc xchannel.xcore.jz vdd probe_p5 w=3.2 l=1
-xprobe_mr2 xchannel.xcore.mr2 xchannel.xcore.mir xchannel.xcore.sr2 0 probe_n5 w=10 l=1
+xprobe_mr2 xchannel.xcore.mr2 xchannel.xcore.mir xchannel.xcore.sr2 0 probe_n5 w=15 l=1
 xprobe_mrc2 xchannel.xcore.tg xchannel.xcore.mirc xchannel.xcore.mr2 0 probe_n5 w=40 l=0.5
 xprobe_mtr2 xchannel.xcore.t xchannel.xcore.tg vdd vdd probe_p5 w=6.5 l=1
 xprobe_mtrc2 xchannel.xcore.tg xchannel.xcore.e xchannel.xcore.t xchannel.xcore.t probe_p5 w=200 l=0.7
@@ -87,49 +87,65 @@ xprobe_mgpc xchannel.xcore.mirc xchannel.vbpc xchannel.xcore.gp vdd probe_p5 w=3
 xprobe_mgn xchannel.xcore.mirc xchannel.xcore.mirc xchannel.xcore.sgn 0 probe_n5 w=0.5 l=3.3
 
 .control
-op
-let margin = vector(36)
-let margin[0] = @m.xprobe_mf.xdevice.msky130_fd_pr__nfet_05v0_nvt[vds] - @m.xprobe_mf.xdevice.msky130_fd_pr__nfet_05v0_nvt[vdsat]
-let margin[1] = @m.xprobe_mn.xdevice.msky130_fd_pr__nfet_05v0_nvt[vds] - @m.xprobe_mn.xdevice.msky130_fd_pr__nfet_05v0_nvt[vdsat]
-let margin[2] = @m.xprobe_mj.xdevice.msky130_fd_pr__nfet_05v0_nvt[vds] - @m.xprobe_mj.xdevice.msky130_fd_pr__nfet_05v0_nvt[vdsat]
-let margin[3] = @m.xprobe_mfc.xdevice.msky130_fd_pr__nfet_05v0_nvt[vds] - @m.xprobe_mfc.xdevice.msky130_fd_pr__nfet_05v0_nvt[vdsat]
-let margin[4] = @m.xprobe_mp.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mp.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let margin[5] = @m.xprobe_md.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_md.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let margin[6] = @m.xprobe_mpc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mpc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let margin[7] = @m.xprobe_mdc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mdc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let margin[8] = @m.xprobe_mjs.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mjs.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let margin[9] = @m.xprobe_mjc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mjc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let margin[10] = @m.xprobe_mi.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mi.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let margin[11] = @m.xprobe_mic.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mic.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let margin[12] = @m.xprobe_me.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_me.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let margin[13] = @m.xprobe_mec.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mec.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let margin[14] = @m.xprobe_mb.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mb.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let margin[15] = @m.xprobe_mbc.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mbc.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let margin[16] = @m.xprobe_mr.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mr.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let margin[17] = @m.xprobe_mrc.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mrc.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let margin[18] = @m.xprobe_mz.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mz.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let margin[19] = @m.xprobe_mzc.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mzc.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let margin[20] = @m.xprobe_mtr.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mtr.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let margin[21] = @m.xprobe_mtrc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mtrc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let margin[22] = @m.xprobe_mt.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mt.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let margin[23] = @m.xprobe_mjzs.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mjzs.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let margin[24] = @m.xprobe_mjzc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mjzc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let margin[25] = @m.xprobe_mr2.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mr2.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let margin[26] = @m.xprobe_mrc2.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mrc2.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let margin[27] = @m.xprobe_mtr2.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mtr2.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let margin[28] = @m.xprobe_mtrc2.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mtrc2.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let margin[29] = @m.xprobe_mvc.xdevice.msky130_fd_pr__nfet_05v0_nvt[vds] - @m.xprobe_mvc.xdevice.msky130_fd_pr__nfet_05v0_nvt[vdsat]
-let margin[30] = @m.xprobe_mvs.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mvs.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let margin[31] = @m.xprobe_mvn.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mvn.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let margin[32] = @m.xprobe_mvp.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mvp.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let margin[33] = @m.xprobe_mgp.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mgp.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let margin[34] = @m.xprobe_mgpc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mgpc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let margin[35] = @m.xprobe_mgn.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mgn.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let sat_margin_mv = 1000 * vecmin(margin)
-let vds_mf_minus_vgs_mn_mv = 1000 * (@m.xprobe_mf.xdevice.msky130_fd_pr__nfet_05v0_nvt[vds] - @m.xprobe_mn.xdevice.msky130_fd_pr__nfet_05v0_nvt[vgs])
-let offset_mv = 1000 * (v(x) - v(y))
-let loop_current_ua = 2e6 * @m.xprobe_mf.xdevice.msky130_fd_pr__nfet_05v0_nvt[id]
-print sat_margin_mv vds_mf_minus_vgs_mn_mv offset_mv loop_current_ua
-print margin
+* margins at the y bias, then at both ends of the y range
+let lowest = vector(3)
+let vds_mf_minus_vgs_mn_mv = 0
+let offset_mv = 0
+let loop_current_ua = 0
+let index = 0
+foreach ybias 1.3 1.05 1.55
+  alter vbias dc=$ybias
+  op
+  let margin = vector(36)
+  let margin[0] = @m.xprobe_mf.xdevice.msky130_fd_pr__nfet_05v0_nvt[vds] - @m.xprobe_mf.xdevice.msky130_fd_pr__nfet_05v0_nvt[vdsat]
+  let margin[1] = @m.xprobe_mn.xdevice.msky130_fd_pr__nfet_05v0_nvt[vds] - @m.xprobe_mn.xdevice.msky130_fd_pr__nfet_05v0_nvt[vdsat]
+  let margin[2] = @m.xprobe_mj.xdevice.msky130_fd_pr__nfet_05v0_nvt[vds] - @m.xprobe_mj.xdevice.msky130_fd_pr__nfet_05v0_nvt[vdsat]
+  let margin[3] = @m.xprobe_mfc.xdevice.msky130_fd_pr__nfet_05v0_nvt[vds] - @m.xprobe_mfc.xdevice.msky130_fd_pr__nfet_05v0_nvt[vdsat]
+  let margin[4] = @m.xprobe_mp.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mp.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  let margin[5] = @m.xprobe_md.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_md.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  let margin[6] = @m.xprobe_mpc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mpc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  let margin[7] = @m.xprobe_mdc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mdc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  let margin[8] = @m.xprobe_mjs.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mjs.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  let margin[9] = @m.xprobe_mjc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mjc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  let margin[10] = @m.xprobe_mi.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mi.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+  let margin[11] = @m.xprobe_mic.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mic.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+  let margin[12] = @m.xprobe_me.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_me.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+  let margin[13] = @m.xprobe_mec.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mec.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+  let margin[14] = @m.xprobe_mb.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mb.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+  let margin[15] = @m.xprobe_mbc.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mbc.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+  let margin[16] = @m.xprobe_mr.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mr.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+  let margin[17] = @m.xprobe_mrc.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mrc.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+  let margin[18] = @m.xprobe_mz.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mz.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+  let margin[19] = @m.xprobe_mzc.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mzc.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+  let margin[20] = @m.xprobe_mtr.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mtr.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  let margin[21] = @m.xprobe_mtrc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mtrc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  let margin[22] = @m.xprobe_mt.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mt.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  let margin[23] = @m.xprobe_mjzs.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mjzs.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  let margin[24] = @m.xprobe_mjzc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mjzc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  let margin[25] = @m.xprobe_mr2.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mr2.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+  let margin[26] = @m.xprobe_mrc2.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mrc2.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+  let margin[27] = @m.xprobe_mtr2.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mtr2.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  let margin[28] = @m.xprobe_mtrc2.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mtrc2.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  let margin[29] = @m.xprobe_mvc.xdevice.msky130_fd_pr__nfet_05v0_nvt[vds] - @m.xprobe_mvc.xdevice.msky130_fd_pr__nfet_05v0_nvt[vdsat]
+  let margin[30] = @m.xprobe_mvs.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mvs.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+  let margin[31] = @m.xprobe_mvn.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mvn.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+  let margin[32] = @m.xprobe_mvp.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mvp.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  let margin[33] = @m.xprobe_mgp.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mgp.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  let margin[34] = @m.xprobe_mgpc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mgpc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  let margin[35] = @m.xprobe_mgn.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mgn.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+  let lowest[index] = 1000 * vecmin(margin)
+  if index eq 0
+    let vds_mf_minus_vgs_mn_mv[0] = 1000 * (@m.xprobe_mf.xdevice.msky130_fd_pr__nfet_05v0_nvt[vds] - @m.xprobe_mn.xdevice.msky130_fd_pr__nfet_05v0_nvt[vgs])
+    let offset_mv[0] = 1000 * (v(x) - v(y))
+    let loop_current_ua[0] = 2e6 * @m.xprobe_mf.xdevice.msky130_fd_pr__nfet_05v0_nvt[id]
+  end
+  echo margins at y = $ybias
+  print margin
+  let index = index + 1
+end
+let sat_margin_mv = lowest[0]
+let sat_margin_low_mv = lowest[1]
+let sat_margin_high_mv = lowest[2]
+print sat_margin_mv vds_mf_minus_vgs_mn_mv offset_mv loop_current_ua sat_margin_low_mv sat_margin_high_mv
 .endc
 .end

@@ -4,7 +4,7 @@ array set unit {
     loop     {sky130_fd_pr__nfet_05v0_nvt       10    1    8}
     pair     {sky130_fd_pr__pfet_g5v0d10v5      12.5  0.7  4}
     paircas  {sky130_fd_pr__pfet_g5v0d10v5      11.25 0.7  8}
-    mirror   {sky130_fd_pr__nfet_g5v0d10v5      5     1    1}
+    mirror   {sky130_fd_pr__nfet_g5v0d10v5      7.5   1    1}
     cascode  {sky130_fd_pr__nfet_g5v0d10v5      10    0.5  2 end}
     tail     {sky130_fd_pr__pfet_g5v0d10v5      3.25  1    2}
     tailcas  {sky130_fd_pr__pfet_g5v0d10v5      12.5  0.7  16}
@@ -551,6 +551,118 @@ pad via3 $vdd_trunk $ceiling 0.5 0.4
 pad via4 $centre $ceiling 1.6 1.6
 rect metal5 [expr {$centre - 1.0}] [expr {[tcl::mathfunc::min {*}$taps(VDD)] - 1.0}] \
     [expr {$centre + 1.0}] [expr {$ceiling + 1.0}]
+
+# port capacitors: columns of 30 um mim units to the right of the core, joined by the kit's generator
+# along each column (top plates in metal4, bottom plates through the metal4 strip on the right side)
+set capunit 30
+select top cell
+lassign [box values] corex1 corey1 corex2 corey2
+set coreright [expr {$corex2 * 0.005}]
+
+proc capcolumn {name x ytop ny {length 30}} {
+    global capunit
+    set parameters [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set parameters w $capunit
+    dict set parameters l $length
+    dict set parameters lmax [expr {max(30, $length)}]
+    dict set parameters ny $ny
+    box values [grid $x]um [grid $ytop]um [grid $x]um [grid $ytop]um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$parameters
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    return [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
+}
+
+# first track of a net, extended in metal4 to x
+proc extend {net x} {
+    global tracks spans
+    dict for {k channel} $tracks {
+        if {![dict exists $channel $net]} continue
+        lassign [dict get $channel $net] ty width
+        set from [tcl::mathfunc::max {*}[dict get $spans "$k $net"]]
+        rect metal4 [expr {$from - 0.25}] [expr {$ty - $width / 2.0}] [expr {$x + 0.8}] [expr {$ty + $width / 2.0}]
+        return $ty
+    }
+    error "no track for $net"
+}
+
+proc via4pad {x y} {
+    pad via4 $x $y 1.6 1.6
+}
+
+# lanes in metal5 between the core and the columns, one a net
+set lane [dict create]
+set lx [expr {$coreright + 3.0}]
+foreach net {se sb2 sb1 b xi} {
+    dict set lane $net $lx
+    set lx [expr {$lx + 3.6}]
+}
+set arrayx [expr {$lx + 2.0}]
+set columngap 2.5
+
+# ca, one column of five, its top plate reached by the a track
+set ytop 130.0
+set ca [capcolumn CA $arrayx $ytop 5]
+lassign $ca cx1 cy1 cx2 cy2
+set ya [extend a [expr {$cx1 + 3.0}]]
+set columns [list $ca]
+
+# cb, four columns of five, top plates joined in metal5 above the columns
+set bartop [expr {$cy2 + 4.0}]
+set x [expr {$cx2 + $columngap}]
+for {set k 1} {$k <= 4} {incr k} {
+    set column [capcolumn CB$k $x $ytop 5]
+    lassign $column x1 y1 x2 y2
+    set px [expr {$x1 + 15.0}]
+    rect metal4 [expr {$px - 1.0}] [expr {$y2 - 2.0}] [expr {$px + 1.0}] [expr {$bartop + 1.0}]
+    via4pad $px $bartop
+    lappend columns $column
+    set x [expr {$x2 + $columngap}]
+    set lastbar $px
+}
+set yb [extend b [dict get $lane b]]
+via4pad [dict get $lane b] $yb
+rect metal5 [expr {[dict get $lane b] - 0.8}] [expr {$yb - 0.8}] [expr {[dict get $lane b] + 0.8}] [expr {$bartop + 0.8}]
+via4pad [dict get $lane b] $bartop
+rect metal5 [expr {[dict get $lane b] - 0.8}] [expr {$bartop - 0.8}] [expr {$lastbar + 0.8}] [expr {$bartop + 0.8}]
+
+# bottom plates of ca and cb to x' by a metal4 bar under the columns
+set barlow [expr {$cy1 - 4.0}]
+foreach column $columns {
+    lassign $column x1 y1 x2 y2
+    rect metal4 [expr {$x2 - 0.52}] [expr {$barlow - 0.5}] $x2 [expr {$y1 + 1.0}]
+    set lastlow $x2
+}
+set yx [extend xi [dict get $lane xi]]
+via4pad [dict get $lane xi] $yx
+rect metal5 [expr {[dict get $lane xi] - 0.8}] [expr {$barlow - 0.8}] [expr {[dict get $lane xi] + 0.8}] [expr {$yx + 0.8}]
+via4pad [dict get $lane xi] $barlow
+rect metal4 [expr {[dict get $lane xi] - 0.8}] [expr {$barlow - 0.5}] $lastlow [expr {$barlow + 0.5}]
+
+# lead capacitors of the e and b sinks under the core, bottom plates on the vss rail
+set leadtop [expr {$bottom - 5.0}]
+set leadx 20.0
+set drop 5.0
+set railright 0.0
+foreach net {sb1 sb2 se} {
+    lassign [capcolumn CL$net $leadx [expr {$leadtop - 39.0}] 1 38] x1 y1 x2 y2
+    rect metal4 [expr {$x2 - 0.52}] [expr {$y2 - 1.0}] $x2 [expr {$bottom + 0.5}]
+    set railright $x2
+    set leadx [expr {$x2 + 3.0}]
+    dict set leads $net [list [expr {$x1 + 15.0}] $y2]
+}
+rect metal4 [expr {$centre + 0.5}] [expr {$bottom - 1.0}] $railright [expr {$bottom + 1.0}]
+foreach net {se sb2 sb1} {
+    lassign [dict get $leads $net] px py
+    set py [expr {$py - $drop}]
+    set drop [expr {$drop + 7.0}]
+    set lx [dict get $lane $net]
+    set ty [extend $net $lx]
+    via4pad $lx $ty
+    rect metal5 [expr {$lx - 0.8}] [expr {$py - 0.8}] [expr {$lx + 0.8}] [expr {$ty + 0.8}]
+    rect metal5 [expr {$px - 0.8}] [expr {$py - 0.8}] [expr {$lx + 0.8}] [expr {$py + 0.8}]
+    via4pad $px $py
+}
 
 # labels: supplies on their spines, every other net on its first track, ports first in their order
 set first [dict create]
