@@ -22,7 +22,7 @@ signoff: rtl venv layout
 	git describe --always --dirty > build/signoff.commit
 	$(RUN) signoff run signoff/ccii.toml
 
-# every bench at every corner with its seeds, the core as its schematic and as its extraction, for the readme
+# whole runs for the readme
 BENCHES := op offset gain rx bw noise step startup linear trim system comparator dac model
 schematic: rtl venv
 	$(RUN) signoff sim signoff/ccii.toml $(BENCHES) --schematic -j 4 --out build/schematic
@@ -30,8 +30,7 @@ schematic: rtl venv
 extracted: rtl venv layout
 	$(RUN) signoff sim signoff/ccii.toml $(BENCHES) -j 4 --out build/extracted_run
 
-# the readme's results table, the datasheet's tables and curves and the flow's slack table, from the
-# sign-off run, the schematic run and the echo-train record
+# generated tables and curves
 datasheet: venv
 	test -s build/signoff.commit
 	test -s build/model/echo.commit
@@ -41,11 +40,11 @@ datasheet: venv
 		--echo-name "make echo on commit $$(cat build/model/echo.commit)" \
 		--readme README.md --datasheet doc/datasheet.rst --logic doc/trim_logic.rst --figures doc/figures
 
-# outside ci, each block's shortest bench at the crossings of the supply and temperature ranges
+# crossings, outside ci
 crossings: rtl venv layout
 	$(RUN) python3 -m ccii.crossings
 
-# outside ci, the model fitted at tt, then a 200 us echo train through it
+# echo train, outside ci
 echo: venv layout
 	mkdir -p build/model
 	git describe --always --dirty > build/model/echo.commit
@@ -57,7 +56,7 @@ echo: venv layout
 tables: venv
 	$(RUN) python3 -m ccii.gmid --out build/gmid
 
-# the trim logic's testbench and reset test in icarus
+# trim logic in icarus
 logic:
 	$(PYTHON) -m ccii.logic build/logic
 
@@ -67,7 +66,7 @@ $(VVP): rtl/ccii_trim.sv rtl/ccii_trim_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ rtl/ccii_trim_cosim.sv rtl/ccii_trim.sv
 
-# block benches at tt, the last two in plain ngspice
+# block benches at tt
 blocks: rtl venv
 	$(RUN) signoff sim signoff/ccii.toml dac --corner tt --samples 0
 	$(RUN) signoff sim signoff/ccii.toml comparator --corner tt --samples 0
@@ -78,16 +77,17 @@ blocks: rtl venv
 	sed 's#$$ROOT/benches/ccii_trim_logic.spice#ccii_trim_logic.spice#; s#$$ROOT#$(CURDIR)#g' benches/blocks/trim_logic.sp > build/blocks/trim_logic.sp
 	cd build/blocks && ngspice -b trim_logic.sp
 
-# stock OpenROAD flow of the trim logic, then its violations and slack at the slow and fast corners
+# stock flow of the trim logic
 flow: venv
 	$(RUN) flow/run.sh
 
-# trim bench at tt on the rtl and on the routed netlist of the flow
+# trim on rtl and netlist
 gates: rtl venv layout
 	test -f $(FLOW_NETLIST) || $(RUN) flow/run.sh
 	$(RUN) flow/gates.sh
 
-# core layout; magic stays at its prompt after a script error, so the GDS is checked
+# core layout
+# magic stays at its prompt after a script error, so the GDS is checked
 layout:
 	mkdir -p build/layout
 	rm -f build/layout/ccii_core.gds

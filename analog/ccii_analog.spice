@@ -20,7 +20,7 @@ xdac VDD VSS idac Z d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 ccii_dac
 xcomparator VDD VSS Z YR strobe_high compare ccii_comparator
 xdown VDD18 VSS compare DECISION ccii_shift_down
 
-* code and strobe up to vdd
+* code and strobe shifters
 xup0 VDD VDD18 VSS CODE0 d0 db0 ccii_shift_up
 xup1 VDD VDD18 VSS CODE1 d1 db1 ccii_shift_up
 xup2 VDD VDD18 VSS CODE2 d2 db2 ccii_shift_up

@@ -9,14 +9,14 @@ XMR0_5 n0 n0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4.8 l=12 ad=1.39 as=1.39 pd=
 XMR0C IREF IREF n0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ top of the stack is the nmos cascode gate, so every branch starts from the reference and no loop can sit at zero
 XRVBNC IREF VBNC sky130_fd_pr__res_generic_po w=0.5 l=5 $ carries no dc current, only keeps the two pins apart
 
-* j bias, 1/10 of the j unit
+* j bias, one j unit
 XMS1_1 s1 n0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4.8 l=12 ad=1.39 as=1.39 pd=10.18 ps=10.18
 XMS1_2 s1 n0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4.8 l=12 ad=1.39 as=1.39 pd=10.18 ps=10.18
 XMS1_3 s1 n0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4.8 l=12 ad=1.39 as=1.39 pd=10.18 ps=10.18
 XMS1_4 s1 n0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4.8 l=12 ad=1.39 as=1.39 pd=10.18 ps=10.18
 XMS1_5 s1 n0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4.8 l=12 ad=1.39 as=1.39 pd=10.18 ps=10.18
 XMS1C VBP VBNC s1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP1 p1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0 $ one j unit
+XMP1 p1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
 XMP1C VBP VBPC p1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0 $ cascoded as j, so j copies 10 x 10u
 
 * pmos cascode gate

@@ -176,17 +176,17 @@ xsrc5_32b tail5 IDAC mid5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.6 l=8 ad=0.46 as=
 * steering pairs
 * keep the wells at VDD. the body effect then holds the on switch saturated as the cascode of its bit, and a well at the tail would forward-bias the z drain at ff, 85 c
 xon0 Z DB0 tail0 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 1 ua/um in every bit
-xoff0 VSS D0 tail0 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ twin of the on switch
-xon1 Z DB1 tail1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 ua/um
-xoff1 VSS D1 tail1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twin
-xon2 Z DB2 tail2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 ua/um
-xoff2 VSS D2 tail2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twin
-xon3 Z DB3 tail3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 ua/um
-xoff3 VSS D3 tail3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twin
-xon4 Z DB4 tail4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 ua/um
-xoff4 VSS D4 tail4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twin
-xon5 Z DB5 tail5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1 ua/um
-xoff5 VSS D5 tail5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twin
+xoff0 VSS D0 tail0 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xon1 Z DB1 tail1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff1 VSS D1 tail1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xon2 Z DB2 tail2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoff2 VSS D2 tail2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xon3 Z DB3 tail3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoff3 VSS D3 tail3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xon4 Z DB4 tail4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xoff4 VSS D4 tail4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xon5 Z DB5 tail5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xoff5 VSS D5 tail5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * sink reference, 8 units
 xcopy1a copy_mid IDAC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.6 l=8 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ 4 ua, a quarter of the sink, trading noise into z for supply current
@@ -208,12 +208,12 @@ xcopy8b copy_tail IDAC copy_mid VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.6 l=8 ad=0.
 xcopy_on vbn VSS copy_tail VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of an on switch at 1 ua/um, holds copy_tail at the tail voltage of the bits
 
 * sink input, cascoded diode
-xnin_c vbn vbnc nin VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 ua/um like the sink cascode
+xnin_c vbn vbnc nin VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnin1 nin vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.6 l=12 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ 2 ua unit at gm/id 5, l=12 for matching to the sink
 xnin2 nin vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.6 l=12 ad=1.04 as=1.04 pd=7.78 ps=7.78
 
 * fixed 16 ua sink
-xsink_c Z vbnc nsink VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1 ua/um, holds nsink at nin
+xsink_c Z vbnc nsink VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same density as xnin_c, so nsink sits at nin
 xsink1 nsink vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.6 l=12 ad=1.04 as=1.04 pd=7.78 ps=7.78
 xsink2 nsink vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.6 l=12 ad=1.04 as=1.04 pd=7.78 ps=7.78
 xsink3 nsink vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.6 l=12 ad=1.04 as=1.04 pd=7.78 ps=7.78
@@ -226,11 +226,11 @@ xsink8 nsink vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.6 l=12 ad=1.04 as=1.04
 * cascode gate
 xcas_pa cas_mid IDAC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.6 l=8 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ one unit, 0.5 ua
 xcas_pb vbnc IDAC cas_mid VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.6 l=8 ad=0.46 as=0.46 pd=3.78 ps=3.78
-xcas_nb vbnc vbnc cas_low VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 1 ua/um like the cascodes it biases
+xcas_nb vbnc vbnc cas_low VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xcas_na1 cas_low vbnc cas_n2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ four weak devices in triode set the sink drains near 0.45 v
-xcas_na2 cas_n2 vbnc cas_n3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ series
-xcas_na3 cas_n3 vbnc cas_n4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ series
-xcas_na4 cas_n4 vbnc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ series
+xcas_na2 cas_n2 vbnc cas_n3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcas_na3 cas_n3 vbnc cas_n4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcas_na4 cas_n4 vbnc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire load estimates
 cw_idac IDAC VSS 60f

@@ -1,26 +1,26 @@
 .subckt ccii_shift_up VDD VDD18 VSS IN OUT OUTB
 
 * input complement on vdd18
-xinv_n inb IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ minimum cell-like drive, loads only one pull-down gate
-xinv_p inb IN VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ twice the nmos for a balanced edge
+xinv_n inb IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xinv_p inb IN VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
 * latch
-xpull_qb qb IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wins over the cross pmos with 1.62 v of gate drive against 3.6 v
-xpull_q q inb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the other pull-down
-xcross_q q qb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow and long to lose the fight at every corner
-xcross_qb qb q VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches the other cross pmos
+xpull_qb qb IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpull_q q inb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcross_q q qb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcross_qb qb q VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * true output buffer
-xdrive_n drive_b q VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.65 l=0.5 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ light load on the latch node
-xdrive_p drive_b q VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.3 l=0.5 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ twice the nmos for the weaker pmos
-xout_n OUT drive_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 ns edges into 100 ff
-xout_p OUT drive_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the nmos for the weaker pmos
+xdrive_n drive_b q VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.65 l=0.5 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xdrive_p drive_b q VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.3 l=0.5 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xout_n OUT drive_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xout_p OUT drive_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * complement output buffer
-xdriveb_n drive qb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.65 l=0.5 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ same load as the true side keeps the latch balanced
-xdriveb_p drive qb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.3 l=0.5 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ twice the nmos for the weaker pmos
-xoutb_n OUTB drive VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 ns edges into 100 ff
-xoutb_p OUTB drive VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the nmos for the weaker pmos
+xdriveb_n drive qb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.65 l=0.5 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xdriveb_p drive qb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.3 l=0.5 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xoutb_n OUTB drive VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoutb_p OUTB drive VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * wire load estimates
 cw_inb inb VSS 1f

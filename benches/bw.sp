@@ -11,7 +11,7 @@ rtransducer xt bias 20k
 ctransducer xt bias 10p
 vxsense xt x 0
 
-* channel at code 32, strobe off
+* idle channel at code 32
 xchannel vdd vdd18 0 iref y yr x z ccii_channel_idle
 cz z 0 0.5p
 

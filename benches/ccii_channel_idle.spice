@@ -8,7 +8,7 @@ xcore VDD VSS Y X vbp vbpc vbnc zout ccii_core
 vzsense zout Z 0
 xload Z YR VSS ccii_load
 
-* trim held at code 32 with the strobe off, at vdd levels
+* trim at code 32, strobe off
 xdac VDD VSS idac Z VSS VSS VSS VSS VSS VDD VDD VDD VDD VDD VDD VSS ccii_dac
 xcomparator VDD VSS Z YR VSS compare ccii_comparator
 xdown VDD18 VSS compare decision ccii_shift_down

@@ -18,7 +18,7 @@ vyrsense yrsense yr 0
 rtransducer x bias 20k
 ctransducer x bias 10p
 
-* clock and power-good behind 50 ohm
+* clock and power-good
 vclk clk_source 0 pulse(0 {vdd18} 50n 200p 200p 49.8n 100n)
 rclk clk_source clk 50
 vpgood pgood_source 0 pwl(0 0 {t_pgood} 0 {t_pgood+200p} {vdd18})

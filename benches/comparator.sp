@@ -10,11 +10,11 @@
 vsupply vdd 0 {vdd}
 vsupply18 vdd18 0 {vdd18}
 
-* strobe from the up shifter, 100 ns period, high for 50 ns
+* strobe from the shifter
 vstrobe strobesrc 0 pulse(0 {vdd} 30n 1n 1n 49n 100n)
 rstrobe strobesrc strobe 1k
 
-* yr return behind the 100 ohm of the y bias source
+* yr return
 vbias bias 0 1.3
 rinn bias inn 100
 

@@ -5,12 +5,12 @@
 .include $ROOT/analog/ccii_load.spice
 .param vdd=3.3 vdd18=1.8
 
-* supply and the 10 uA bench reference
+* supply and reference
 vsupply vdd 0 {vdd}
 iref vdd iref 10u
 xbias vdd 0 iref vbp vbpc vbnc idac ccii_bias
 
-* z held at the y bias through the load
+* z at the y bias
 vbias bias 0 1.3
 ryr bias yrsense 100
 vyrsense yrsense yr 0
@@ -64,7 +64,7 @@ while code < 64
   let code = code + 1
 end
 
-* dac current into z, which leaves through the load and the yr return
+* step, ends and middle
 let step = current[1,63] - current[0,62]
 let low_ua = 1e6*current[0]
 let high_ua = 1e6*current[63]

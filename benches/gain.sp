@@ -9,7 +9,7 @@
 vload load 0 1.3
 rload x load 10k
 
-* channel at code 32, strobe off
+* idle channel at code 32
 xchannel vdd vdd18 0 iref y yr x z ccii_channel_idle
 cz z 0 0.5p
 

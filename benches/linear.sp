@@ -11,7 +11,7 @@
 itest 0 xs pwl(0 -200u 1u -200u 21u 200u)
 vxsense xs x 0
 
-* channel at code 32, strobe off
+* idle channel at code 32
 xchannel vdd vdd18 0 iref y yr x z ccii_channel_idle
 cz z 0 0.5p
 

@@ -5,7 +5,7 @@
 .include $ROOT/benches/ccii_channel_bench.spice
 .param vdd=3.3 vdd18=1.8
 
-* channel at code 32, strobe off
+* idle channel at code 32
 xchannel vdd vdd18 0 iref y yr x z ccii_channel_idle
 cz z 0 0.5p
 

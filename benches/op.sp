@@ -9,7 +9,7 @@ vdd vdd 0 {vdd}
 vdd18 vdd18 0 {vdd18}
 iref vdd iref 10u
 
-* y bias, load return and transducer
+* bias, return and transducer
 vbias bias 0 1.3
 ry bias y 100
 ryr bias yr 100
@@ -17,7 +17,7 @@ itransducer bias x 0
 rtransducer x bias 20k
 ctransducer x bias 10p
 
-* channel at code 32, strobe off
+* idle channel at code 32
 xchannel vdd vdd18 0 iref y yr x z ccii_channel_idle
 cz z 0 0.5p
 

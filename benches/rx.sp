@@ -8,7 +8,7 @@
 * test current
 itest 0 x dc 0 ac 1
 
-* channel at code 32, strobe off
+* idle channel at code 32
 xchannel vdd vdd18 0 iref y yr x z ccii_channel_idle
 cz z 0 0.5p
 
@@ -18,12 +18,12 @@ let rx_ohm = mag(v(x))
 let rx_real_ohm = real(v(x))
 let rx_imag_ohm = imag(v(x))
 
-* port fit, series r0 and l from the 1 mhz point
+* port fit at 1 mhz
 let port_r0_ohm = rx_real_ohm
 let port_l_uh = rx_imag_ohm / (2 * pi * 1e6) * 1e6
 print rx_ohm rx_real_ohm rx_imag_ohm port_r0_ohm port_l_uh
 
-* z_x at the burst frequency and near the resonance with the transducer
+* z_x at 5 and 26 mhz
 ac lin 1 5meg 5meg
 let zx_5mhz_real_ohm = real(v(x))
 let zx_5mhz_imag_ohm = imag(v(x))

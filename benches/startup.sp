@@ -21,7 +21,7 @@ ryr bias yr 100
 rtransducer x bias 20k
 ctransducer x bias 10p
 
-* channel at code 32, strobe off
+* idle channel at code 32
 xbias vdd 0 iref vbp vbpc vbnc idac ccii_bias
 xcore vddcore 0 y x vbp vbpc vbnc z ccii_core
 xload z yr 0 ccii_load

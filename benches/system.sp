@@ -18,7 +18,7 @@ vsourcesense xsource x 0
 tran 200p $&t_stop 0 1n
 let half18 = vdd18/2
 
-* load current into z from the y bias, the sign of a ccii+
+* load and source currents
 let load_current = i(vyrsense)
 let source_current = i(vsourcesense)
 

@@ -11,7 +11,7 @@ SAMPLE_HZ = 250e6
 RECORD_S = 200e-6
 SEED = 5
 
-# echo train: 5 MHz gaussian bursts every 10 us, falling by 40 dB over the record
+# echo train
 ECHO_HZ = 5e6
 ECHOES = 20
 FIRST_ECHO_S = 5e-6

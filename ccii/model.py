@@ -4,11 +4,11 @@ from pathlib import Path
 
 import numpy as np
 
-# transducer bench model, a current source with 10 pF and 20 kohm in parallel
+# transducer at x
 TRANSDUCER_OHM = 20e3
 TRANSDUCER_FARAD = 10e-12
 
-# y bias source, which also returns the z load
+# y bias source
 SOURCE_OHM = 100
 
 # trim DAC and search

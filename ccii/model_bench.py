@@ -15,7 +15,7 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\n"
 NGSPICE_TIMEOUT_S = 600
 OUTPUTS = ("dc.txt", "follower.txt", "port.txt", "znode.txt", "conveyed.txt", "noise.txt", "agreement.txt", "model.json")
 
-# compared on the transistors, the conveyor alone and the channel from the transducer current to the load
+# compared frequencies
 CONVEYOR_HZ = 1e6
 SYSTEM_HZ = 5e6
 
@@ -57,7 +57,7 @@ let ix = i(vxsense)
 """
 
 DECKS = {
-    # offset before trim at the middle point, g and the load from the slopes
+    # offset, gain and load
     "dc": TRANSDUCER + CHANNEL_AT_RESET + """
 .control
 set wr_singlescale
@@ -68,7 +68,7 @@ let vload = v(z) - v(yr)
 wrdata dc.txt ix iz iload vload
 .endc
 """,
-    # follower gain with 10 kohm from x to the bias, over the offset row's y range
+    # follower gain
     "follower": """\
 * test load
 vload load 0 1.3
@@ -81,7 +81,7 @@ dc vbias 1.05 1.55 0.05
 wrdata follower.txt v(y) v(x)
 .endc
 """,
-    # x port and z node at 1 to 5 mhz, and the fall of i_z/i_x above 10 mhz for the pole
+    # port, z node and pole
     "ac": TRANSDUCER + CHANNEL_AT_RESET + """
 .control
 set wr_singlescale
@@ -109,7 +109,7 @@ setplot noise1
 wrdata noise.txt inoise_spectrum
 .endc
 """,
-    # the compared figures on the transistors, i_z/i_x at 1 mhz and the load current at 5 mhz
+    # compared figures
     "agreement": TRANSDUCER + CHANNEL_AT_RESET + """
 .control
 set wr_singlescale
@@ -312,10 +312,10 @@ def figures(p, port_error, conveyed, system):
         "noise_1mhz_pa": float(model.noise_density(freq, p)) * 1e12,
         "model_db": model_db,
         "model_system_db": model_system_db,
-        # transistors at 1 mhz against the model
+        # agreement at 1 mhz
         "transistor_db": transistor_db,
         "error_db": abs(model_db - transistor_db),
-        # transistors at 5 mhz against the model, from the transducer current to the load
+        # agreement at 5 mhz
         "model_5mhz_db": float(model.db(model_system)),
         "model_5mhz_deg": phase_deg(model_system),
         "transistor_5mhz_db": float(model.db(system)),

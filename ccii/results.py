@@ -1,7 +1,5 @@
-import argparse
 import csv
 import re
-import sys
 import tomllib
 from pathlib import Path
 
@@ -123,10 +121,14 @@ def worst_text(row, table, entries):
     return f"{entry['worst']} ({entry['where']})", status
 
 
+def bench_of(row):
+    return row.get("figure", "").split(".")[0]
+
+
 def build(rows, schematic, extracted):
     lines = [
-        "| Row | Limit | Schematic tt | Schematic worst | Extracted tt | Extracted worst | Status |",
-        "|---|---|---|---|---|---|---|",
+        "| Row | Bench | Limit | Schematic tt | Schematic worst | Extracted tt | Extracted worst | Status |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for row in rows:
         name = row["name"]
@@ -135,7 +137,7 @@ def build(rows, schematic, extracted):
         if name not in schematic["values"] and name not in extracted["values"]:
             status = status or "not run"
         lines.append(
-            f"| {name} | {limit_text(row)} | {typical(schematic['values'].get(name, []))} | {schematic_worst} "
+            f"| {name} | {bench_of(row)} | {limit_text(row)} | {typical(schematic['values'].get(name, []))} | {schematic_worst} "
             f"| {typical(extracted['values'].get(name, []))} | {extracted_worst} | {status} |"
         )
     return "\n".join(lines)
@@ -152,24 +154,3 @@ def replace_block(text, block):
 def run(source):
     source = Path(source)
     return {"values": read_values(source / "values.csv"), "table": read_table(source / "table.md")}
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ccii.results")
-    parser.add_argument("--rows", nargs="+", required=True, help="limits and configuration files with [[spec]] rows")
-    parser.add_argument("--schematic", required=True, help="spec folder of the schematic run")
-    parser.add_argument("--extracted", required=True, help="spec folder of the sign-off run")
-    parser.add_argument("--readme", required=True)
-    args = parser.parse_args(argv)
-    try:
-        block = build(read_rows(args.rows), run(args.schematic), run(args.extracted))
-        readme = Path(args.readme)
-        readme.write_text(replace_block(readme.read_text(), block))
-    except ResultsError as error:
-        print(f"results: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -35,7 +35,7 @@ The architecture was reviewed twice before transistor work, by reading it agains
    * - 5
      - r_X has no designed positive term, so a seed with negative r_X can latch.
      - serious
-     - RS, a res_generic_po of about 31 ohm from the X pin to X', carries no DC current. The loop devices run in weak to moderate inversion. The real part of Zx at 1 MHz is 29 to 51 ohm over the corners.
+     - RS, a res_generic_po of about 31 ohm from the X pin to X', carries no DC current. The loop devices run in weak to moderate inversion. The own row rx_real holds the real part of Zx at 1 MHz positive, and its figures are in the README's results table.
      - rx row and the own rx_real row; trim rows over 8 seeds a corner
    * - 6
      - Comparator kickback lands on Z (4 kohm) and hardly on Y (100 ohm), and leaves Z 20 to 40 mV low at the decision.
@@ -133,12 +133,12 @@ The core change (degenerated mirror units, the tail reference at the full tail c
      - Fix
      - Covered by
    * - R5
-     - At the slow process and 3.0 V the offset row fails once the die is warm, 3.14 mV at 27 C and 4.02 mV at 85 C at Y = 1.55 V (2.24 mV before the change). The tail ratio reaches -1.0 % at Y = 1.55 V, because MT comes within 8 mV of triode there and t sits 14 to 19 mV below A, and the l=0.5 cascodes let tg reach the MR to MI ratio.
+     - At the slow process and 3.0 V the offset row fails once the die is warm, 3.14 mV at 27 C in the review's schematic run (2.24 mV before the change). At 85 C the extracted core reads 4.235 mV (offset bench in the CI sign-off run on commit 1c5dad1). The tail ratio reaches -1.0 % at Y = 1.55 V, because MT comes within 8 mV of triode there and t sits 14 to 19 mV below A, and the l=0.5 cascodes let tg reach the MR to MI ratio.
      - serious
      - Not fixed. Wider tail units (w=7.5) and longer cascodes (w=80 l=1) brought the offset at ss and 85 C to 2.95 mV in a plain-ngspice copy of the offset bench, but raised the small-signal 5 MHz gain from 1.027 to 1.033, enough to put the function_typical row, which has under 1 % of margin on the extracted core, over its limit. The case is kept as an own row.
      - own row offset_ss_hot (ss, 85 C), pending
    * - R6
-     - At the slow process, 3.0 V and 85 C the gain_error row fails with 1.55 %. At Y = 1.05 V with 10 kohm at X, MPC, MEC, MBC1 and MBC2 are in triode, because the degenerated units raised mir to 1.43 V while A fell to 1.88 V, which leaves MP and MPC 0.45 V.
+     - At the slow process, 3.0 V and 85 C the gain_error row fails (own row gain_error_ss_hot, whose figures are in the README's results table). At Y = 1.05 V with 10 kohm at X, MPC, MEC, MBC1 and MBC2 are in triode, because the degenerated units raised mir to 1.43 V while A fell to 1.88 V, which leaves MP and MPC 0.45 V.
      - serious
      - Not fixed, for the reason of R5: a lower mir costs flicker or mirror speed. The case is kept as an own row.
      - own row gain_error_ss_hot (ss, 85 C), pending
@@ -168,4 +168,4 @@ The core change (degenerated mirror units, the tail reference at the full tail c
      - The present figures are taken from the benches, in the README's results table.
      - none needed
 
-The reviewer found no fault in the step (it settles to 0.03 % by 500 ns at every corner, and a 10 uA step rings alike), in the noise split (the device shares add up to 99.6 % of the total), in the kit trap (only the comparator's four reset switches give negative drain noise, -2.3e-24 V^2/Hz at Z against a total of 3.7e-15), or in start-up (1 ms, 10 us and 1 us ramps, IREF held off for 30 us, and a quasi-static supply sweep up and down, with no second operating point).
+The reviewer found no fault in the step (it settles to 0.03 % by 500 ns at every corner, and a 10 uA step rings alike), in the noise split (the device shares add up to 99.6 % of the total, as in the split of the README's results section), in the kit trap (only the comparator's four reset switches give negative drain noise, -2.3e-24 V^2/Hz at Z against a total of 3.7e-15), or in start-up (1 ms, 10 us and 1 us ramps, IREF held off for 30 us, and a quasi-static supply sweep up and down, with no second operating point).

@@ -36,12 +36,12 @@ With the injector XMSI taken out of a copy of the core, the startup bench (1 ms 
 Comparator hysteresis and kickback
 ----------------------------------
 
-The SR latch was first driven straight from the StrongARM nodes, whose loading then depended on the stored state, and gave 0.5 mV of hysteresis and 0.7 mV of offset. Equal buffer inverters now drive a NAND latch. A strong tail (w=20 l=0.5) left 170 to 250 mV of common-mode kick undecayed through the 4 kohm at the decision, so that 1 % of replica capacitance mismatch moved the threshold by about 1 mV. The tail is now weak (w=1.2 l=2), which costs delay (22 ns at ss).
+The SR latch was first driven straight from the StrongARM nodes, whose loading then depended on the stored state, and gave 0.5 mV of hysteresis and 0.7 mV of offset. Equal buffer inverters now drive a NAND latch. A strong tail (w=20 l=0.5) left 170 to 250 mV of common-mode kick undecayed through the 4 kohm at the decision, so that 1 % of replica capacitance mismatch moved the threshold by about 1 mV. The tail is now weak (w=1.2 l=2), which costs delay. At 1 mV of overdrive the decision takes 14.6 ns at tt, 22.3 ns at ss and 12.6 ns at ff (comp_delay_ns of the block bench benches/blocks/comparator.sp, run in plain ngspice with the device models, supply and temperature of each sign-off corner, on the schematic of commit 75c09a9).
 
 DAC sink cascode gate
 ---------------------
 
-A single weak triode device under the sink cascode diode left the 16 uA sink at V_DS 0.18 V against its 0.36 V saturation voltage. Four such devices in series raise the sink drains to 0.45 V. The DAC's noise into Z is 3.7 pA/rtHz at 1 MHz, against about 1.5 in the budget, because its 4 uA reference is mirrored four times; this is not yet changed.
+A single weak triode device under the sink cascode diode left the 16 uA sink at V_DS 0.18 V against its 0.36 V saturation voltage. Four such devices in series raise the sink drains to 0.45 V. The DAC's noise into Z was then 3.7 pA/rtHz at 1 MHz, against about 1.5 in the budget, because its 4 uA reference is mirrored four times. The rebuilt DAC (section DAC full scale outside its rows) brought it to 3.4 pA/rtHz.
 
 Logic co-simulation
 -------------------
@@ -77,11 +77,11 @@ In an earlier run the rx bench first showed Zx(1 MHz) = 37 + j32 ohm at tt, abou
 Current noise
 -------------
 
-In an earlier run (the circuit before the degenerated mirrors) the noise bench read 26.4 pA/rtHz at tt against 20. Input-referred at 1 MHz, the largest terms were MR (17.8 pA/rtHz, which reached Z through the 1:2 tail twice over), MI (9.5), each MB unit (8.3), MZ (8.2) and MTR (5.8), nearly all of it the flicker noise of the undegenerated w=20 l=1 mirror units. The mirror units are now w=10 l=1, each over its own 1.1 kohm res_high_po, which divides their flicker by about 1 + gm R and keeps the mirror pole near that of the old unit, and the tail reference runs at the full tail current (MR doubled, MT against MTR 1:1), so that MR's noise reaches Z once. The per-device split of the present circuit and its noise figures are in the README's results table and the design review. On the way there:
+In an earlier run (the circuit before the degenerated mirrors) the noise bench read 26.4 pA/rtHz at tt against 20. Input-referred at 1 MHz, the largest terms were MR (17.8 pA/rtHz, which reached Z through the 1:2 tail twice over), MI (9.5), each MB unit (8.3), MZ (8.2) and MTR (5.8), nearly all of it the flicker noise of the undegenerated w=20 l=1 mirror units. The mirror units are now w=10 l=1, each over its own 1.1 kohm res_high_po, which divides their flicker by about 1 + gm R and keeps the mirror pole near that of the old unit, and the tail reference runs at the full tail current (MR doubled, MT against MTR 1:1), so that MR's noise reaches Z once. The per-device split of the present circuit is in the README's results section, and its noise figures are in the results table. On the way there:
 
 - Units of w=20 l=1 over 1.5 kohm gave 15.2 pA/rtHz at tt but raised the X-port inductance from 3.7 to 4.9 uH, and the 5 MHz gain (small-signal, real part) to 1.040, which the function_typical row would not hold.
-- With the degeneration, the w=20 l=1 cascodes left MEC and MBC 64 mV from triode at tt. The cascodes became w=40 l=0.5, and the MIRC diode got a resistor of the same material under it, so MIRC follows the unit drop over the res corners.
-- The vc follower's sink MVS, degenerated like a unit, sat in triode (-17 mV at ss), because vc is only about 0.4 V above ground. It is now a plain w=1 l=4 device of about 3 uA.
+- With the degeneration, the w=20 l=1 cascodes left MEC and MBC 64 mV from triode at tt. The cascodes became w=40 l=0.5, and the MIRC diode got a resistor of the same material under it. That resistor carries only the diode's few microamps and drops 12, 13 and 11 mV at tt, ss and ff against the units' 111, 122 and 99 mV (operating point of the noise bench's deck, schematic, commit 75c09a9), so MIRC follows about a tenth of the units' change over the res corners.
+- The vc follower's sink MVS, degenerated like a unit, sat in triode (-17 mV at ss), because vc is only about 0.4 V above ground. It became a plain device without degeneration, and is now w=4 l=1, gated from a diode of its own (section MVS and MGP short of their margin).
 - MPC at w=20 l=0.5 raised the real part of Zx from 47 to 74 ohm at tt, because MIR now moves about 3.4 kohm times the signal current and modulates MPC's source-gate voltage, and so MP's drain. MPC and MDC are w=90 l=0.7.
 - Doubling the tail reference raised the power to 2.60 mW at tt against 2.6. The MIRC source was cut from 12.5 to 5 uA and the VBPC generator in the bias from 10 to 5 uA.
 - The pair, MTRC and MTRC2 at l=1 left the 5 MHz system gain at 1.0205 on the system bench at tt, against 1.02. At l=0.7 the inductance falls to 3.9 uH. A w=100 l=0.5 MTRC against a w=200 l=1 MP had put t 20 mV off A (3.3 mV of offset), so every device that must match MP's source-gate voltage shares its length.
@@ -89,7 +89,7 @@ In an earlier run (the circuit before the degenerated mirrors) the noise bench r
 Offset and gain error at the slow corner when warm
 --------------------------------------------------
 
-The review of the core change ran the offset and gain benches at the slow process and 3.0 V above the locked 0 C. On the extracted core at 85 C (``signoff sim signoff/ccii.toml offset gain --corner ss --at temp=85``) the offset reads 4.24 mV against 3 and the gain error 1.75 % against 1.5, where the circuit before the change read 2.24 mV and 0.65 %. The tail ratio is -1.0 % at Y = 1.55 V, because MT comes within 8 mV of triode and t sits 14 to 19 mV below A (MTRC at l=0.7 sees a larger drain voltage than MP), and at Y = 1.05 V the raised mir (1.43 V) leaves MP and MPC only 0.45 V. Wider tail units and longer cascodes fix the offset in a plain-ngspice copy (2.95 mV) but raise the 5 MHz gain over the function_typical row. The two cases are own rows on the pending list.
+The review of the core change ran the offset and gain benches at the slow process and 3.0 V above the locked 0 C (``signoff sim signoff/ccii.toml offset gain --corner ss --at temp=85``), and both cases now run as own rows. On the extracted core at 85 C the offset reads 4.235 mV against 3 (offset bench in the CI sign-off run on commit 1c5dad1), and the gain error is over its 1.5 % (own row gain_error_ss_hot in the README's results table), where the circuit before the change read 2.24 mV and 0.65 %. The tail ratio is -1.0 % at Y = 1.55 V, because MT comes within 8 mV of triode and t sits 14 to 19 mV below A (MTRC at l=0.7 sees a larger drain voltage than MP), and at Y = 1.05 V the raised mir (1.43 V) leaves MP and MPC only 0.45 V. Wider tail units and longer cascodes fix the offset in a plain-ngspice copy (2.95 mV) but raise the 5 MHz gain over the function_typical row. The two cases are own rows on the pending list.
 
 MVS and MGP short of their margin
 ---------------------------------

@@ -49,7 +49,7 @@ The constraints are in ``flow/ccii_trim.sdc``, with a derate of 0.95 early and 1
 Port                             Constraint
 ===============================  =====================================================================
 CLK                              100 ns period, 200 ps edges, 0.25 ns setup and 0.1 ns hold uncertainty
-DECISION                         valid 1 to 40 ns after the falling edge, since the comparator decides within 22 ns at ss
+DECISION                         valid 1 to 40 ns after the falling edge, which covers the comparator's decision time at ss (Design failures, section Comparator hysteresis and kickback)
 PGOOD                            asynchronous, its release bounded to 50 ns with no removal check, because it reaches the search only through the synchronizer
 CODE[5:0], strobe_enable, DONE   settled 40 ns before the falling edge, 10 fF load
 STROBE                           at most 5 ns from CLK through the gate

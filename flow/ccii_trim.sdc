@@ -8,8 +8,9 @@ set_clock_uncertainty -setup 0.25 [get_clocks clk]
 set_clock_uncertainty -hold 0.1 [get_clocks clk]
 
 # comparator decision
-# the comparator is strobed in the low phase and decides within 22 ns at ss, so DECISION is
-# budgeted 40 ns after the falling edge and cannot move before it
+# the comparator is strobed in the low phase and decides well inside 40 ns at ss (design failures,
+# comparator hysteresis and kickback), so DECISION is budgeted 40 ns after the falling edge and
+# cannot move before it
 set_input_delay -clock clk -clock_fall -max 40 [get_ports decision]
 set_input_delay -clock clk -clock_fall -min 1 [get_ports decision]
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [get_ports decision]

@@ -14,7 +14,7 @@ mkdir -p "$out"
 iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$out/ccii_trim_gates.vvp" \
     rtl/ccii_trim_cosim.sv "$netlist" "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v"
 
-# trim bench and configuration copies that load it
+# bench and configuration copies
 sed 's#$ROOT/build/rtl/ccii_trim_cosim.vvp#$ROOT/build/gates/ccii_trim_gates.vvp#' \
     benches/ccii_trim_logic.spice > "$out/ccii_trim_logic.spice"
 sed 's#$ROOT/benches/ccii_trim_logic.spice#$ROOT/build/gates/ccii_trim_logic.spice#' \
@@ -27,7 +27,7 @@ grep -q 'build/gates/ccii_trim_gates.vvp' "$out/ccii_trim_logic.spice"
 grep -q 'build/gates/ccii_trim_logic.spice' "$out/trim.sp"
 grep -q '^deck = "build/gates/trim.sp"$' "$out/ccii_gates.toml"
 
-# the same bench on the rtl and on the netlist, nominal devices
+# rtl and netlist runs
 signoff sim signoff/ccii.toml trim --corner tt --samples 0 --out "$out/rtl" | tee "$out/rtl.log"
 signoff sim "$out/ccii_gates.toml" trim --corner tt --samples 0 --out "$out/netlist" | tee "$out/netlist.log"
 

@@ -18,7 +18,7 @@ vinn innsrc 0 {vy}
 rinn innsrc inn 100
 
 * z node, 4 kohm load and 0.5 pF
-* the source floats on inn, because on chip the load and the replica both return to y and share its kickback
+* the source floats on inn, because on chip the load and the replica both return to yr and share its kickback
 * the input rests at -1 mV for 65 strobes, then steps through +1, -1, +1 mV
 vinp inpsrc inn pwl(0 -1m 6.5u -1m 6.501u 1m
 + 6.6u 1m 6.601u -1m 6.7u -1m 6.701u 1m)
@@ -42,7 +42,7 @@ cout out 0 10f
 .meas tran delay_fall trig v(strobe) val='vdd/2' rise=1 td=6620n targ v(out) val='vdd/2' fall=1 td=6620n
 .meas tran comp_delay_ns param='max(delay_rise,delay_fall)*1e9'
 
-* kickback over one strobe and its reset edge
+* kickback over one strobe
 .meas tran inp_base find v(inp) at=6528n
 .meas tran inp_max max v(inp) from=6528n to=6599n
 .meas tran inp_min min v(inp) from=6528n to=6599n
@@ -52,7 +52,7 @@ cout out 0 10f
 .meas tran inn_min min v(inn) from=6528n to=6599n
 .meas tran comp_kick_inn_mv param='max(inn_max-inn_base,inn_base-inn_min)*1e3'
 
-* supply current in reset after a decision
+* supply current in reset
 .meas tran i_reset avg i(vsupply) from=7630n to=7830n
 .meas tran comp_reset_current_ua param='-i_reset*1e6'
 

@@ -23,7 +23,7 @@ trim logic through the level shifters
 vvdd vdd 0 pwl(0 0 100n 0 300n {vdd})
 vvdd18 vdd18 0 pwl(0 0 100n 0 300n {vdd18})
 
-* clock and power-good behind 50 ohm
+* clock and power-good
 vclk clk_source 0 pulse(0 {vdd18} 50n 200p 200p 49.8n 100n)
 rclk clk_source clk 50
 vpgood pgood_source 0 pwl(0 0 {t_pgood} 0 {t_pgood+200p} {vdd18}

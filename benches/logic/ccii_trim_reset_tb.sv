@@ -49,7 +49,7 @@ module ccii_trim_reset_tb;
         end
     endtask
 
-    // one sample in each clock phase
+    // a sample in each phase
     always @(posedge clk)
         if (watching) begin
             #(HALF_PERIOD_NS / 2);
@@ -101,7 +101,7 @@ module ccii_trim_reset_tb;
         pgood = 1'b1;
         run_to_done("in the first search");
 
-        // pgood falls after done with the clock high
+        // pgood low after done
         #20;
         pgood = 1'b0;
         phase = "pgood low after done";
@@ -111,7 +111,7 @@ module ccii_trim_reset_tb;
         pgood = 1'b1;
         phase = "second search";
 
-        // and in mid-search with the clock low, while the strobe is high
+        // pgood low in mid-search, strobe high
         repeat (5)
             @(posedge clk);
         #71;

@@ -238,7 +238,7 @@ module ccii_trim_tb;
             search(first_ua + index * step_ua);
     endtask
 
-    // offsets at a code boundary and either side of it
+    // offsets at a code boundary
     task automatic boundary(input int level);
         real at_ua;
         at_ua = threshold_ua() - dac_ua(level);
@@ -253,7 +253,7 @@ module ccii_trim_tb;
         finish(at_ua + EPSILON_UA, level > 0 ? level - 1 : 0, 1'b1);
     endtask
 
-    // pgood falls after a number of edges, with the clock high or low
+    // pgood dropped mid-search
     task automatic interrupt(input int after_edges, input bit clock_high, input real offset_ua, input real again_ua);
         raise_pgood(offset_ua);
         repeat (after_edges)
@@ -291,7 +291,7 @@ module ccii_trim_tb;
         clock_running = 1'b1;
     endtask
 
-    // the clock stops after a number of edges, high or low, with pgood high
+    // clock stopped mid-search
     task automatic stop_clock(input int after_edges, input bit clock_high, input real offset_ua);
         raise_pgood(offset_ua);
         repeat (after_edges)
@@ -333,17 +333,17 @@ module ccii_trim_tb;
         #1;
         check_reset("before the first search");
 
-        // whole range and beyond both ends, ideal channel
+        // whole range, ideal channel
         sweep(-20.0, 20.0, 0.3);
 
-        // comparator offset of either sign and step errors within the dac_step row
+        // comparator offsets and step errors
         set_step_errors(0.2);
         set_comparator(1.5);
         sweep(-18.0, 18.0, 0.7);
         set_comparator(-2.0);
         sweep(-18.0, 18.0, 0.7);
 
-        // decision changing at the lsb, exact values on an ideal dac
+        // code boundaries, ideal dac
         set_step_errors(0.0);
         foreach (boundary_comparator_mv[c]) begin
             set_comparator(boundary_comparator_mv[c]);
@@ -351,7 +351,7 @@ module ccii_trim_tb;
                 boundary(boundary_levels[k]);
         end
 
-        // pgood dropped during the search, then a new search
+        // pgood dropped, then a new search
         set_comparator(0.75);
         for (int after_edges = 1; after_edges <= DONE_EDGE; after_edges++) begin
             interrupt(after_edges, 1'b1, 7.3, -4.1);
