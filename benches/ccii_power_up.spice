@@ -1,6 +1,7 @@
 .param vdd=3.3
 .param vdd18=1.8
 .param t_pgood=2u
+.param z_capacitance=0.5p
 .csparam vdd={vdd}
 .csparam vdd18={vdd18}
 .csparam t_pgood={t_pgood}
@@ -27,5 +28,5 @@ rpgood pgood_source pgood 50
 * channel and trim logic
 xchannel vdd vdd18 0 iref y yr x z code0 code1 code2 code3 code4 code5 strobe decision ccii_analog
 xlogic vdd18 0 clk pgood decision code0 code1 code2 code3 code4 code5 strobe done ccii_trim_logic
-cz z 0 0.5p
+cz z 0 {z_capacitance}
 cdone done 0 5f

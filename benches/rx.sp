@@ -27,7 +27,8 @@ print rx_ohm rx_real_ohm rx_imag_ohm port_r0_ohm port_l_uh
 ac lin 1 5meg 5meg
 let zx_5mhz_real_ohm = real(v(x))
 let zx_5mhz_imag_ohm = imag(v(x))
-print zx_5mhz_real_ohm zx_5mhz_imag_ohm
+let zx_5mhz_ohm = mag(v(x))
+print zx_5mhz_real_ohm zx_5mhz_imag_ohm zx_5mhz_ohm
 ac lin 1 26meg 26meg
 let zx_26mhz_real_ohm = real(v(x))
 let zx_26mhz_imag_ohm = imag(v(x))
