@@ -23,7 +23,7 @@ signoff: rtl venv layout
 	$(RUN) signoff run signoff/ccii.toml
 
 # every bench at every corner with its seeds, the core as its schematic and as its extraction, for the readme
-BENCHES := op offset gain rx bw noise step startup linear trim system comparator dac model
+BENCHES := op offset gain rx bw noise step startup linear trim system drift ripple comparator dac model
 schematic: rtl venv
 	$(RUN) signoff sim signoff/ccii.toml $(BENCHES) --schematic -j 4 --out build/schematic
 

@@ -22,6 +22,7 @@ BLOCK = "schematic"
 CHARACTERISTICS = [
     ("X input impedance at 1 MHz", "rx", "ohm", CORE),
     ("Real part of Z_X at 1 MHz", "rx_real", "ohm", CORE),
+    ("|Z_X| at 5 MHz", "zx_5mhz", "ohm", CORE),
     ("Series inductance of the X port", "rx.port_l_uh", "uH", CORE),
     ("i_Z/i_X -3 dB bandwidth", "bandwidth", "MHz", CORE),
     ("System -3 dB bandwidth, i_Z over the transducer current", "bw.system_bw_mhz", "MHz", CORE),
@@ -36,9 +37,13 @@ CHARACTERISTICS = [
     ("Input-referred current noise at 1 MHz", "noise", "pA/rtHz", CORE),
     ("Z offset current before trim", "offset_before_trim", "uA", CORE),
     ("Z offset current after trim, magnitude", "trim_offset", "uA", CORE),
+    ("Z offset current after trim with 0.05 pF at Z, magnitude", "trim_offset_light_load", "uA", CORE),
+    ("Change of the Z offset current with VDD after trim", "supply_drift", "uA/V", CORE),
     ("Trim code", "trim_code", "", CORE),
     ("Trim time after PGOOD", "trim_time", "us", CORE),
     ("Supply power, both rails", "power", "mW", CORE),
+    ("VDD ripple at 1 MHz, referred to the input", "ripple_vdd", "pA/mV", CORE),
+    ("VDD18 ripple at 1 MHz, referred to the input", "ripple_vdd18", "pA/mV", CORE),
     ("Saturation margin of the core", "saturation", "mV", CORE),
     ("Start-up time after the supply ramp", "startup", "us", CORE),
     ("Core supply current after a 1 ms ramp", "startup_current", "uA", CORE),
@@ -132,9 +137,11 @@ def corner_values(source, values, spec):
         return by_corner
     if source not in values:
         raise DatasheetError(f"row {source} is not in the run")
-    for where, value, _ in values[source]:
+    # a row held only at its own conditions (at = {...}) is shown at them
+    plain = [(where, value) for where, value, _ in values[source] if "=" not in where]
+    for where, value in plain or [(where, value) for where, value, _ in values[source]]:
         corner = results.corner_of(where)
-        if corner in by_corner and "=" not in where:
+        if corner in by_corner:
             by_corner[corner].append(value)
     return by_corner
 

@@ -38,6 +38,42 @@ def test_extra_temperature_is_left_out():
     assert datasheet.characteristic("offset", values(), SPEC, {"max": 3}) == (None, None, 2.9)
 
 
+LIGHT_LOAD = [
+    ("tt z_capacitance=0.05p sample 1", 0.8, "extracted"),
+    ("tt z_capacitance=0.05p sample 2", 2.4, "extracted"),
+    ("tt z_capacitance=0.05p sample 3", 0.5, "extracted"),
+    ("ss z_capacitance=0.05p sample 1", 1.1, "extracted"),
+    ("ff z_capacitance=0.05p sample 1", 0.3, "extracted"),
+]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_row_held_only_at_its_conditions_is_shown_at_them(order):
+    entries = {"trim_offset_light_load": LIGHT_LOAD[::order]}
+    assert datasheet.characteristic("trim_offset_light_load", entries, SPEC, {"max": 3}) == (0.3, 0.8, 2.4)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_conditions_beside_plain_figures_are_left_out(order):
+    entries = {"rx": [("tt", 57.8, ""), ("tt temp=85", 90.0, ""), ("ss", 76.2, ""), ("ff temp=0", 40.0, ""), ("ff", 52.1, "")][::order]}
+    assert datasheet.characteristic("rx", entries, SPEC, limits("rx")) == (52.1, 57.8, 76.2)
+
+
+def test_row_at_conditions_with_no_known_corner_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no value at tt, ss, ff"):
+        datasheet.characteristic("trim_offset_light_load", {"trim_offset_light_load": [("sf z_capacitance=0.05p", 1.0, "")]},
+                                 SPEC, {})
+
+
+def test_every_characteristic_names_a_row_or_a_bench():
+    signoff = Path(__file__).resolve().parents[1] / "signoff"
+    configuration = tomllib.loads((signoff / "ccii.toml").read_text())
+    rows = {row["name"] for row in results.read_rows([signoff / "ccii.limits.toml", signoff / "ccii.toml"])}
+    benches = {bench["name"] for bench in configuration["bench"]}
+    for _, source, _, _ in datasheet.CHARACTERISTICS:
+        assert (source.split(".")[0] in benches) if "." in source else (source in rows), source
+
+
 def test_row_at_one_corner_shows_on_its_limit_side():
     assert datasheet.characteristic("saturation", values(), SPEC, limits("saturation")) == (162.3, None, None)
     assert datasheet.characteristic("power", values(), SPEC, limits("power")) == (None, 2.565, None)
