@@ -140,8 +140,8 @@ The core change (degenerated mirror units, the tail reference at the full tail c
    * - R6
      - At the slow process, 3.0 V and 85 C the gain_error row fails (own row gain_error_ss_hot, whose figures are in the README's results table). At Y = 1.05 V with 10 kohm at X, MPC, MEC, MBC1 and MBC2 are in triode, because the degenerated units raised mir to 1.43 V while A fell to 1.88 V, which leaves MP and MPC 0.45 V.
      - serious
-     - Not fixed, for the reason of R5: a lower mir costs flicker or mirror speed. The case is kept as an own row.
-     - own row gain_error_ss_hot (ss, 85 C), pending
+     - Fixed in the port change below: mirror units of w=15 lower mir, and the gain error at ss, 85 C is 0.89 % on the extracted core (failure log, offset at the slow corner when warm, second round).
+     - own row gain_error_ss_hot (ss, 85 C)
    * - R7
      - The op bench's device list for the saturation row was not extended with the change, and three core devices miss 150 mV at ss, Y = 1.3 V: MVS (84 mV, gated from mir), MGP (146 mV), and MVCC, which is a closed switch.
      - moderate
@@ -150,8 +150,8 @@ The core change (degenerated mirror units, the tail reference at the full tail c
    * - R8
      - The function rows judge the in-phase part of the 5 MHz gain. The magnitudes are 1.028, 1.004 and 1.047 at tt, ss and ff (phase -10.6 to -11.6 degrees), so by magnitude function_typical is missed at tt.
      - moderate
-     - The burst measurement prints the magnitude beside the in-phase part and the phase, and own rows hold the magnitude to the function rows' limits.
-     - own rows function_magnitude_typical (pending) and function_magnitude
+     - The function rows now judge the magnitude, and the burst measurement prints the in-phase part and the phase under their own names.
+     - function_typical and function rows; the burst measurement's tests
    * - R9
      - Attempt 1 of the X-port round (a pin network) cannot meet both the overshoot and the 5 MHz gain rows at either example size while L is 3.6 to 5.0 uH.
      - moderate
@@ -169,3 +169,165 @@ The core change (degenerated mirror units, the tail reference at the full tail c
      - none needed
 
 The reviewer found no fault in the step (it settles to 0.03 % by 500 ns at every corner, and a 10 uA step rings alike), in the noise split (the device shares add up to 99.6 % of the total, as in the split of the README's results section), in the kit trap (only the comparator's four reset switches give negative drain noise, -2.3e-24 V^2/Hz at Z against a total of 3.7e-15), or in start-up (1 ms, 10 us and 1 us ramps, IREF held off for 30 us, and a quasi-static supply sweep up and down, with no second operating point).
+
+Review of the X port section and the CCII- variant
+--------------------------------------------------
+
+The plan's X port section was rewritten from a probe on the schematic core, and a section on the CCII- variant was added. One reviewer with no part in them worked cases with a small-signal model of the loop and the port. Its findings are listed with what the circuit now does about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The CCII- variant's budget counted one added branch, but the inverted output needs a pMOS copy of I + i_X and an nMOS sink of I with a reference branch of its own: 3.23 mW at tt, or 2.90 mW with the tail reference back to one unit, against 2.6.
+     - serious
+     - Both branches are named in the plan, with the pMOS copy of a tail unit as the branch-free source and the sink's reference ratio chosen from noise, offset and power together. The variant is not built yet.
+     - power row of the variant's configuration (on the pending list as an unbuilt part)
+   * - 16
+     - The noise margin was quoted at tt. At ff, 16.3 pA/rtHz leaves 133 pA²/Hz, and the variant's tail trade and a 1:1 sink with its reference take it to 20.05 pA/rtHz before the pMOS pair is counted.
+     - serious
+     - Margins are taken at the worst corner and added in quadrature. The port change keeps the CCII+ at 16.15 pA/rtHz at ff (extracted).
+     - noise row of both configurations at three corners
+   * - 17
+     - A capacitor from X' to A adds its own inductance, L_C, because A moves with i_X while X' stands still, and a faster loop does not remove it.
+     - serious
+     - The port change pairs it with a capacitor from X' to B, whose inductance is negative. Simulated slopes were used in sizing (see 22).
+     - rx bench port fit; stability and function rows on the extracted core
+   * - 18
+     - With the function rows on the magnitude, the extracted tt bench needs L at or below about 3.2 uH and ff at or below 5.5 uH.
+     - serious
+     - The port change was sized against the rows themselves on the extracted core (1.011 at tt and 1.027 at ff).
+     - function_typical and function rows at three corners
+   * - 19
+     - The variant's step settles at -1 uA, and a bench that takes the overshoot as the maximum reads -100 % or +100 %, never the ringing. The variant also lacked the printed offset sigma.
+     - moderate
+     - Planned with the variant: the step bench refers the overshoot to the settled value whatever its sign, with a test on an inverted ringing step. Not built yet.
+     - stability row of the variant and the measurement's tests (pending as an unbuilt part)
+   * - 20
+     - The variant's offset before trim gains the sink against its reference and the inverting pair, 2.6 to 2.9 uA of sigma, and six sigma exceeds the DAC as built.
+     - moderate
+     - The DAC now meets its rows over the seeds (-15.5 and +15.0 uA guaranteed), and the variant's offset chain gets its own budget when it is built.
+     - trim_offset and offset_before_trim rows of the variant; dac_low and dac_high rows
+
+Review of the port network
+--------------------------
+
+The port change (capacitors from X' to A and to B, lead capacitors across the degeneration resistors, and a lower mir for the warm slow corner) was written as a short note and given, with the specification, to one reviewer who had no part in it. The reviewer ran schematic decks of its own and small numerical models of the port. It made no extraction, burst, trim or mismatch run. The network of the note was changed in the light of 21 and 22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The network of the note (CA 12.9 pF, CB 20.2 pF, 1.5 pF on five units) damps the step but leaves the 5 MHz magnitude at 1.031 at tt and 1.047 at ff, because the reactance of Z_X at 5 MHz hardly falls.
+     - serious
+     - Lead capacitors on the E and B sinks only, more CB and less CA, sized on the extracted core. The magnitude is 1.011 at tt and 1.027 at ff with 17.9 % of overshoot at ff.
+     - function_typical, function and stability rows on the extracted core; own row zx_5mhz
+   * - 22
+     - The inductance relations in the note are off by about a third (CA alone adds 6.3 uH at tt against 4.7 from the formula), and lead capacitors on all five units cut the damping.
+     - moderate
+     - Sizes come from simulated slopes, recorded in the failure log's sizing table. The lead capacitors on the tail units MR and MR2 were dropped after they gave 74 % of overshoot.
+     - rx bench port fit; stability row
+   * - 23
+     - Widening MT and MTR for the warm slow corner puts MTRC in triode at ff (3.9 to 6.0 mV of offset at ff, 3.6 V, 85 C).
+     - serious
+     - Not taken. The op bench now prints the margins at Y = 1.05 and 1.55 V at every corner, and the crossings run ff at 3.6 V and 85 C.
+     - offset and offset_ss_hot rows; op bench; crossings
+   * - 24
+     - Halving the degeneration resistors costs 62 of the 133 pA²/Hz of noise room at ff. Wider units do better.
+     - moderate
+     - Mirror units of w=15 with the 1.1 kohm resistors: 0.89 % of gain error at ss, 85 C and 16.15 pA/rtHz at ff (extracted).
+     - noise row at ff; own row gain_error_ss_hot
+   * - 25
+     - CA slows start-up from the zero-current state with the supply already up: 2.41 us at ss with 12.9 pF, against the 1 us of the startup row, which the 1 ms ramp of the startup bench does not see.
+     - moderate
+     - A start-up case from the zero state at full supply.
+     - own start-up row at full supply
+   * - 26
+     - The bottom plates carry about 0.9 % of their capacitance to the substrate, 0.29 pF on X' for the note's network, which adds about 0.0012 to the magnitude at tt.
+     - minor
+     - Bottom plates of CA and CB on X', those of the lead capacitors on VSS, and no other net's wiring under the columns. The extraction counts the parasitic.
+     - stability and function rows on the extracted core
+   * - 27
+     - The note gave capacitor area only (19,500 um²), and CA came out as 12.85 pF with whole units.
+     - minor
+     - Whole units throughout. The drawn core's area is a figure of the ccii_core configuration, given in the README.
+     - ccii_core configuration
+
+The reviewer found sound: the real part of Z_X stays positive from 1 MHz to 3 GHz at every corner, steps of plus and minus 10 uA ring alike, nothing slews with a 1 ns edge, and start-up on the supply ramps of the startup and system benches is untouched.
+
+Review of the channel and its records
+-------------------------------------
+
+A review of the channel read its netlists, benches and documents, and a set of cases kept apart from the project's own benches was run against it. Its findings (C) and those of the separate cases (H) are listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - offset_ss_hot was kept open for a reason that its own figures did not support, and the one fix tried was judged on a small-signal figure.
+     - serious
+     - Judged through the offset, gain and op benches. Three attempts are in the failure log (offset at the slow corner when warm, second round), and the row stays pending.
+     - own row offset_ss_hot, pending
+   * - C2
+     - The function rows were judged on the in-phase part of the 5 MHz gain.
+     - serious
+     - system.gain is the magnitude of the load current over the transducer current. The system bench reads the current returned through YR, which is the current that the next stage sees, so the Z node's own pole is part of the figure.
+     - function_typical and function rows; the burst measurement's tests
+   * - C3
+     - The model_agreement row compares the model with the gain that it was fitted to, at 1 MHz, and the model has no Z-node pole (-6.0 degrees at 5 MHz against -12.1).
+     - moderate
+     - The model has the Z node's pole, and two own rows compare its complex transfer at 5 MHz with the transistors.
+     - own rows model_system_magnitude and model_system_phase
+   * - C4
+     - The offset_before_model window came from the DAC's nominal span, and the planted model fault moved a copied operating-point parameter.
+     - moderate
+     - The window is taken from the DAC rows' limits. The planted fault now draws the comparator's replica resistor at the wrong width, which moves the offset that the model's trim search leaves.
+     - offset_before_model and offset_after_model rows; fault comparator_replica_wide
+   * - C5
+     - At ss and 85 C only the offset and gain rows ran, though r_X rises with heat and low supply.
+     - moderate
+     - The crossings run ss at 3.0 V and 85 C with rx, bw, noise, step and trim.
+     - crossings
+   * - C6
+     - The comparator's replica matches exactly 0.5 pF at Z, while the datasheet allows up to 0.5 pF.
+     - moderate
+     - An own row runs the trim at 0.05 pF.
+     - own row trim_offset_light_load
+   * - C7
+     - No corner paired VDD 3.6 V with VDD18 1.62 V or 3.0 V with 1.98 V, and the comment on XRGN claimed that mirc follows the unit drop.
+     - minor
+     - Both pairings are crossings, and the comment is corrected.
+     - crossings
+   * - H1
+     - The port's in-band impedance is 160 to 205 ohm at 5 MHz, so a shunt path of a real transducer takes current away from X, and a larger transducer capacitance raises the 5 MHz magnitude.
+     - moderate
+     - |Z_X| at 5 MHz is printed and given in the datasheet.
+     - own row zx_5mhz (printed)
+   * - H2
+     - The Z offset moves with VDD after the trim.
+     - moderate
+     - The change per volt is printed and given in the datasheet.
+     - own row supply_drift (printed)
+   * - H3
+     - Ripple on VDD at 1 MHz reaches the input at about 1.8 nA/mV.
+     - moderate
+     - The rejection from each supply is printed and given in the datasheet.
+     - own rows ripple_vdd and ripple_vdd18 (printed)

@@ -164,6 +164,98 @@ On the schematic, the port of the present circuit fits Zx = R0 + (sL || Rp) with
 
 No attempt meets the stability row without failing the bandwidth or the function rows, so the present circuit carries no network and the row stays open; its figures are in the README.
 
+X-port overshoot, third round: capacitors inside the loop
+---------------------------------------------------------
+
+The third round put the damping inside the loop instead of at the pin. A capacitor CA from X' to A carries the high-frequency part of i_X past MN and MD, a capacitor CB from X' to B offsets the inductance that CA adds, and lead capacitors across the degeneration resistors speed up sink units. Every capacitor is an array of 30 um MIM units. The table is the sizing table of the port for this round. Each line was run through ``signoff sim signoff/ccii.toml step bw rx noise system --corner tt,ss,ff --schematic`` on a copy of the project at commit 81352f7 with only the core changed, except the last line, which is the sign-off configuration's extracted core. The magnitude and phase are those of the system bench's 5 MHz burst, L is the rx bench's inductance at 1 MHz, and Rp is the real part of 1/(Z_X - R0) at 26 MHz, inverted. Power is the same on every line because no branch changed (2.575, 2.321 and 2.828 mW at tt, ss and ff).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Overshoot (%) tt / ss / ff
+     - 5 MHz magnitude tt / ss / ff
+     - Phase (deg) tt / ss / ff
+     - L (uH) tt / ss / ff
+     - Rp (ohm) tt / ss / ff
+     - r_X (ohm) tt / ss / ff
+     - Bandwidth (MHz) tt / ss / ff
+     - Noise (pA/rtHz) tt / ss / ff
+     - MIM area (um2)
+   * - A. CA 12.9 pF, CB 20.2 pF, 1.5 pF on ME, MB1, MB2, MR and MR2
+     - 18.3 / 15.6 / 18.4
+     - 1.024 / 0.996 / 1.040
+     - -11.7 / -12.5 / -12.4
+     - 5.16 / 4.39 / 6.62
+     - 462 / 382 / 553
+     - 62.6 / 79.2 / 66.2
+     - 78.9 / 76.1 / 66.5
+     - 15.39 / 14.63 / 16.39
+     - 19,980
+   * - B. CA 18 pF, CB 21.6 pF, 4 pF on ME, MB1 and MB2 only
+     - 3.1 / 2.0 / 4.9
+     - 1.001 / 0.958 / 1.024
+     - -19.6 / -22.3 / -18.3
+     - 9.46 / 9.02 / 10.71
+     - 231 / 156 / 328
+     - 86.1 / 101.7 / 90.1
+     - 24.0 / 19.3 / 28.9
+     - 15.43 / 14.68 / 16.42
+     - 25,875
+   * - C. CA 10.8 pF, CB 43 pF, 2.9 pF on ME, MB1 and MB2
+     - 9.9 / 4.6 / 16.6
+     - 1.003 / 0.970 / 1.021
+     - -14.8 / -17.3 / -13.5
+     - 2.34 / 2.22 / 2.46
+     - 383 / 271 / 530
+     - 51.7 / 72.5 / 47.9
+     - 30.5 / 24.9 / 35.0
+     - 15.41 / 14.66 / 16.41
+     - 31,330
+   * - D. as C with 9 pF, 36 pF and 2.45 pF, mirror units w=20
+     - 10.0 / 5.0 / 16.3
+     - 1.004 / 0.977 / 1.019
+     - -15.8 / -18.3 / -14.5
+     - 3.22 / 3.16 / 3.53
+     - 396 / 286 / 547
+     - 47.7 / 64.3 / 45.4
+     - 29.0 / 24.1 / 32.9
+     - 14.79 / 13.97 / 15.93
+     - 26,180
+   * - E. CA 9 pF, CB 36 pF, 2.3 pF (30 x 38 um) on ME, MB1 and MB2, mirror units w=15
+     - 11.8 / 6.3 / 18.1
+     - 1.006 / 0.979 / 1.020
+     - -14.8 / -17.1 / -13.6
+     - 2.88 / 2.80 / 3.15
+     - 419 / 305 / 570
+     - 48.2 / 66.0 / 45.5
+     - 32.1 / 26.7 / 36.1
+     - 15.14 / 14.33 / 16.23
+     - 25,920
+   * - E, extracted core
+     - 12.4 / 7.1 / 17.9
+     - 1.011 / 0.980 / 1.027
+     - -16.6 / -19.0 / -15.8
+     - 3.67 / 3.49 / 4.16
+     - 444 / 328 / 589
+     - 52.6 / 70.9 / 51.6
+     - 26.5 / 23.9 / 26.0
+     - 15.09 / 14.31 / 16.15
+     - 25,920 (drawn core 77,879)
+
+A damps the step but leaves the magnitude where it was, because the reactance of Z_X at 5 MHz hardly falls. The lead capacitors on the tail reference units MR and MR2 cut the damping: on their own they gave 74 % of overshoot at tt. On the E and B sinks alone they lower L and add damping, and B shows that too much of them overdamps the port, so that the bandwidth and r_X fail at ss. Along C, D and E more CB lowers the magnitude and raises the overshoot, more CA does the opposite, and a larger lead capacitor lowers both at the cost of bandwidth. C meets every row on the schematic, but an estimate of the extraction (70 fF on mir and 105 fF on tg, the figures of the drawn core before this change) took its bandwidth at ss to 22.2 MHz. Mirror units of w=20 lower the gain error at the slow corner when warm and raise L. E is the present circuit. Its extraction adds about 0.8 uH and 0.005 of magnitude at tt, and each of the stability, function and bandwidth rows keeps a margin of 2 to 4 points, 0.009 and 3.9 MHz at its worst corner. The generator's limit of 30 um on a side was raised to 38 um for the lead units, which stays inside the kit's rule that flags any capm shape surviving a 20 um shrink.
+
+Offset at the slow corner when warm, second round
+-------------------------------------------------
+
+With the capacitors of the port in place, the op bench, which now reads the margins at Y = 1.05, 1.3 and 1.55 V, shows two separate causes at ss, 3.0 V, 85 C on the extracted core (``signoff sim signoff/ccii.toml op --corner ss --at temp=85``). At Y = 1.05 V the cascodes of the E and B sinks, MEC and MBC, sit 136 to 138 mV in triode, because their gate mirc is common to every cascode and e and b fall with Y. At Y = 1.55 V the tail MT is 67 mV in triode and MTR 45 mV. At the same point the offset at the Y bias is already 2.31 mV. Three attempts have been made on the row:
+
+1. Wider tail units and longer cascodes (the first round, plain-ngspice copy): 2.95 mV, but the 5 MHz gain rose over the function_typical row, and a later check of widening MT and MTR found MTRC in triode and 3.9 to 6.0 mV at ff, 3.6 V, 85 C.
+2. Mirror units of w=15 instead of w=10, which lower mir and give MPC room at Y = 1.05 V: the gain error at ss, 85 C fell from 1.75 to 0.89 % (extracted, gain_error_ss_hot met), and the offset from 4.24 to 4.14 mV (extracted, offset bench).
+3. The mirc diode MGN at w=0.7 instead of w=0.5, which lowers mirc by about 0.1 V: MEC and MBC leave triode at Y = 1.05 V (17 mV of margin at ss, 85 C), but the units below them then hold the saturation row at ss, 0 C to 127 mV against 150, and the offset at ss, 85 C stays at 3.96 mV (schematic, offset bench), with 2.28 mV of it already at the Y bias. It is not taken.
+
+Most of the offset sits at the Y bias itself (2.3 mV at ss, 85 C against 0.7 mV at tt), so the range ends are not the whole cause. The rest is the headroom of a 3.0 V supply for two stacked cascoded sinks under a native follower at the low end of the Y range and for the tail at the high end. A separate cascode bias for the E and B sinks, or a tail that does not need MTRC at the V_SG of MTR, are the next steps, and both change the loop's matching, so the row stays on the pending list.
+
 DAC full scale outside its rows
 -------------------------------
 
