@@ -122,6 +122,13 @@ The nets of the X path are kept to one channel each, on tracks 0.5 um wide:
 
 Labels on metal4 mark the ports Y, X, VBP, VBPC, VBNC and Z and every inner net on its first track, so the extracted netlist carries the schematic's net names. VDD and VSS are labelled on their metal5 spines.
 
+Port capacitors
+---------------
+
+The capacitors of the X port are columns of 30 um MIM units (sky130_fd_pr__cap_mim_m3_1) to the right of the core, each column one call of the kit's generator, which joins the top plates of its units in metal4 and their metal3 bottom plates through a metal4 strip on the column's right side. CA is one column of five units and CB four columns of five. Their bottom plates are on X' through a metal4 bar under the columns, so the plates' substrate capacitance lands on X', where the transducer's 10 pF already sits, and not on A or B, which set the loop's delay. The top plates of CA meet the track of A, which runs straight out of the core, and those of CB are joined by a metal5 bar above the columns. The three lead capacitors, 30 by 38 um, sit under the resistor row with their bottom plates on the VSS rail, which is extended to them.
+
+Each net leaves the core on its own metal4 track, which is extended past the last cell of its channel, and reaches the capacitors through a metal5 lane of its own between the core and the columns. Other nets' tracks lie in other channels or at other heights of the same channel, so no extension crosses one, and metal5 carries nothing else there. No other net runs under the columns. The capacitors carry no DC current, so they change none of the computed drops below.
+
 Source connections
 ------------------
 
