@@ -23,7 +23,7 @@ signoff: rtl venv layout
 	$(RUN) signoff run signoff/ccii.toml
 
 # whole runs for the readme
-BENCHES := op offset gain rx bw noise step startup linear trim system drift ripple comparator dac model
+BENCHES := op offset gain rx bw noise step startup enable linear trim system drift ripple comparator dac model
 schematic: rtl venv
 	$(RUN) signoff sim signoff/ccii.toml $(BENCHES) --schematic -j 4 --out build/schematic
 

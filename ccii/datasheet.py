@@ -46,6 +46,7 @@ CHARACTERISTICS = [
     ("VDD18 ripple at 1 MHz, referred to the input", "ripple_vdd18", "pA/mV", CORE),
     ("Saturation margin of the core", "saturation", "mV", CORE),
     ("Start-up time after the supply ramp", "startup", "us", CORE),
+    ("Start-up time after IREF is enabled on a full supply", "startup_enable", "us", CORE),
     ("Core supply current after a 1 ms ramp", "startup_current", "uA", CORE),
     ("Comparator offset sigma", "comparator_offset_sigma", "mV", BLOCK),
     ("DAC current at code 0", "dac_low", "uA", BLOCK),

@@ -169,3 +169,23 @@ The core change (degenerated mirror units, the tail reference at the full tail c
      - none needed
 
 The reviewer found no fault in the step (it settles to 0.03 % by 500 ns at every corner, and a 10 uA step rings alike), in the noise split (the device shares add up to 99.6 % of the total, as in the split of the README's results section), in the kit trap (only the comparator's four reset switches give negative drain noise, -2.3e-24 V^2/Hz at Z against a total of 3.7e-15), or in start-up (1 ms, 10 us and 1 us ramps, IREF held off for 30 us, and a quasi-static supply sweep up and down, with no second operating point).
+
+Review of the port damping network
+----------------------------------
+
+The damping network of the X port (MIM from X' to A and to B, and the lead capacitors on the E and B sinks) was reviewed for start-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The capacitor from X' to A slows start-up from zero current once the supply is up, because A must be charged through it before the loop runs. With 12.85 pF from X' to A alone (an earlier size), the reviewer's runs reached 90 % of the core current after 2.41, 1.71 and 0.76 us at ss, tt and ff, against 0.40, 0.41 and 0.37 us without the capacitor. The startup bench ramps the supply over 1 ms and does not see the case.
+     - moderate
+     - The enable bench steps both supplies up in 1 us with IREF off and enables IREF 2 us later, so no supply edge starts the loop and A is still low from the edge. It prints no figure unless the core draws under 1 % of its final current before IREF. The present network (9 pF to A, 36 pF to B) reaches 90 % of the core current 0.54, 0.42 and 0.47 us after IREF reaches 90 % at tt, ss and ff (enable bench, extracted core, ``signoff sim`` on the commit that added the bench), so the core is not changed.
+     - own row startup_enable at three corners
