@@ -252,8 +252,8 @@ The port change (capacitors from X' to A and to B, lead capacitors across the de
    * - 25
      - CA slows start-up from the zero-current state with the supply already up: 2.41 us at ss with 12.9 pF, against the 1 us of the startup row, which the 1 ms ramp of the startup bench does not see.
      - moderate
-     - A start-up case from the zero state at full supply.
-     - own start-up row at full supply
+     - A start-up case with IREF enabled 2 us after both supplies are up, so that the core starts from the reference alone with A low: 0.54, 0.42 and 0.47 us at tt, ss and ff on the extracted core (enable bench). The review's figures were not reproduced: a schematic copy with 12.85 pF from X' to A alone read 0.52, 0.99 and 0.36 us on that bench.
+     - own row startup_enable
    * - 26
      - The bottom plates carry about 0.9 % of their capacitance to the substrate, 0.29 pF on X' for the note's network, which adds about 0.0012 to the magnitude at tt.
      - minor
