@@ -16,7 +16,7 @@ XMS1_3 s1 n0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4.8 l=12 ad=1.39 as=1.39 pd=
 XMS1_4 s1 n0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4.8 l=12 ad=1.39 as=1.39 pd=10.18 ps=10.18
 XMS1_5 s1 n0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4.8 l=12 ad=1.39 as=1.39 pd=10.18 ps=10.18
 XMS1C VBP VBNC s1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP1 p1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
+XMP1 p1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.4 l=2 ad=1.86 as=1.86 pd=13.38 ps=13.38
 XMP1C VBP VBPC p1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0 $ cascoded as j, so j copies 10 x 10u
 
 * pmos cascode gate

@@ -16,20 +16,21 @@ XMVC VDD e vc VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 XMVCC vc VBNC vcs VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMVS vcs vn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 2u, gated from its own diode, because mir sits too high for it with vc 0.55 V up
 XMVN vn vn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMVP vn VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ about 2u from the j bias
+XMVP vn VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 2u from the j bias
 
 * x bias j and its native pair
-* ten copies of the bias unit, 100u at gm/id 4.5, interleaved with j_z
-XMJS0 jc VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
-XMJS1 jc VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
-XMJS2 jc VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
-XMJS3 jc VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
-XMJS4 jc VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
-XMJS5 jc VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
-XMJS6 jc VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
-XMJS7 jc VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
-XMJS8 jc VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
-XMJS9 jc VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
+* ten copies of the bias unit, 100u at gm/id 4.5, interleaved with j_z;
+* l=2 halves the j_z to j spread, which the trim must cover
+XMJS0 jc VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.4 l=2 ad=1.86 as=1.86 pd=13.38 ps=13.38
+XMJS1 jc VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.4 l=2 ad=1.86 as=1.86 pd=13.38 ps=13.38
+XMJS2 jc VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.4 l=2 ad=1.86 as=1.86 pd=13.38 ps=13.38
+XMJS3 jc VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.4 l=2 ad=1.86 as=1.86 pd=13.38 ps=13.38
+XMJS4 jc VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.4 l=2 ad=1.86 as=1.86 pd=13.38 ps=13.38
+XMJS5 jc VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.4 l=2 ad=1.86 as=1.86 pd=13.38 ps=13.38
+XMJS6 jc VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.4 l=2 ad=1.86 as=1.86 pd=13.38 ps=13.38
+XMJS7 jc VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.4 l=2 ad=1.86 as=1.86 pd=13.38 ps=13.38
+XMJS8 jc VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.4 l=2 ad=1.86 as=1.86 pd=13.38 ps=13.38
+XMJS9 jc VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.4 l=2 ad=1.86 as=1.86 pd=13.38 ps=13.38
 XMJC0 h VBPC jc VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
 XMJC1 h VBPC jc VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
 XMJC2 h VBPC jc VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
@@ -82,16 +83,16 @@ XMT1 a tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.5 l=1 ad=1.885 as=1.885 pd=13
 XMT2 a tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.5 l=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
 
 * j_z, ten bias units as j
-XMJZS0 jz VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
-XMJZS1 jz VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
-XMJZS2 jz VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
-XMJZS3 jz VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
-XMJZS4 jz VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
-XMJZS5 jz VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
-XMJZS6 jz VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
-XMJZS7 jz VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
-XMJZS8 jz VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
-XMJZS9 jz VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
+XMJZS0 jz VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.4 l=2 ad=1.86 as=1.86 pd=13.38 ps=13.38
+XMJZS1 jz VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.4 l=2 ad=1.86 as=1.86 pd=13.38 ps=13.38
+XMJZS2 jz VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.4 l=2 ad=1.86 as=1.86 pd=13.38 ps=13.38
+XMJZS3 jz VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.4 l=2 ad=1.86 as=1.86 pd=13.38 ps=13.38
+XMJZS4 jz VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.4 l=2 ad=1.86 as=1.86 pd=13.38 ps=13.38
+XMJZS5 jz VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.4 l=2 ad=1.86 as=1.86 pd=13.38 ps=13.38
+XMJZS6 jz VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.4 l=2 ad=1.86 as=1.86 pd=13.38 ps=13.38
+XMJZS7 jz VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.4 l=2 ad=1.86 as=1.86 pd=13.38 ps=13.38
+XMJZS8 jz VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.4 l=2 ad=1.86 as=1.86 pd=13.38 ps=13.38
+XMJZS9 jz VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.4 l=2 ad=1.86 as=1.86 pd=13.38 ps=13.38
 XMJZC0 Z VBPC jz VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
 XMJZC1 Z VBPC jz VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
 XMJZC2 Z VBPC jz VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
@@ -104,7 +105,7 @@ XMJZC8 Z VBPC jz VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7
 XMJZC9 Z VBPC jz VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0
 
 * cascode gate for the mirror
-XMGP gp VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ 5u from the j bias
+XMGP gp VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=2 ad=0.93 as=0.93 pd=7.0 ps=7.0 $ 5u, half a j unit at its length
 XMGPC mirc VBPC gp VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=1 ad=0.93 as=0.93 pd=7.0 ps=7.0 $ wider than mgp, so mgp keeps 0.15 V at ss
 XMGN mirc mirc sgn VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=3.3 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ weak diode, mirc about 0.45 V above the unit gates
 XRGN sgn VSS VSS sky130_fd_pr__res_high_po w=1.41 l=8 $ about 10 mv at 5u, far below the 110 mv of a unit, so mirc does not track the unit drop

@@ -57,7 +57,7 @@ xprobe_mp xchannel.xcore.pc xchannel.xcore.e xchannel.xcore.a xchannel.xcore.a p
 xprobe_md xchannel.xcore.dc xchannel.xcore.b xchannel.xcore.a xchannel.xcore.a probe_p5 w=200 l=0.7
 xprobe_mpc xchannel.xcore.mir xchannel.xcore.vc xchannel.xcore.pc xchannel.xcore.pc probe_p5 w=90 l=0.7
 xprobe_mdc xchannel.xcore.b xchannel.xcore.vc xchannel.xcore.dc xchannel.xcore.dc probe_p5 w=90 l=0.7
-xprobe_mjs xchannel.xcore.jc xchannel.vbp vdd vdd probe_p5 w=3.2 l=1
+xprobe_mjs xchannel.xcore.jc xchannel.vbp vdd vdd probe_p5 w=6.4 l=2
 xprobe_mjc xchannel.xcore.h xchannel.vbpc xchannel.xcore.jc vdd probe_p5 w=3.2 l=1
 xprobe_mi xchannel.xcore.mi xchannel.xcore.mir xchannel.xcore.si 0 probe_n5 w=15 l=1
 xprobe_mic xchannel.xcore.mir xchannel.xcore.mirc xchannel.xcore.mi 0 probe_n5 w=40 l=0.5
@@ -72,7 +72,7 @@ xprobe_mzc xchannel.zout xchannel.xcore.mirc xchannel.xcore.mz 0 probe_n5 w=40 l
 xprobe_mtr xchannel.xcore.t xchannel.xcore.tg vdd vdd probe_p5 w=6.5 l=1
 xprobe_mtrc xchannel.xcore.tg xchannel.xcore.e xchannel.xcore.t xchannel.xcore.t probe_p5 w=200 l=0.7
 xprobe_mt xchannel.xcore.a xchannel.xcore.tg vdd vdd probe_p5 w=6.5 l=1
-xprobe_mjzs xchannel.xcore.jz xchannel.vbp vdd vdd probe_p5 w=3.2 l=1
+xprobe_mjzs xchannel.xcore.jz xchannel.vbp vdd vdd probe_p5 w=6.4 l=2
 xprobe_mjzc xchannel.zout xchannel.vbpc xchannel.xcore.jz vdd probe_p5 w=3.2 l=1
 xprobe_mr2 xchannel.xcore.mr2 xchannel.xcore.mir xchannel.xcore.sr2 0 probe_n5 w=15 l=1
 xprobe_mrc2 xchannel.xcore.tg xchannel.xcore.mirc xchannel.xcore.mr2 0 probe_n5 w=40 l=0.5
@@ -81,8 +81,8 @@ xprobe_mtrc2 xchannel.xcore.tg xchannel.xcore.e xchannel.xcore.t xchannel.xcore.
 xprobe_mvc vdd xchannel.xcore.e xchannel.xcore.vc 0 probe_nvt w=4 l=2
 xprobe_mvs xchannel.xcore.vcs xchannel.xcore.vn 0 0 probe_n5 w=4 l=1
 xprobe_mvn xchannel.xcore.vn xchannel.xcore.vn 0 0 probe_n5 w=4 l=1
-xprobe_mvp xchannel.xcore.vn xchannel.vbp vdd vdd probe_p5 w=0.5 l=1
-xprobe_mgp xchannel.xcore.gp xchannel.vbp vdd vdd probe_p5 w=1.6 l=1
+xprobe_mvp xchannel.xcore.vn xchannel.vbp vdd vdd probe_p5 w=1 l=2
+xprobe_mgp xchannel.xcore.gp xchannel.vbp vdd vdd probe_p5 w=3.2 l=2
 xprobe_mgpc xchannel.xcore.mirc xchannel.vbpc xchannel.xcore.gp vdd probe_p5 w=3.2 l=1
 xprobe_mgn xchannel.xcore.mirc xchannel.xcore.mirc xchannel.xcore.sgn 0 probe_n5 w=0.5 l=3.3
 

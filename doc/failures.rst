@@ -256,6 +256,11 @@ With the capacitors of the port in place, the op bench, which now reads the marg
 
 Most of the offset sits at the Y bias itself (2.3 mV at ss, 85 C against 0.7 mV at tt), so the range ends are not the whole cause. The rest is the headroom of a 3.0 V supply for two stacked cascoded sinks under a native follower at the low end of the Y range and for the tail at the high end. A separate cascode bias for the E and B sinks, or a tail that does not need MTRC at the V_SG of MTR, are the next steps, and both change the loop's matching, so the row stays on the pending list.
 
+Random Z offset against the DAC's reach
+---------------------------------------
+
+The trim bench on the extracted core (``signoff sim signoff/ccii.toml trim --corner tt,ss,ff``) spreads the Z offset before trim over -5.7 to +8.6 uA across its 24 seeds, with a sigma of 4.6 uA over the 8 seeds at tt, so six sigma is well beyond the 15 uA that the dac_low and dac_high rows guarantee each way. Every seed run is still trimmed to within 1.3 uA. A mismatch run of the units alone in plain ngspice (40 seeds, tt) gave 1.59 uA of sigma for J_Z against J with ten w=3.2 l=1 units each, and 0.90 % for MZ against MI. J, J_Z and the J unit of the bias were redrawn as w=6.4 l=2 sources, which halves the first part (0.76 uA) and lowers the noise at ff from 16.15 to 15.90 pA/rtHz, with the cascodes, MGP and MVP kept at their currents. The trim bench's spread moved only from 4.59 to 4.46 uA over the same seeds at tt, so the larger part lies in the mirror ratios that reach Z with a weight of two (the B sink and the tail against MI). Those units set the port's speed, and the case stays on the pending list.
+
 DAC full scale outside its rows
 -------------------------------
 

@@ -8,12 +8,13 @@ array set unit {
     cascode  {sky130_fd_pr__nfet_g5v0d10v5      10    0.5  2 end}
     tail     {sky130_fd_pr__pfet_g5v0d10v5      3.25  1    2}
     tailcas  {sky130_fd_pr__pfet_g5v0d10v5      12.5  0.7  16}
-    bias     {sky130_fd_pr__pfet_g5v0d10v5      3.2   1    1}
+    bias     {sky130_fd_pr__pfet_g5v0d10v5      6.4   2    1}
+    biascas  {sky130_fd_pr__pfet_g5v0d10v5      3.2   1    1}
     mvc      {sky130_fd_pr__nfet_05v0_nvt       4     2    1}
     mvcc     {sky130_fd_pr__nfet_g5v0d10v5      2     1    1}
     mvs      {sky130_fd_pr__nfet_g5v0d10v5      4     1    1}
-    mvp      {sky130_fd_pr__pfet_g5v0d10v5      0.5   1    1}
-    mgp      {sky130_fd_pr__pfet_g5v0d10v5      1.6   1    1}
+    mvp      {sky130_fd_pr__pfet_g5v0d10v5      1     2    1}
+    mgp      {sky130_fd_pr__pfet_g5v0d10v5      3.2   2    1}
     mgpc     {sky130_fd_pr__pfet_g5v0d10v5      3.2   1    1}
     mgn      {sky130_fd_pr__nfet_g5v0d10v5      0.5   3.3  1}
     msp      {sky130_fd_pr__pfet_g5v0d10v5      1     4    1}
@@ -70,7 +71,7 @@ set cells {
     MFC  loop f    VDD  h    VSS   MFCB loop f    VDD  h    VSS
     RS   rs   xi   X    -    VSS
     SD1 bias VDD VDD VDD VDD   SD2 bias VDD VDD VDD VDD
-    KD1 bias VDD VDD VDD VDD   KD2 bias VDD VDD VDD VDD
+    KD1 biascas VDD VDD VDD VDD   KD2 biascas VDD VDD VDD VDD
     MGP  mgp VDD gp   VBP  VDD
     MGPC mgpc gp mirc VBPC VDD
     MVP  mvp VDD vn   VBP  VDD
@@ -78,7 +79,7 @@ set cells {
 }
 foreach index {0 1 2 3 4 5 6 7 8 9} {
     lappend cells JS$index bias VDD jc VBP VDD  ZS$index bias VDD jz VBP VDD
-    lappend cells JC$index bias jc h VBPC VDD   ZC$index bias jz Z  VBPC VDD
+    lappend cells JC$index biascas jc h VBPC VDD   ZC$index biascas jz Z  VBPC VDD
 }
 
 # floorplan, bottom to top: row name, rail net, nets wired to the channel below, cells
