@@ -70,8 +70,8 @@ Dummies are full cells whose terminals and ring are all on the row's supply, so 
      - w=90 l=0.7 each
      - one cell each, 8 fingers of w=11.25
    * - MI, ME, MB1, MB2, MR, MR2, MZ
-     - w=10 l=1 each
-     - two cells each, one finger of w=5
+     - w=15 l=1 each
+     - two cells each, one finger of w=7.5
    * - MIC, MEC, MBC1, MBC2, MRC, MRC2, MZC
      - w=40 l=0.5 each
      - two cells each, 2 fingers of w=10
@@ -84,6 +84,12 @@ Dummies are full cells whose terminals and ring are all on the row's supply, so 
    * - J and J_Z units, MVC, MVCC, MVS, MVN, MVP, MGP, MGPC, MGN, MSP, MSS, MSI
      - as the schematic
      - one cell each, one finger
+   * - XCA1 to XCA5, XCB1 to XCB20
+     - cap_mim_m3_1 w=30 l=30 each
+     - one generator column of five units for CA, four for CB
+   * - XCLE, XCLB1, XCLB2
+     - cap_mim_m3_1 w=30 l=38 each
+     - one generator unit each
    * - RS
      - w=2 l=1.25
      - drawn by ``sky130::sky130_fd_pr__res_generic_po_draw`` directly

@@ -12,7 +12,7 @@ thud-conveyor is the receive front end of a wearable ultrasound patch in SKY130.
                                               transducer
 ```
 
-The analog macro is `ccii_analog` in `analog/ccii_analog.spice`, which instantiates the seven leaf cells. The conveyor core `ccii_core` holds the loop, the mirror with its Z output and J_Z, and the tail, so that every device whose ratio sets a figure is drawn in one cell. It is drawn by `layout/ccii_core.tcl` and simulated from its extraction; the other cells stay schematic with estimated wire loads. The trim search is `rtl/ccii_trim.sv`; in the whole-circuit benches it runs from its RTL in ngspice through d_cosim and Icarus (`benches/ccii_trim_logic.spice`).
+The analog macro is `ccii_analog` in `analog/ccii_analog.spice`, which instantiates the seven leaf cells. The conveyor core `ccii_core` holds the loop, the mirror with its Z output and J_Z, the tail and the MIM capacitors that damp the X port, so that every device whose ratio sets a figure is drawn in one cell. It is drawn by `layout/ccii_core.tcl` and simulated from its extraction; the other cells stay schematic with estimated wire loads. The trim search is `rtl/ccii_trim.sv`; in the whole-circuit benches it runs from its RTL in ngspice through d_cosim and Icarus (`benches/ccii_trim_logic.spice`).
 
 ## Pins
 
@@ -85,7 +85,7 @@ Rows that move by more than 10 % between the schematic and the extraction:
 
 The drawn core alone (`signoff/ccii_core.toml`, `.ci/run` on a clean clone of commit 04969b3, SIGNOFF PASS) is DRC clean in the kit's KLayout deck and in Magic, matches its schematic in LVS, and holds its core_offset row with 1.35, 2.88 and 0.42 mV at tt, ss and ff on the extracted layout. Its area is 26,895 um2 and its extracted wiring capacitance 1,615 fF. The layout note gives its floorplan and computed source drops.
 
-The X port is inductive, and with the transducer's 10 pF it forms a series resonance near 25 MHz: the step overshoot (stability row) stays near 50 % at every corner, and the magnitude of the 5 MHz gain exceeds the function rows' limits at tt and ff, while its in-phase part, which those rows judge, meets them. The analysis and the eight attempts made on the port are in the failure log. At the slow process and 3.0 V the offset and gain error rows fail once the die is warm (own rows offset_ss_hot and gain_error_ss_hot at 85 C); the design review gives the cause and why it is not fixed yet.
+The X port is inductive, because the loop holds X' only up to its own bandwidth, and with the transducer's 10 pF it would ring near 25 MHz. Capacitors inside the core damp it. A 9 pF MIM array from X' to A carries the high-frequency part of i_X past MN and MD, a 36 pF array from X' to B cancels most of the inductance that the first one adds, and 2.3 pF across the degeneration resistors of the E and B sinks speeds up those sinks. The stability, function_typical and function rows are then met together at three corners on the extracted core, and the sizing table of every attempt is in the failure log. At the slow process, 3.0 V and 85 C the offset row still fails (own row offset_ss_hot), for the reasons and after the three attempts that the failure log gives. The gain error there is met since the mirror units were widened.
 
 The input-referred noise at 1 MHz is dominated by the degenerated mirror units. The split below is the per-device summary of a plain-ngspice copy of the noise bench's deck, as `signoff sim signoff/ccii.toml noise --schematic` writes it at tt, ss and ff, on the circuit of commit 75c09a9 (schematic). The channel's devices give 99.6 % of the total noise power at each corner, and the bench's transducer resistor (0.9 pA/rtHz) and Y source the rest.
 
