@@ -14,7 +14,24 @@ xchannel vdd vdd18 0 iref y yr x z ccii_channel_idle
 cz z 0 0.5p
 
 .control
-dc vbias 1.05 1.55 0.01
+* y ramp, one sweep point a second
+* sample the corners of a slow ramp in place of a dc sweep, because a dc sweep of the whole
+* channel falls back to gmin stepping at every point
+let point = 0
+set corners = ( )
+while point < 51
+  let at = point
+  let level = 1.05 + 0.01*point
+  set corners = ( $corners $&at $&level )
+  let point = point + 1
+end
+alter @vbias[pwl] = [ $corners ]
+
+* tighten reltol, because at its default newton stops early enough to move the figures in the fourth digit
+option reltol=1e-6
+tran 1 50 0 1
+linearize v(x) v(y)
+
 wrdata sweep.txt v(y) v(x)
 let span_mv = 1000 * (vecmax(v(y)) - vecmin(v(y)))
 print span_mv

@@ -7,7 +7,7 @@
 
 * current into x
 * a 20 us ramp is quasi-static against the 60 mhz conveyor, and runs faster than a dc
-* sweep, which needs gmin stepping at every point on the extracted core
+* sweep, which falls back to gmin stepping at every point
 itest 0 xs pwl(0 -200u 1u -200u 21u 200u)
 vxsense xs x 0
 

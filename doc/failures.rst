@@ -201,3 +201,31 @@ The second attempt is the present circuit. Its dac bench figures (schematic) are
      - -16.05 and 15.55
 
 The J bias is now made of the same units as the diode and carries 9.99 uA at each corner, where the w=4 l=2 copy gave 9.94 to 9.96 uA. The whole channel (extracted core) therefore runs slightly closer to its design current. At tt the supply power rose from 2.565 to 2.574 mW (system bench) and the noise fell from 15.25 to 15.19 pA/rtHz (noise bench), with the DAC's part at Z falling from 3.7 to 3.4 pA/rtHz (per-device summary of a plain-ngspice copy). At ss the op bench's saturation margin fell from 162.3 to 157.4 mV, on MJS, because VBPC rose by 5 mV. The trim bench at tt (``signoff sim signoff/ccii.toml noise trim --corner tt -j 3``) reads at most 0.93 uA after trim. The added instances change the mismatch draws of every later device, so the 8 seeds' offset before trim now spreads with a sigma of 3.46 uA instead of 2.31 uA. Over 24 seeds (``--samples 24``) it is 2.99 uA, against 2.82 uA for the circuit before the change, so the spread itself has not grown.
+
+Offset and gain sweeps in gmin stepping
+---------------------------------------
+
+The offset and gain benches swept the Y bias over 51 points from 1.05 to 1.55 V in a DC sweep of the whole channel. At tt and ss every point fell back from Newton iteration to gmin stepping, and one run took 87 to 142 s on one ngspice thread (table below). The kit and tool notes (Layout and flow) trace this to ITL2 and give ``.options itl2=500`` as the cure. That does not hold for this channel. A plain-ngspice copy of the ss offset run with ``option itl2=500`` in its ``.control`` block took 372 s, against 142 s without it, with all 51 points still restarted and the same offset, because the iterations at each point do not converge at all rather than run out.
+
+Plain-ngspice copies of the ss offset run (extracted core) showed two separate problems:
+
+- From a cold start, Newton iteration does not converge. Dynamic gmin stepping stalls at about 77 nS of gmin and fails, and true gmin stepping, which steps the gmin inside the devices, finds the point. The starting point that Newton iteration needs lies in the bias distributor and the core. Hints within 0.1 V on VBP, VBPC, VBNC, N0 and X are enough, but one more hint (on SI) breaks it again, so a ``.nodeset`` is no robust cure. The comparator's NAND latch comes out of gmin stepping at its metastable point, with OUT and its complement both at 1.262 V, but it is not the cause, because a copy without the comparator fails the same way.
+- Once a point has been found by gmin stepping, Newton iteration fails at the next point, even for a step of 10 uV, and so every point starts again from zero. When the first point is found by Newton iteration instead, from hints on every node, each later point converges in a few iterations and the 51 points take 2.7 s. The two starts reach the same solution, within 0.2 uV on the comparator's floating tail node and 0.1 nV elsewhere, so what the stepping leaves behind is solver state. The likely carrier is the sparse matrix's pivot order. ngspice chooses it when an operating-point search starts and keeps it until a pivot is exactly zero, and true gmin stepping chooses it with 1 mS of gmin on every junction, where the real conductances are of the order of picosiemens. A transient chooses its pivot order again at its first time point. At ff the first point is found by dynamic gmin stepping and the old sweep ran by Newton iteration in 2 s.
+
+Both benches now ramp the Y bias in a transient whose 51 corners are the sweep points, one a second, and read v_X and v_Y at the corners. Only the ramp's initial operating point needs gmin stepping. At ngspice's default RELTOL of 1e-3, Newton iteration stops while a node still moves by up to about 1.3 mV, which left the offset at Y = 1.3 V at 1.76734 mV instead of 1.76753 mV in a plain-ngspice copy of the ramp at ss, so the benches set RELTOL to 1e-6 for the ramp. The ramp is quasi-static. At ss a copy ramped ten times faster (0.1 s a point) moved the offset by less than 1e-7 mV and the offset at 1.3 V by 2e-6 mV.
+
+The table gives the time of each run and the figures, from ``PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/ccii.toml offset gain --corner C --samples 0 -j 2`` on the DC sweep (commit 75c09a9) and on the ramp, with the times read from the run logs. The figures are those that signoff prints, which are the same for the sweep and the ramp. Read from the run logs and the sweep files at full precision, the offset and the offset at 1.3 V agree within 5e-8 mV, the slope within 1.1e-7 and the gain error within 1.1e-5 %. The ff corner runs at 85 C, so its 85 C rows repeat it.
+
+==========  ==============  ==============  ============  ============  =========  =================  =======  ==============
+Corner      Offset sweep s  Offset ramp s   Gain sweep s  Gain ramp s   offset_mv  offset_at_bias_mv  slope    gain_error_pct
+==========  ==============  ==============  ============  ============  =========  =================  =======  ==============
+tt, 27 C    103             3               92            3             1.363      0.93276            0.99297  0.7029
+tt, 85 C    101             3               87            3             2.1562     1.1647             0.98764  1.236
+ss, 0 C     142             3               129           3             2.9018     1.7675             0.99244  0.7558
+ss, 85 C    107             3               95            4             4.2809     2.5661             0.98221  1.779
+ff, 85 C    2               3               2             2             0.43888    0.37408            0.99157  0.8428
+==========  ==============  ==============  ============  ============  =========  =================  =======  ==============
+
+The core's own offset row runs the same bench and reads the same 2.9018 mV at ss in 2 s (``signoff sim signoff/ccii_core.toml offset --corner ss --samples 0 -j 2``).
+
+The other benches of the channel were run at tt and ss in the same way (``signoff sim signoff/ccii.toml op rx bw noise step startup trim system linear comparator dac --corner C --samples 0 -j 2``, 65 s and 94 s in all). None of them restarts at every point or time step. Each falls back to gmin stepping only for its operating points, and the most it costs is in the rx bench, whose four ac analyses each find the operating point again (8 s for the whole run at ss), so none was changed.
