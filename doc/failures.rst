@@ -248,11 +248,13 @@ A damps the step but leaves the magnitude where it was, because the reactance of
 Offset at the slow corner when warm, second round
 -------------------------------------------------
 
-With the capacitors of the port in place, the op bench, which now reads the margins at Y = 1.05, 1.3 and 1.55 V, shows two separate causes at ss, 3.0 V, 85 C on the extracted core (``signoff sim signoff/ccii.toml op --corner ss --at temp=85``). At Y = 1.05 V the cascodes of the E and B sinks, MEC and MBC, sit 136 to 138 mV in triode, because their gate mirc is common to every cascode and e and b fall with Y. At Y = 1.55 V the tail MT is 67 mV in triode and MTR 45 mV. At the same point the offset at the Y bias is already 2.31 mV. Three attempts have been made on the row:
+With the capacitors of the port in place, the op bench, which now reads the margins at Y = 1.05, 1.3 and 1.55 V, shows two separate causes at ss, 3.0 V, 85 C on the extracted core (``signoff sim signoff/ccii.toml op --corner ss --at temp=85``). At Y = 1.05 V the cascodes of the E and B sinks, MEC and MBC, sit 136 to 138 mV in triode, because their gate mirc is common to every cascode and e and b fall with Y. At Y = 1.55 V the tail MT is 67 mV in triode and MTR 45 mV. At the same point the offset at the Y bias is already 2.31 mV. Four attempts have been made on the row:
 
 1. Wider tail units and longer cascodes (the first round, plain-ngspice copy): 2.95 mV, but the 5 MHz gain rose over the function_typical row, and a later check of widening MT and MTR found MTRC in triode and 3.9 to 6.0 mV at ff, 3.6 V, 85 C.
 2. Mirror units of w=15 instead of w=10, which lower mir and give MPC room at Y = 1.05 V: the gain error at ss, 85 C fell from 1.75 to 0.89 % (extracted, gain_error_ss_hot met), and the offset from 4.24 to 4.14 mV (extracted, offset bench).
 3. The mirc diode MGN at w=0.7 instead of w=0.5, which lowers mirc by about 0.1 V: MEC and MBC leave triode at Y = 1.05 V (17 mV of margin at ss, 85 C), but the units below them then hold the saturation row at ss, 0 C to 127 mV against 150, and the offset at ss, 85 C stays at 3.96 mV (schematic, offset bench), with 2.28 mV of it already at the Y bias. It is not taken.
+
+4. A cascode MTRCC under each MTRC, gated from vc as MPC is and sized as MPC, so that MTRC sees the drain voltage of MP and t sits at A. The schematic op bench at ss, 85 C had shown the cause at the Y bias: t 19 mV below A, MT carrying 0.41 % less than MTR, and a tail error of -0.86 %, which reaches the offset with a weight of four. On the extracted core the offset fell to 1.57 mV at ss, 85 C and 1.11 mV at ss (offset bench), but at ff, 3.6 V the tail gate tg sits above the reach of the cascode, MTRCC is 199 mV into triode at Y = 1.3 V and MTRC 16 mV, and the port changed there: L of 6.6 uH, r_X of 70.6 ohm and 20.5 MHz of bandwidth at ff, and a 5 MHz magnitude of 1.021 at tt against 1.02. A wider MTRCC (w=200 and w=400, schematic) made ff worse (8.1 and 12.7 uH), and narrower MT and MTR (w=5 and w=4), which lower tg, put MT deep in triode at ss, 85 C (2.89 and 10.4 mV). It is not taken. The cascode needs a gate that follows VDD at the fast corner, which changes the bias of the loop.
 
 Most of the offset sits at the Y bias itself (2.3 mV at ss, 85 C against 0.7 mV at tt), so the range ends are not the whole cause. The rest is the headroom of a 3.0 V supply for two stacked cascoded sinks under a native follower at the low end of the Y range and for the tail at the high end. A separate cascode bias for the E and B sinks, or a tail that does not need MTRC at the V_SG of MTR, are the next steps, and both change the loop's matching, so the row stays on the pending list.
 
