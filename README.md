@@ -87,21 +87,21 @@ The drawn core alone (`signoff/ccii_core.toml`, `.ci/run` on a clean clone of co
 
 The X port is inductive, and with the transducer's 10 pF it forms a series resonance near 25 MHz: the step overshoot (stability row) stays near 50 % at every corner, and the magnitude of the 5 MHz gain exceeds the function rows' limits at tt and ff, while its in-phase part, which those rows judge, meets them. The analysis and the eight attempts made on the port are in the failure log. At the slow process and 3.0 V the offset and gain error rows fail once the die is warm (own rows offset_ss_hot and gain_error_ss_hot at 85 C); the design review gives the cause and why it is not fixed yet.
 
-The input-referred noise at 1 MHz is dominated by the degenerated mirror units. The split below is the per-device summary of a plain-ngspice copy of the noise bench's deck, as `signoff sim signoff/ccii.toml noise --schematic` writes it at tt, ss and ff, on the circuit of commit 75c09a9 (schematic). The channel's devices give 99.6 % of the total noise power at each corner, and the bench's transducer resistor (0.9 pA/rtHz) and Y source the rest.
+The input-referred noise at 1 MHz is dominated by the degenerated mirror units. The split below is the per-device noise summary of plain-ngspice copies of the noise bench's deck, as `signoff sim signoff/ccii.toml noise --schematic` writes it at tt, ss and ff on commit 7efca3f (schematic core), run with the bench's own ngspice start-up file. Each output contribution is divided by the bench's transfer, so every figure is input-referred, and the root-sum-square of all contributions equals the bench's total within 0.001 % at each corner. The channel's devices give 99.6 % of the total noise power at each corner, and the bench's transducer resistor (0.87 to 0.99 pA/rtHz) and Y source the rest.
 
 | Device (pA/rtHz at 1 MHz) | tt | ss | ff |
 |---|---|---|---|
-| MI | 5.5 | 5.2 | 5.9 |
-| MR and MR2, each | 5.2 | 4.8 | 5.6 |
-| MB1 and MB2, each | 4.9 | 4.5 | 5.2 |
-| MZ | 4.8 | 4.6 | 5.1 |
-| MT1, MT2, MTR and MTR2, each | 2.9 | 2.7 to 2.8 | 3.0 |
-| Z load RL | 2.0 | 1.9 | 2.4 |
+| MI | 5.3 | 4.9 | 5.8 |
+| MR and MR2, each | 5.0 | 4.6 | 5.4 |
+| MB1 and MB2, each | 4.6 | 4.3 | 5.1 |
+| MZ | 4.6 | 4.3 | 4.9 |
+| MT1, MT2, MTR and MTR2, each | 2.9 | 2.8 | 3.0 |
+| Z load RL | 2.1 | 1.9 | 2.4 |
 | DAC sink inputs, each | 1.8 | 1.8 | 1.8 |
-| each J and J_Z unit | 0.9 | 0.9 | 0.9 |
-| total | 15.3 | 14.6 | 16.3 |
+| each J and J_Z unit | 0.7 | 0.7 | 0.7 |
+| total | 14.9 | 14.1 | 16.0 |
 
-Each unit resistor but RME adds 1.5 to 1.7 pA/rtHz of thermal noise in the same run, and the kit's res_high_po has no flicker term. The comparator's four reset switches, fully on while the strobe is off, give a nan or slightly negative thermal noise in `.noise` (a kit trap); their share at Z is below 1e-9 of the total, so the figure is not read low.
+Each unit resistor but RME adds 1.8 to 2.1 pA/rtHz of thermal noise in the same runs, and the kit's resistors have no flicker term. Nothing else reaches 1 pA/rtHz. The MIM capacitors are noiseless in `.noise`, and with the lead capacitors CLE, CLB1 and CLB2 removed from the same copies the total moves by at most 0.12 % and no row of the table by more than 0.01 pA/rtHz. The comparator's four reset switches, fully on while the strobe is off, give a nan or slightly negative thermal noise in `.noise` (a kit trap). In the same runs their share at Z is below 1e-9 of the total noise power, so the figure is not read low.
 
 ## Commands
 
