@@ -41,8 +41,9 @@ datasheet: venv
 		--readme README.md --datasheet doc/datasheet.rst --logic doc/trim_logic.rst --figures doc/figures
 
 # crossings, outside ci
+CROSSING_JOBS ?= 3
 crossings: rtl venv layout
-	$(RUN) python3 -m ccii.crossings
+	$(RUN) python3 -m ccii.crossings --jobs $(CROSSING_JOBS)
 
 # echo train, outside ci
 echo: venv layout

@@ -11,12 +11,29 @@ from ccii.results import signoff_limit
 CONFIG = "crossings/ccii.toml"
 ROWS = ["signoff/ccii.limits.toml", "signoff/ccii.toml", CONFIG]
 BLOCKS = [
-    ("Conveyor core", ["op", "offset", "rx", "bw", "step", "noise"]),
+    ("Conveyor core", ["op", "offset", "gain", "rx", "bw", "step", "noise"]),
     ("DAC", ["dac"]),
     ("Comparator", ["comparator"]),
     ("Bias, level shifters and trim logic", ["trim"]),
     ("Whole circuit", ["system"]),
 ]
+
+EVERY = [bench for _, benches in BLOCKS for bench in benches]
+
+# the gain bench takes minutes a run, so it runs only where the slow process is warm
+USUAL = [bench for bench in EVERY if bench != "gain"]
+
+# only the shifters, the comparator's decision and the trim logic see VDD18
+ACROSS_DOMAINS = ["comparator", "trim", "system"]
+
+CHOSEN = {
+    "ss_hot_3v0": EVERY,
+    "ss_cold_3v6_1v62": ACROSS_DOMAINS,
+    "ff_hot_3v0_1v98": ACROSS_DOMAINS,
+}
+
+# longest first, so that three workers finish together
+SLOW = ["offset", "gain"]
 
 ROW_LINE = re.compile(
     r"row (?P<name>\w+), (?P<verdict>met|missed) on the (?P<netlist>\w+): "
@@ -36,8 +53,31 @@ def read_rows(paths):
     return rows
 
 
-def read_processes(path):
-    return {corner["name"]: corner["process"] for corner in tomllib.loads(Path(path).read_text()).get("corner", [])}
+def read_locked(path):
+    return tomllib.loads(Path(path).read_text()).get("corner", [])
+
+
+def benches_at(name):
+    return CHOSEN.get(name, USUAL)
+
+
+def own_row(row, corner, rows, locked):
+    """The row with conditions of its own that already judges this figure at the crossing's process, supply and temperature."""
+    for other in rows.values():
+        if other is row or other["figure"] != row["figure"] or "at" not in other:
+            continue
+        if (other.get("min"), other.get("max")) != (row.get("min"), row.get("max")):
+            continue
+        for base in locked:
+            if "corners" in other and base["name"] not in other["corners"]:
+                continue
+            temps = other["at"].get("temp", [base["temp"]])
+            supplies = other["at"].get("vdd", [base["vdd"]])
+            temps = temps if isinstance(temps, list) else [temps]
+            supplies = supplies if isinstance(supplies, list) else [supplies]
+            if base["process"] == corner["process"] and corner["temp"] in temps and corner["vdd"] in supplies:
+                return other["name"]
+    return None
 
 
 def binds(row, corner, processes):
@@ -114,6 +154,8 @@ def number(value):
 
 
 def cell(result, row, binding):
+    if result is None:
+        return "not run"
     if "error" in result:
         return "run failed"
     verdict = result["verdicts"].get(row["name"])
@@ -157,9 +199,10 @@ def describe(corner):
             f"{corner['temp']:g}", passives]
 
 
-def write_table(path, corners, rows, processes, results, command, revision):
+def write_table(path, corners, rows, processes, results, command, revision, locked=()):
     names = [corner["name"] for corner in corners]
     misses = []
+    kept = []
     short = []
     failures = []
 
@@ -171,13 +214,13 @@ def write_table(path, corners, rows, processes, results, command, revision):
         "",
         "The locked corners pair the slow process with the low supply and the cold end, and the fast process "
         "with the high supply and the hot end. The crossings below take the other ends of the specification's "
-        "ranges (0 to 85 C, 3.0 to 3.6 V) and set the passives against the transistors. Each block's shortest "
-        "bench runs once at each crossing, without mismatch, with the core from its capacitance-only "
-        "extraction and the other blocks on their schematics with estimated wire loads.",
+        "ranges (0 to 85 C, VDD 3.0 to 3.6 V, VDD18 1.62 to 1.98 V) and set the passives against the "
+        "transistors. The benches run once at each crossing, without mismatch, with the core from its "
+        "capacitance-only extraction and the other blocks on their schematics with estimated wire loads.",
         "",
         f"The table was made by ``{command}`` on {revision}. Each figure is judged by ``signoff sim`` against "
         "the rows of the locked limits and the project's own rows. The configuration "
-        "``crossings/ccii.toml`` includes the sign-off configuration and adds the five corners, so that CI, "
+        "``crossings/ccii.toml`` includes the sign-off configuration and adds the crossings, so that CI, "
         "which runs every configuration in ``signoff/``, never runs it.",
         "",
         "Corners",
@@ -187,14 +230,28 @@ def write_table(path, corners, rows, processes, results, command, revision):
     text += list_table(["Crossing", "Process", "VDD (V)", "VDD18 (V)", "Temperature (C)", "Res and cap"],
                        [describe(corner) for corner in corners], [24, 10, 10, 10, 14, 12])
     text += [
-        "VDD18 follows the end of the VDD range. A figure in bold misses its row. ``signoff sim`` judges every "
+        "VDD18 follows the end of the VDD range except at the two crossings named for their VDD18. "
+        "ss_hot_3v0 is the slow process at 3.0 V once the die is warm. ss_cold_3v6_1v62 pairs the high VDD "
+        "with the low VDD18, where the up shifter's pull-down nMOS has only VDD18 on its gate against the "
+        "latch's pMOS at the full VDD. The slow process at 0 C leaves that nMOS its least overdrive and makes "
+        "the down shifter's thick-oxide inverter on VDD18 slowest. ff_hot_3v0_1v98 is ff_hot_3v0 with VDD18 at "
+        "the high end, where the trim logic and the shifters' inputs are fastest against the VDD side, so the "
+        "pair shows what VDD18 alone moves.",
+        "",
+        "The gain bench takes minutes a run and runs at ss_hot_3v0 only. The core, the bias and the DAC run "
+        "from VDD alone, so the two crossings named for their VDD18 run the comparator, trim and system "
+        "benches, and their other figures are those of ss_cold_3v6 and ff_hot_3v0. A bench that does not run "
+        "at a crossing is marked not run.",
+        "",
+        "A figure in bold misses its row. ``signoff sim`` judges every "
         "row at the corner that it is given, so a row that the limits hold at some corners only is taken as "
         "binding at the crossings of the same process and marked not binding elsewhere. The power and "
         "function_typical rows are therefore not binding at any crossing, and the saturation row binds at the "
         "slow crossings only. ``signoff sim`` judges a sampled row only over its seeds, so the crossings "
         "configuration repeats trim_offset, trim_time and the DAC rows with their limits for one run "
         "(the rows ending in _single). A stretch row gates nothing. A sigma row needs seeds, so its figure "
-        "here is the systematic value.",
+        "here is the systematic value. A row with conditions of its own runs beside each crossing at those "
+        "conditions and is marked own conditions.",
         "",
         "Results",
         "-------",
@@ -210,17 +267,21 @@ def write_table(path, corners, rows, processes, results, command, revision):
                 fields = []
                 for corner in corners:
                     name = corner["name"]
-                    result = results[(name, bench)]
+                    result = results.get((name, bench))
                     binding = binds(row, corner, processes)
                     fields.append(cell(result, row, binding))
-                    verdict = result.get("verdicts", {}).get(row["name"])
+                    verdict = (result or {}).get("verdicts", {}).get(row["name"])
                     if not verdict or verdict["met"] or row.get("stretch") or verdict["aside"]:
                         continue
                     line = f"``{row['name']}`` at {name}: {number(verdict['value'])} {verdict['unit']}".rstrip()
-                    (misses if binding else short).append(line)
+                    judged = own_row(row, corner, rows, locked) if binding else None
+                    if judged:
+                        kept.append(f"{line} (own row {judged})")
+                    else:
+                        (misses if binding else short).append(line)
                 lines.append([bench, row["name"], limit_text(row)] + fields)
             for name in names:
-                result = results[(name, bench)]
+                result = results.get((name, bench), {})
                 if "error" in result:
                     failures.append(f"``{bench}`` at {name}: {result['error']}")
         text += [block, "~" * len(block), ""]
@@ -232,12 +293,17 @@ def write_table(path, corners, rows, processes, results, command, revision):
     text += [f"- {miss}" for miss in misses]
     text += [f"- run failed: {failure}" for failure in failures]
     text += [""]
+    if kept:
+        text += ["These misses are judged in the sign-off run by an own row at the same process, supply and "
+                 "temperature:", ""]
+        text += [f"- {line}" for line in kept]
+        text += [""]
     if short:
         text += ["These figures fall short of a row that does not bind at their crossing:", ""]
         text += [f"- {line}" for line in short]
         text += [""]
     Path(path).write_text("\n".join(text))
-    return misses, failures
+    return misses, failures, kept
 
 
 def revision():
@@ -258,19 +324,24 @@ def main(argv=None):
 
     corners = read_corners(CONFIG)
     rows = read_rows(ROWS)
-    processes = read_processes(ROWS[0])
+    locked = read_locked(ROWS[0])
+    processes = {corner["name"]: corner["process"] for corner in locked}
+    if unknown := set(CHOSEN) - {corner["name"] for corner in corners}:
+        raise CrossingsError(f"benches chosen for crossings that {CONFIG} lacks: {', '.join(sorted(unknown))}")
     circuit = revision()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
 
-    jobs = [(corner["name"], bench) for corner in corners for _, benches in BLOCKS for bench in benches]
+    jobs = [(corner["name"], bench) for corner in corners for bench in benches_at(corner["name"])]
+    jobs.sort(key=lambda job: job[1] not in SLOW)
     with ThreadPoolExecutor(max(1, args.jobs)) as pool:
         futures = {job: pool.submit(run_bench, job[1], job[0], out) for job in jobs}
     results = {job: future.result() for job, future in futures.items()}
 
-    misses, failures = write_table(args.table, corners, rows, processes, results, "make crossings", circuit)
-    print(f"{args.table}: {len(misses)} missed rows, {len(failures)} failed runs")
-    for line in misses + failures:
+    misses, failures, kept = write_table(args.table, corners, rows, processes, results, "make crossings", circuit,
+                                         locked)
+    print(f"{args.table}: {len(misses)} missed rows, {len(kept)} judged by own rows, {len(failures)} failed runs")
+    for line in misses + kept + failures:
         print(line)
     return 1 if misses or failures else 0
 

@@ -73,10 +73,79 @@ def test_table_lists_misses_and_failures(tmp_path, monkeypatch):
     results = {("ss_cold_3v6", "rx"): {"figures": figures, "verdicts": verdicts},
                ("ss_cold_3v6", "system"): {"error": "printed no figures"}}
     table = tmp_path / "crossings.rst"
-    misses, failures = crossings.write_table(table, corners, rows, {"tt": "tt"}, results, "make crossings", "HEAD")
+    misses, failures, kept = crossings.write_table(table, corners, rows, {"tt": "tt"}, results, "make crossings", "HEAD")
     assert misses == ["``rx_real`` at ss_cold_3v6: -3.5 ohm"]
     assert failures == ["``system`` at ss_cold_3v6: printed no figures"]
+    assert kept == []
     assert table.read_text().startswith(".. This file is generated")
+
+
+def test_bench_not_run_is_marked(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "BLOCKS", [("Core", ["rx"])])
+    corners = [{"name": "ss_cold_3v6", "process": "ss", "vdd": 3.6, "temp": 0, "params": {"vdd18": 1.98}},
+               {"name": "ff_hot_3v0", "process": "ff", "vdd": 3.0, "temp": 85, "params": {"vdd18": 1.62}}]
+    rows = {"rx_real": {"name": "rx_real", "figure": "rx.rx_real_ohm", "min": 0}}
+    figures, verdicts = crossings.parse_run(RUN, "rx", "ss_cold_3v6")
+    results = {("ss_cold_3v6", "rx"): {"figures": figures, "verdicts": verdicts}}
+    table = tmp_path / "crossings.rst"
+    misses, failures, _ = crossings.write_table(table, corners, rows, {}, results, "make crossings", "HEAD")
+    assert misses == ["``rx_real`` at ss_cold_3v6: -3.5 ohm"]
+    assert failures == []
+    assert "     - not run" in table.read_text()
+    assert crossings.cell(None, rows["rx_real"], True) == "not run"
+
+
+def test_benches_at_crossings():
+    assert "gain" in crossings.benches_at("ss_hot_3v0")
+    assert "gain" not in crossings.benches_at("ss_cold_3v0")
+    assert "offset" in crossings.benches_at("ss_cold_3v0")
+    assert crossings.benches_at("ss_cold_3v6_1v62") == ["comparator", "trim", "system"]
+    assert set(crossings.benches_at("ss_hot_3v0")) == set(crossings.EVERY)
+
+
+LOCKED = [{"name": "tt", "process": "tt", "vdd": 3.3, "temp": 27},
+          {"name": "ss", "process": "ss", "vdd": 3.0, "temp": 0},
+          {"name": "ff", "process": "ff", "vdd": 3.6, "temp": 85}]
+OFFSET = {"name": "offset", "figure": "offset.offset_mv", "max": 3}
+OFFSET_HOT = {"name": "offset_ss_hot", "figure": "offset.offset_mv", "max": 3, "corners": ["ss"], "at": {"temp": [85]}}
+
+
+@pytest.mark.parametrize("corner, judged", [
+    ({"name": "ss_hot_3v0", "process": "ss", "vdd": 3.0, "temp": 85}, "offset_ss_hot"),
+    ({"name": "ss_cold_3v0", "process": "ss", "vdd": 3.0, "temp": 0}, None),
+    ({"name": "ss_hot_3v6", "process": "ss", "vdd": 3.6, "temp": 85}, None),
+    ({"name": "ff_hot_3v0", "process": "ff", "vdd": 3.0, "temp": 85}, None),
+])
+def test_own_row_judges_its_conditions(corner, judged):
+    rows = {"offset": OFFSET, "offset_ss_hot": OFFSET_HOT}
+    assert crossings.own_row(OFFSET, corner, rows, LOCKED) == judged
+
+
+def test_own_row_needs_same_figure_and_limit():
+    corner = {"name": "ss_hot_3v0", "process": "ss", "vdd": 3.0, "temp": 85}
+    looser = dict(OFFSET_HOT, max=5)
+    other = dict(OFFSET_HOT, figure="gain.gain_error_pct")
+    assert crossings.own_row(OFFSET, corner, {"offset": OFFSET, "offset_ss_hot": looser}, LOCKED) is None
+    assert crossings.own_row(OFFSET, corner, {"offset": OFFSET, "offset_ss_hot": other}, LOCKED) is None
+    assert crossings.own_row(OFFSET_HOT, corner, {"offset": OFFSET, "offset_ss_hot": OFFSET_HOT}, LOCKED) is None
+
+
+def test_miss_at_own_row_conditions_is_kept(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "BLOCKS", [("Core", ["offset"])])
+    corners = [{"name": "ss_hot_3v0", "process": "ss", "vdd": 3.0, "temp": 85, "params": {"vdd18": 1.62}}]
+    text = (
+        "offset ss_hot_3v0: offset_mv=4.18\n"
+        "row offset, missed on the schematic: 4.18 mV (at most 3) at ss_hot_3v0\n"
+        "row offset_ss_hot, missed on the schematic: 4.18 mV (at most 3) at ss_hot_3v0 temp=85\n"
+    )
+    figures, verdicts = crossings.parse_run(text, "offset", "ss_hot_3v0")
+    results = {("ss_hot_3v0", "offset"): {"figures": figures, "verdicts": verdicts}}
+    rows = {"offset": OFFSET, "offset_ss_hot": OFFSET_HOT}
+    table = tmp_path / "crossings.rst"
+    misses, failures, kept = crossings.write_table(table, corners, rows, {"ss": "ss"}, results, "make crossings",
+                                                   "HEAD", LOCKED)
+    assert misses == [] and failures == []
+    assert kept == ["``offset`` at ss_hot_3v0: 4.18 mV (own row offset_ss_hot)"]
 
 
 @pytest.mark.parametrize("text", [
@@ -116,3 +185,11 @@ def test_row_with_own_conditions_is_kept_aside():
 ])
 def test_limit_text(row, text):
     assert crossings.limit_text(row) == text
+
+
+def test_configuration_names_the_chosen_crossings():
+    names = {corner["name"] for corner in crossings.read_corners(crossings.CONFIG)}
+    assert set(crossings.CHOSEN) <= names
+    rows = crossings.read_rows([crossings.CONFIG])
+    for row in rows.values():
+        assert set(row["corners"]) == names, row["name"]

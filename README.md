@@ -122,7 +122,7 @@ make test    # the project's own tests
 | `make datasheet` | the results table of this file, the datasheet's tables and curves and the flow's slack table, from `make signoff`, `make schematic` and `make echo` |
 | `make tables` | gm/ID tables of nfet_05v0_nvt, nfet_g5v0d10v5 and pfet_g5v0d10v5 at tt into build/gmid (ngspice sweeps by `ccii/gmid.py`) |
 | `make blocks` | the DAC and comparator benches through `signoff sim` at tt without mismatch, then the comparator's delay and kickback bench and the trim logic bench in plain ngspice |
-| `make crossings` | each block's shortest bench at the crossings of the supply and temperature ranges, outside CI, into `doc/crossings.rst` |
+| `make crossings` | the benches of each block at the crossings of the supply and temperature ranges, outside CI, three at a time (`CROSSING_JOBS`), into `doc/crossings.rst` |
 | `make logic` | the trim logic's self-checking testbench and its reset test in Icarus, into build/logic |
 | `make rtl` | the Icarus build of the trim logic for d_cosim |
 | `make flow` | the trim logic through the stock OpenROAD flow and its sign-off timing (`flow/run.sh`), as the bench `flow` runs it |
