@@ -36,7 +36,7 @@ CHOSEN = {
 SLOW = ["offset", "gain"]
 
 ROW_LINE = re.compile(
-    r"row (?P<name>\w+), (?P<verdict>met|missed) on the (?P<netlist>\w+): "
+    r"row (?P<name>\w+), (?P<verdict>met|missed|measured) on the (?P<netlist>\w+): "
     r"(?P<value>[-+0-9.eE]+)(?: (?P<unit>[^\s(]+))? \((?P<limit>[^)]*)\) at (?P<corner>\S+)(?P<conditions>(?: \S+=\S+)*)$"
 )
 
@@ -124,7 +124,7 @@ def parse_run(text, bench, corner):
             verdicts[match["name"]] = {
                 # a row with conditions of its own (at = ...) runs beside the crossing, not at it
                 "aside": bool(match["conditions"]),
-                "met": match["verdict"] == "met",
+                "met": match["verdict"] != "missed",
                 "value": float(match["value"]),
                 "unit": match["unit"] or "",
                 "limit": match["limit"],
@@ -168,6 +168,8 @@ def cell(result, row, binding):
             return f"{number(result['figures'][figure])} ({kind})"
         return "not judged"
     text = number(verdict["value"])
+    if verdict["limit"] == "no limit":
+        return f"{text} (printed)"
     if verdict["met"]:
         return text
     if row.get("stretch"):

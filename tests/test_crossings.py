@@ -25,6 +25,14 @@ def test_row_without_unit():
     assert verdicts["function"] == {"aside": False, "met": False, "value": 1.0601, "unit": "", "limit": "at least 0.95, at most 1.05"}
 
 
+def test_row_without_limit_is_printed():
+    text = RUN + "row zx_5mhz, measured on the schematic: 130.3544 ohm (no limit) at ss_cold_3v6\n"
+    figures, verdicts = crossings.parse_run(text, "rx", "ss_cold_3v6")
+    assert verdicts["zx_5mhz"] == {"aside": False, "met": True, "value": 130.3544, "unit": "ohm", "limit": "no limit"}
+    row = {"name": "zx_5mhz", "figure": "rx.zx_5mhz_ohm", "unit": "ohm"}
+    assert crossings.cell({"figures": figures, "verdicts": verdicts}, row, True) == "130.4 (printed)"
+
+
 def test_missed_row_is_marked():
     result = {"figures": {"rx_real_ohm": -3.5}, "verdicts": crossings.parse_run(RUN, "rx", "ss_cold_3v6")[1]}
     real = {"name": "rx_real", "figure": "rx.rx_real_ohm"}
