@@ -237,8 +237,8 @@ def write_table(path, corners, rows, processes, results, command, revision, lock
         "with the low VDD18, where the up shifter's pull-down nMOS has only VDD18 on its gate against the "
         "latch's pMOS at the full VDD. The slow process at 0 C leaves that nMOS its least overdrive and makes "
         "the down shifter's thick-oxide inverter on VDD18 slowest. ff_hot_3v0_1v98 is ff_hot_3v0 with VDD18 at "
-        "the high end, where the trim logic and the shifters' inputs are fastest against the VDD side, so the "
-        "pair shows what VDD18 alone moves.",
+        "the high end, so the pair shows what VDD18 alone moves. The trim logic runs from its RTL, so VDD18 acts "
+        "in these benches through the level shifters and the logic's output levels only.",
         "",
         "The gain bench takes minutes a run and runs at ss_hot_3v0 only. The core, the bias and the DAC run "
         "from VDD alone, so the two crossings named for their VDD18 run the comparator, trim and system "
