@@ -201,3 +201,8 @@ The second attempt is the present circuit. Its dac bench figures (schematic) are
      - -16.05 and 15.55
 
 The J bias is now made of the same units as the diode and carries 9.99 uA at each corner, where the w=4 l=2 copy gave 9.94 to 9.96 uA. The whole channel (extracted core) therefore runs slightly closer to its design current. At tt the supply power rose from 2.565 to 2.574 mW (system bench) and the noise fell from 15.25 to 15.19 pA/rtHz (noise bench), with the DAC's part at Z falling from 3.7 to 3.4 pA/rtHz (per-device summary of a plain-ngspice copy). At ss the op bench's saturation margin fell from 162.3 to 157.4 mV, on MJS, because VBPC rose by 5 mV. The trim bench at tt (``signoff sim signoff/ccii.toml noise trim --corner tt -j 3``) reads at most 0.93 uA after trim. The added instances change the mismatch draws of every later device, so the 8 seeds' offset before trim now spreads with a sigma of 3.46 uA instead of 2.31 uA. Over 24 seeds (``--samples 24``) it is 2.99 uA, against 2.82 uA for the circuit before the change, so the spread itself has not grown.
+
+Mirror cascodes short of margin at the slow process, warm
+---------------------------------------------------------
+
+At the ss_hot_3v0 crossing (slow process, 3.0 V, 85 C, typical passives) the op bench reads a least saturation margin of 59.7 mV at the Y bias, against 150 mV for the saturation row and 157.4 mV at ss_cold_3v0 (``make crossings`` on commit 72ef5c9, extracted core). MEC and MBC keep 60 and 61 mV, and MRC and MRC2 81 mV. In a copy of that run's op deck, MIRC rises from 1.78 V at 0 C to 1.87 V at 85 C and the cascodes' gate-source voltage falls by 41 mV, so their sources rise by 134 mV, while E and B, which the native followers hold below Y, rise by 64 mV. The cascodes lose 70 mV of drain-source voltage as their saturation voltage grows. The specification states the saturation row at 3.0 V, slow, 0 C, and the crossings hold it at every crossing of the slow process. No fix was made, and the case is on the pending list.
