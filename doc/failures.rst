@@ -315,7 +315,7 @@ Both benches now ramp the Y bias in a transient whose 51 corners are the sweep p
 
 The table gives the time of each run and the figures, from ``PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/ccii.toml offset gain --corner C --samples 0 -j 2`` on the DC sweep (commit 75c09a9) and on the ramp, with the times read from the run logs. The figures are those that signoff prints, which are the same for the sweep and the ramp. Read from the run logs and the sweep files at full precision, the offset and the offset at 1.3 V agree within 5e-8 mV, the slope within 1.1e-7 and the gain error within 1.1e-5 %. The ff corner runs at 85 C, so its 85 C rows repeat it.
 
-==========  ==============  ==============  ============  ============  =========  =================  =======  ==============
+==========  ==============  ==============  ============  ============  =========  =================  =======  =======
 Corner      Offset sweep s  Offset ramp s   Gain sweep s  Gain ramp s   offset_mv  offset_at_bias_mv  slope    gain_error_pct
 ==========  ==============  ==============  ============  ============  =========  =================  =======  ==============
 tt, 27 C    103             3               92            3             1.363      0.93276            0.99297  0.7029
@@ -328,3 +328,8 @@ ff, 85 C    2               3               2             2             0.43888 
 The core's own offset row runs the same bench and reads the same 2.9018 mV at ss in 2 s (``signoff sim signoff/ccii_core.toml offset --corner ss --samples 0 -j 2``).
 
 The other benches of the channel were run at tt and ss in the same way (``signoff sim signoff/ccii.toml op rx bw noise step startup trim system linear comparator dac --corner C --samples 0 -j 2``, 65 s and 94 s in all). None of them restarts at every point or time step. Each falls back to gmin stepping only for its operating points, and the most it costs is in the rx bench, whose four ac analyses each find the operating point again (8 s for the whole run at ss), so none was changed.
+=======
+Mirror cascodes short of margin at the slow process, warm
+---------------------------------------------------------
+
+At the ss_hot_3v0 crossing (slow process, 3.0 V, 85 C, typical passives) the op bench reads a least saturation margin of 59.7 mV at the Y bias, against 150 mV for the saturation row and 157.4 mV at ss_cold_3v0 (``make crossings`` on commit 72ef5c9, extracted core). MEC and MBC keep 60 and 61 mV, and MRC and MRC2 81 mV. In a copy of that run's op deck, MIRC rises from 1.78 V at 0 C to 1.87 V at 85 C and the cascodes' gate-source voltage falls by 41 mV, so their sources rise by 134 mV, while E and B, which the native followers hold below Y, rise by 64 mV. The cascodes lose 70 mV of drain-source voltage as their saturation voltage grows. The specification states the saturation row at 3.0 V, slow, 0 C, and the crossings hold it at every crossing of the slow process. No fix was made, and the case is on the pending list.
