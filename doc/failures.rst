@@ -167,7 +167,7 @@ No attempt meets the stability row without failing the bandwidth or the function
 X-port overshoot, third round: capacitors inside the loop
 ---------------------------------------------------------
 
-The third round put the damping inside the loop instead of at the pin. A capacitor CA from X' to A carries the high-frequency part of i_X past MN and MD, a capacitor CB from X' to B offsets the inductance that CA adds, and lead capacitors across the degeneration resistors speed up sink units. Every capacitor is an array of 30 um MIM units. The table is the sizing table of the port for this round. Each line was run through ``signoff sim signoff/ccii.toml step bw rx noise system --corner tt,ss,ff --schematic`` on a copy of the project at commit 81352f7 with only the core changed, except the last line, which is the sign-off configuration's extracted core. The magnitude and phase are those of the system bench's 5 MHz burst, L is the rx bench's inductance at 1 MHz, and Rp is the real part of 1/(Z_X - R0) at 26 MHz, inverted. Power is the same on every line because no branch changed (2.575, 2.321 and 2.828 mW at tt, ss and ff).
+The third round put the damping inside the loop instead of at the pin. A capacitor CA from X' to A carries the high-frequency part of i_X past MN and MD, a capacitor CB from X' to B offsets the inductance that CA adds, and lead capacitors across the degeneration resistors speed up sink units. Every capacitor is an array of 30 um MIM units. The table is the sizing table of the port for this round. Each line was run through ``signoff sim signoff/ccii.toml step bw rx noise system --corner tt,ss,ff --schematic`` on a copy of the project at commit 81352f7 with only the core changed, except the last line, which is the sign-off configuration's extracted core on commit 774e89f, before J and J_Z were redrawn (the present figures are in the README's results table). The magnitude and phase are those of the system bench's 5 MHz burst, L is the rx bench's inductance at 1 MHz, and Rp is the real part of 1/(Z_X - R0) at 26 MHz, inverted. Power is the same on every line because no branch changed (2.575, 2.321 and 2.828 mW at tt, ss and ff).
 
 .. list-table::
    :header-rows: 1
