@@ -128,13 +128,24 @@ def read_printed(log, name):
         raise DatasheetError(f"{log}: {error}") from None
 
 
+def read_bench_figure(folder, name):
+    """A figure from a bench's run log, or from the log of its post command where it has one."""
+    post = Path(folder) / "post.log"
+    try:
+        return read_printed(Path(folder) / "run.log", name)
+    except DatasheetError:
+        if not post.is_file():
+            raise
+    return read_printed(post, name)
+
+
 def corner_values(source, values, spec):
     """Values of a row or a printed figure at each corner, seeds pooled."""
     by_corner = {corner: [] for corner in CORNERS}
     if "." in source:
         bench, name = source.split(".")
         for corner in CORNERS:
-            by_corner[corner].append(read_printed(spec / bench / corner / "run.log", name))
+            by_corner[corner].append(read_bench_figure(spec / bench / corner, name))
         return by_corner
     if source not in values:
         raise DatasheetError(f"row {source} is not in the run")

@@ -198,3 +198,23 @@ def test_missing_run_fails_and_writes_nothing(tmp_path):
     assert code == 1
     assert readme.read_text() == f"{results.BEGIN}\nold\n{results.END}\n"
     assert sheet.read_text() == "old sheet\n" and logic.read_text() == "old logic\n"
+
+
+def test_figure_of_a_post_command(tmp_path):
+    (tmp_path / "run.log").write_text("power_mw = 2.57\n")
+    (tmp_path / "post.log").write_text("gain = 1.0116\ngain_real = 0.9693\n")
+    assert datasheet.read_bench_figure(tmp_path, "gain_real") == pytest.approx(0.9693)
+    assert datasheet.read_bench_figure(tmp_path, "power_mw") == pytest.approx(2.57)
+
+
+def test_figure_in_neither_log_fails(tmp_path):
+    (tmp_path / "run.log").write_text("power_mw = 2.57\n")
+    (tmp_path / "post.log").write_text("gain = 1.0116\n")
+    with pytest.raises(datasheet.DatasheetError, match="post.log: gain_real was not printed"):
+        datasheet.read_bench_figure(tmp_path, "gain_real")
+
+
+def test_figure_without_a_post_log_fails(tmp_path):
+    (tmp_path / "run.log").write_text("power_mw = 2.57\n")
+    with pytest.raises(datasheet.DatasheetError, match="run.log: gain_real was not printed"):
+        datasheet.read_bench_figure(tmp_path, "gain_real")
