@@ -284,7 +284,7 @@ A review of the channel read its netlists, benches and documents, and a set of c
    * - C1
      - offset_ss_hot was kept open for a reason that its own figures did not support, and the one fix tried was judged on a small-signal figure.
      - serious
-     - Judged through the offset, gain and op benches. Three attempts are in the failure log (offset at the slow corner when warm, second round), and the row stays pending.
+     - Judged through the offset, gain and op benches. Four attempts are in the failure log (offset at the slow corner when warm, second round), and the row stays pending.
      - own row offset_ss_hot, pending
    * - C2
      - The function rows were judged on the in-phase part of the 5 MHz gain.

@@ -93,7 +93,7 @@ Rows that move by more than 10 % between the schematic and the extraction:
 
 The drawn core alone (`signoff run signoff/ccii_core.toml` on commit cd4eef6, SIGNOFF PASS) is DRC clean in the kit's KLayout deck and in Magic, matches its schematic in LVS, and holds its core_offset row with 0.95, 2.82 and 0.74 mV at tt, ss and ff on the extracted layout. Its area is 81,064 um2, of which about 26,000 um2 is MIM capacitor, and its extracted wiring capacitance is 4,568 fF. The layout note gives its floorplan and computed source drops.
 
-The X port is inductive, because the loop holds X' only up to its own bandwidth, and with the transducer's 10 pF it would ring near 25 MHz. Capacitors inside the core damp it. A 9 pF MIM array from X' to A carries the high-frequency part of i_X past MN and MD, a 36 pF array from X' to B cancels most of the inductance that the first one adds, and 2.3 pF across the degeneration resistors of the E and B sinks speeds up those sinks. The stability, function_typical and function rows are then met together at three corners on the extracted core, and the sizing table of every attempt is in the failure log. At the slow process, 3.0 V and 85 C the offset row still fails (own row offset_ss_hot), for the reasons and after the three attempts that the failure log gives. The gain error there is met since the mirror units were widened.
+The X port is inductive, because the loop holds X' only up to its own bandwidth, and with the transducer's 10 pF it would ring near 25 MHz. Capacitors inside the core damp it. A 9 pF MIM array from X' to A carries the high-frequency part of i_X past MN and MD, a 36 pF array from X' to B cancels most of the inductance that the first one adds, and 2.3 pF across the degeneration resistors of the E and B sinks speeds up those sinks. The stability, function_typical and function rows are then met together at three corners on the extracted core, and the sizing table of every attempt is in the failure log. At the slow process, 3.0 V and 85 C the offset row still fails (own row offset_ss_hot), for the reasons and after the four attempts that the failure log gives. The gain error there is met since the mirror units were widened.
 
 The input-referred noise at 1 MHz is dominated by the degenerated mirror units. The split below is the per-device noise summary of plain-ngspice copies of the noise bench's deck, as `signoff sim signoff/ccii.toml noise --schematic` writes it at tt, ss and ff on commit 7efca3f (schematic core), run with the bench's own ngspice start-up file. Each output contribution is divided by the bench's transfer, so every figure is input-referred, and the root-sum-square of all contributions equals the bench's total within 0.001 % at each corner. The channel's devices give 99.6 % of the total noise power at each corner, and the bench's transducer resistor (0.87 to 0.99 pA/rtHz) and Y source the rest.
 
