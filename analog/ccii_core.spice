@@ -51,7 +51,7 @@ XMFCB VDD h f VSS sky130_fd_pr__nfet_05v0_nvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 
 * w=15 lowers mir enough that mpc keeps its margin at y = 1.05 v, ss, 3.0 v, 85 c
 XMIC mir mirc mi VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
 XMI mi mir si VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ gm/id 5 at 100u
-XRMI si VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.6 $ 0.11 V at 100u, w=1.41 for 0.6 % matching
+XRMI si VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.6 $ 0.11 V at 100u; 1.4 % sigma a unit, of which about a third reaches the current
 XMEC e mirc me VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
 XME me mir se VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XRME se VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.6

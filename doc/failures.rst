@@ -261,7 +261,7 @@ Most of the offset sits at the Y bias itself (2.3 mV at ss, 85 C against 0.7 mV 
 Random Z offset against the DAC's reach
 ---------------------------------------
 
-The trim bench on the extracted core (``signoff sim signoff/ccii.toml trim --corner tt,ss,ff``) spreads the Z offset before trim over -5.7 to +8.6 uA across its 24 seeds, with a sigma of 4.6 uA over the 8 seeds at tt, so six sigma is well beyond the 15 uA that the dac_low and dac_high rows guarantee each way. Every seed run is still trimmed to within 1.3 uA. A mismatch run of the units alone in plain ngspice (40 seeds, tt) gave 1.59 uA of sigma for J_Z against J with ten w=3.2 l=1 units each, and 0.90 % for MZ against MI. J, J_Z and the J unit of the bias were redrawn as w=6.4 l=2 sources, which halves the first part (0.76 uA) and lowers the noise at ff from 16.15 to 15.90 pA/rtHz, with the cascodes, MGP and MVP kept at their currents. The trim bench's spread moved only from 4.59 to 4.46 uA over the same seeds at tt, so the larger part lies in the mirror ratios that reach Z with a weight of two (the B sink and the tail against MI). Those units set the port's speed, and the case stays on the pending list.
+The trim bench on the extracted core (``signoff sim signoff/ccii.toml trim --corner tt,ss,ff``) spreads the Z offset before trim over -5.7 to +8.6 uA across its 24 seeds, with a sigma of 4.6 uA over the 8 seeds at tt, so six sigma is well beyond the 15 uA that the dac_low and dac_high rows guarantee each way. Every seed run is still trimmed to within 1.3 uA. A mismatch run of the units alone in plain ngspice (40 seeds, tt) gave 1.59 uA of sigma for J_Z against J with ten w=3.2 l=1 units each, and 0.90 % for MZ against MI, of which the unit resistors (1.4 % sigma a unit in the kit's model, 40 seeds at tt, plain ngspice) bring about a third through the degeneration. J, J_Z and the J unit of the bias were redrawn as w=6.4 l=2 sources, which halves the first part (0.76 uA) and lowers the noise at ff from 16.15 to 15.90 pA/rtHz, with the cascodes, MGP and MVP kept at their currents. The trim bench's spread moved only from 4.59 to 4.46 uA over the same seeds at tt, so the larger part lies in the mirror ratios that reach Z with a weight of two (the B sink and the tail against MI). Those units set the port's speed, and the case stays on the pending list.
 
 DAC full scale outside its rows
 -------------------------------
