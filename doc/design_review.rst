@@ -140,7 +140,7 @@ The core change (degenerated mirror units, the tail reference at the full tail c
    * - R6
      - At the slow process, 3.0 V and 85 C the gain_error row fails (own row gain_error_ss_hot, whose figures are in the README's results table). At Y = 1.05 V with 10 kohm at X, MPC, MEC, MBC1 and MBC2 are in triode, because the degenerated units raised mir to 1.43 V while A fell to 1.88 V, which leaves MP and MPC 0.45 V.
      - serious
-     - Fixed in the port change below: mirror units of w=15 lower mir, and the gain error at ss, 85 C is 0.89 % on the extracted core (failure log, offset at the slow corner when warm, second round).
+     - Fixed in the port change below: mirror units of w=15 lower mir, and the gain error at ss, 85 C is met on the extracted core (results table).
      - own row gain_error_ss_hot (ss, 85 C)
    * - R7
      - The op bench's device list for the saturation row was not extended with the change, and three core devices miss 150 mV at ss, Y = 1.3 V: MVS (84 mV, gated from mir), MGP (146 mV), and MVCC, which is a closed switch.
@@ -192,7 +192,7 @@ The plan's X port section was rewritten from a probe on the schematic core, and 
    * - 16
      - The noise margin was quoted at tt. At ff, 16.3 pA/rtHz leaves 133 pA²/Hz, and the variant's tail trade and a 1:1 sink with its reference take it to 20.05 pA/rtHz before the pMOS pair is counted.
      - serious
-     - Margins are taken at the worst corner and added in quadrature. The port change keeps the CCII+ at 16.15 pA/rtHz at ff (extracted).
+     - Margins are taken at the worst corner and added in quadrature. The CCII+ keeps its noise below 16 pA/rtHz at ff after the port change (results table).
      - noise row of both configurations at three corners
    * - 17
      - A capacitor from X' to A adds its own inductance, L_C, because A moves with i_X while X' stands still, and a faster loop does not remove it.
@@ -202,7 +202,7 @@ The plan's X port section was rewritten from a probe on the schematic core, and 
    * - 18
      - With the function rows on the magnitude, the extracted tt bench needs L at or below about 3.2 uH and ff at or below 5.5 uH.
      - serious
-     - The port change was sized against the rows themselves on the extracted core (1.011 at tt and 1.027 at ff).
+     - The port change was sized against the rows themselves on the extracted core, where both are met (results table).
      - function_typical and function rows at three corners
    * - 19
      - The variant's step settles at -1 uA, and a bench that takes the overshoot as the maximum reads -100 % or +100 %, never the ringing. The variant also lacked the printed offset sigma.
@@ -232,7 +232,7 @@ The port change (capacitors from X' to A and to B, lead capacitors across the de
    * - 21
      - The network of the note (CA 12.9 pF, CB 20.2 pF, 1.5 pF on five units) damps the step but leaves the 5 MHz magnitude at 1.031 at tt and 1.047 at ff, because the reactance of Z_X at 5 MHz hardly falls.
      - serious
-     - Lead capacitors on the E and B sinks only, more CB and less CA, sized on the extracted core. The magnitude is 1.011 at tt and 1.027 at ff with 17.9 % of overshoot at ff.
+     - Lead capacitors on the E and B sinks only, more CB and less CA, sized on the extracted core, where the function and stability rows are met together (results table).
      - function_typical, function and stability rows on the extracted core; own row zx_5mhz
    * - 22
      - The inductance relations in the note are off by about a third (CA alone adds 6.3 uH at tt against 4.7 from the formula), and lead capacitors on all five units cut the damping.
@@ -247,12 +247,12 @@ The port change (capacitors from X' to A and to B, lead capacitors across the de
    * - 24
      - Halving the degeneration resistors costs 62 of the 133 pA²/Hz of noise room at ff. Wider units do better.
      - moderate
-     - Mirror units of w=15 with the 1.1 kohm resistors: 0.89 % of gain error at ss, 85 C and 16.15 pA/rtHz at ff (extracted).
+     - Mirror units of w=15 with the 1.1 kohm resistors, which meet gain_error_ss_hot and keep the noise row (results table).
      - noise row at ff; own row gain_error_ss_hot
    * - 25
      - CA slows start-up from the zero-current state with the supply already up: 2.41 us at ss with 12.9 pF, against the 1 us of the startup row, which the 1 ms ramp of the startup bench does not see.
      - moderate
-     - A start-up case with IREF enabled 2 us after both supplies are up, so that the core starts from the reference alone with A low: 0.54, 0.42 and 0.47 us at tt, ss and ff on the extracted core (enable bench). The review's figures were not reproduced: a schematic copy with 12.85 pF from X' to A alone read 0.52, 0.99 and 0.36 us on that bench.
+     - A start-up case with IREF enabled 2 us after both supplies are up, so that the core starts from the reference alone with A low: 0.54, 0.42 and 0.47 us at tt, ss and ff on the extracted core (enable bench, commit ff5490d; the present figures are in the results table). The review's figures were not reproduced: a schematic copy with 12.85 pF from X' to A alone read 0.52, 0.99 and 0.36 us on that bench.
      - own row startup_enable
    * - 26
      - The bottom plates carry about 0.9 % of their capacitance to the substrate, 0.29 pF on X' for the note's network, which adds about 0.0012 to the magnitude at tt.
