@@ -203,7 +203,7 @@ One run of ``signoff run signoff/ccii_core.toml`` (signoff 1.6c) on this commit'
 
 In an earlier run, before MVN and MVP were added, the same testbench gave 1.35, 2.81 and 0.36 mV at tt, ss and ff on the extracted layout and 1.22, 2.78 and 0.32 mV on the schematic (``signoff sim signoff/ccii_core.toml offset --schematic``), so the layout adds at most 0.13 mV and the small margin at ss belongs to the circuit.
 
-The wiring capacitance of the nets in the X path, from ``signoff extract signoff/ccii_core.toml`` on the layout before MVN and MVP were added (neither touches these nets), is listed below. The capacitance to VSS is to the substrate, and the total adds the coupling to every other net.
+The wiring capacitance of the nets in the X path, from ``signoff extract signoff/ccii_core.toml`` on the layout before MVN and MVP were added (neither touches these nets), is listed below. It predates the port capacitors, whose columns and lanes add to xi, a and b, and the present total is in the README. The capacitance to VSS is to the substrate, and the total adds the coupling to every other net.
 
 .. list-table::
    :header-rows: 1
