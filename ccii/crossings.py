@@ -20,20 +20,13 @@ BLOCKS = [
 
 EVERY = [bench for _, benches in BLOCKS for bench in benches]
 
-# the gain bench takes minutes a run, so it runs only where the slow process is warm
-USUAL = [bench for bench in EVERY if bench != "gain"]
-
 # only the shifters, the comparator's decision and the trim logic see VDD18
 ACROSS_DOMAINS = ["comparator", "trim", "system"]
 
 CHOSEN = {
-    "ss_hot_3v0": EVERY,
     "ss_cold_3v6_1v62": ACROSS_DOMAINS,
     "ff_hot_3v0_1v98": ACROSS_DOMAINS,
 }
-
-# longest first, so that three workers finish together
-SLOW = ["offset", "gain"]
 
 ROW_LINE = re.compile(
     r"row (?P<name>\w+), (?P<verdict>met|missed|measured) on the (?P<netlist>\w+): "
@@ -58,7 +51,7 @@ def read_locked(path):
 
 
 def benches_at(name):
-    return CHOSEN.get(name, USUAL)
+    return CHOSEN.get(name, EVERY)
 
 
 def own_row(row, corner, rows, locked):
@@ -240,8 +233,7 @@ def write_table(path, corners, rows, processes, results, command, revision, lock
         "the high end, so the pair shows what VDD18 alone moves. The trim logic runs from its RTL, so VDD18 acts "
         "in these benches through the level shifters and the logic's output levels only.",
         "",
-        "The gain bench takes minutes a run and runs at ss_hot_3v0 only. The core, the bias and the DAC run "
-        "from VDD alone, so the two crossings named for their VDD18 run the comparator, trim and system "
+        "The core, the bias and the DAC run from VDD alone, so the two crossings named for their VDD18 run the comparator, trim and system "
         "benches, and their other figures are those of ss_cold_3v6 and ff_hot_3v0. A bench that does not run "
         "at a crossing is marked not run.",
         "",
@@ -335,7 +327,6 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
 
     jobs = [(corner["name"], bench) for corner in corners for bench in benches_at(corner["name"])]
-    jobs.sort(key=lambda job: job[1] not in SLOW)
     with ThreadPoolExecutor(max(1, args.jobs)) as pool:
         futures = {job: pool.submit(run_bench, job[1], job[0], out) for job in jobs}
     results = {job: future.result() for job, future in futures.items()}

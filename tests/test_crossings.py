@@ -104,11 +104,9 @@ def test_bench_not_run_is_marked(tmp_path, monkeypatch):
 
 
 def test_benches_at_crossings():
-    assert "gain" in crossings.benches_at("ss_hot_3v0")
-    assert "gain" not in crossings.benches_at("ss_cold_3v0")
-    assert "offset" in crossings.benches_at("ss_cold_3v0")
+    assert crossings.benches_at("ss_hot_3v0") == crossings.EVERY
+    assert crossings.benches_at("ss_cold_3v0") == crossings.EVERY
     assert crossings.benches_at("ss_cold_3v6_1v62") == ["comparator", "trim", "system"]
-    assert set(crossings.benches_at("ss_hot_3v0")) == set(crossings.EVERY)
 
 
 LOCKED = [{"name": "tt", "process": "tt", "vdd": 3.3, "temp": 27},
