@@ -245,6 +245,11 @@ The third round put the damping inside the loop instead of at the pin. A capacit
 
 A damps the step but leaves the magnitude where it was, because the reactance of Z_X at 5 MHz hardly falls. The lead capacitors on the tail reference units MR and MR2 cut the damping: on their own they gave 74 % of overshoot at tt. On the E and B sinks alone they lower L and add damping, and B shows that too much of them overdamps the port, so that the bandwidth and r_X fail at ss. Along C, D and E more CB lowers the magnitude and raises the overshoot, more CA does the opposite, and a larger lead capacitor lowers both at the cost of bandwidth. C meets every row on the schematic, but an estimate of the extraction (70 fF on mir and 105 fF on tg, the figures of the drawn core before this change) took its bandwidth at ss to 22.2 MHz. Mirror units of w=20 lower the gain error at the slow corner when warm and raise L. E is the present circuit. Its extraction adds about 0.8 uH and 0.005 of magnitude at tt, and each of the stability, function and bandwidth rows keeps a margin of 2 to 4 points, 0.009 and 3.9 MHz at its worst corner. The generator's limit of 30 um on a side was raised to 38 um for the lead units, which stays inside the kit's rule that flags any capm shape surviving a 20 um shrink.
 
+Port capacitor layout
+---------------------
+
+The first draw of the capacitor columns failed DRC in both decks (metal4 spacing, two places in KLayout and eight in Magic), because the extensions of the A and B tracks were drawn 1 um wide beside tracks 0.5 um wide at a 1 um pitch. Each extension now keeps the width of its own track. The lead capacitors at 30 by 34 um then failed LVS (area 900 um2 in the layout against 1020 in the schematic), because the kit's generator clamps a side to its default maximum of 30 um without a message. The script raises that maximum to the drawn length, which stays inside the kit's capm rule. Both were seen in ``signoff run signoff/ccii_core.toml --only drc,lvs,pex`` on the working copy of commit 774e89f.
+
 Offset at the slow corner when warm, second round
 -------------------------------------------------
 
