@@ -1,6 +1,6 @@
 * conveyor bandwidth with the transducer at x
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include $ROOT/analog/ccii_analog.spice
+.include $ROOT/benches/ccii_channels.spice
 .include $ROOT/benches/ccii_channel_idle.spice
 .include $ROOT/benches/ccii_channel_bench.spice
 .param vdd=3.3 vdd18=1.8

@@ -2,7 +2,7 @@
 
 * conveyor
 xbias VDD VSS IREF vbp vbpc vbnc idac ccii_bias
-xcore VDD VSS Y X vbp vbpc vbnc zout ccii_core
+xcore VDD VSS Y X vbp vbpc vbnc zout ccii_channel_core
 
 * i_z is sensed at the core, ahead of the load and the trim circuits
 vzsense zout Z 0

@@ -26,7 +26,7 @@ vpgood pgood_source 0 pwl(0 0 {t_pgood} 0 {t_pgood+200p} {vdd18})
 rpgood pgood_source pgood 50
 
 * channel and trim logic
-xchannel vdd vdd18 0 iref y yr x z code0 code1 code2 code3 code4 code5 strobe decision ccii_analog
+xchannel vdd vdd18 0 iref y yr x z code0 code1 code2 code3 code4 code5 strobe decision ccii_channel_analog
 xlogic vdd18 0 clk pgood decision code0 code1 code2 code3 code4 code5 strobe done ccii_trim_logic
 cz z 0 {z_capacitance}
 cdone done 0 5f

@@ -1,6 +1,6 @@
 * z offset current as vdd drifts after trim, whole circuit
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include $ROOT/analog/ccii_analog.spice
+.include $ROOT/benches/ccii_channels.spice
 .include $ROOT/benches/ccii_trim_logic.spice
 
 .include $ROOT/benches/ccii_power_up.spice

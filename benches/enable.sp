@@ -1,6 +1,6 @@
 * core start-up from zero current when the reference is enabled on a full supply
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include $ROOT/analog/ccii_analog.spice
+.include $ROOT/benches/ccii_channels.spice
 .param vdd=3.3 vdd18=1.8
 
 * supplies step up in 1 us, reference enabled 2 us later

@@ -1,6 +1,6 @@
 * supply ripple at 1 mhz referred to the input, whole macro at code 32
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include $ROOT/analog/ccii_analog.spice
+.include $ROOT/benches/ccii_channels.spice
 .include $ROOT/benches/ccii_channel_bench.spice
 .param vdd=3.3 vdd18=1.8
 
@@ -19,7 +19,7 @@ rcode4 0 code4 1k
 rcode5 vdd18 code5 1k
 rstrobe 0 strobe 1k
 
-xchannel vdd vdd18 0 iref y yr x z code0 code1 code2 code3 code4 code5 strobe decision ccii_analog
+xchannel vdd vdd18 0 iref y yr x z code0 code1 code2 code3 code4 code5 strobe decision ccii_channel_analog
 cz z 0 0.5p
 cdecision decision 0 5f
 

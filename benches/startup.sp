@@ -1,6 +1,6 @@
 * core start-up from zero current on a millisecond supply ramp
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include $ROOT/analog/ccii_analog.spice
+.include $ROOT/benches/ccii_channels.spice
 .param vdd=3.3 vdd18=1.8
 .csparam supply={vdd}
 

@@ -1,6 +1,6 @@
 * trim at power-up, whole circuit
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include $ROOT/analog/ccii_analog.spice
+.include $ROOT/benches/ccii_channels.spice
 .include $ROOT/benches/ccii_trim_logic.spice
 
 .include $ROOT/benches/ccii_power_up.spice
@@ -10,7 +10,7 @@
 * transducer current
 itransducer bias x 0
 
-.save v(pgood) v(done) v(strobe) v(z) v(yr) v(xchannel.xcomparator.gaten) i(vyrsense)
+.save v(pgood) v(done) v(strobe) v(z) v(yr) v(xchannel.xdut.xcomparator.gaten) i(vyrsense)
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 
 .control
@@ -45,7 +45,7 @@ meas tran strobe_rise when v(strobe)=$&half18 rise=1
 let kick_from = strobe_rise - 1n
 let kick_to = strobe_rise + 25n
 meas tran z_kick pp v(z) from=$&kick_from to=$&kick_to
-meas tran inn_kick pp v(xchannel.xcomparator.gaten) from=$&kick_from to=$&kick_to
+meas tran inn_kick pp v(xchannel.xdut.xcomparator.gaten) from=$&kick_from to=$&kick_to
 let kick_z_mv = 1000 * z_kick
 let kick_inn_mv = 1000 * inn_kick
 

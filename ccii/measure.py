@@ -77,6 +77,28 @@ def burst_gain(data, start, stop, freq):
     return load / source
 
 
+def signed_gain(gain):
+    """Magnitude of a complex gain with the sign of its in-phase part."""
+    if gain.real == 0:
+        raise MeasureError("the gain has no in-phase part, so its sign is undefined")
+    return abs(gain) * np.sign(gain.real)
+
+
+def step_overshoot(data, step_at, settle_from):
+    """Overshoot of a step response beyond its settled value, in the direction of the step, in percent."""
+    time, response = data[:, 0], data[:, 1]
+    if not time[0] < step_at < settle_from < time[-1]:
+        raise MeasureError(f"step at {step_at:g} s and settling from {settle_from:g} s are outside the data")
+    before = np.mean(response[(time >= step_at / 4 * 3) & (time < step_at)])
+    after = np.mean(response[time >= settle_from])
+    step = after - before
+    if step == 0 or abs(step) < 1e-3 * np.max(np.abs(response)):
+        raise MeasureError("the response does not step")
+    moving = response[time > step_at]
+    extreme = moving.max() if step > 0 else moving.min()
+    return 100 * (extreme - after) / step, step
+
+
 def follower_slope(data):
     follower_in, follower_out = data[:, 1], data[:, 3]
     if np.any(data[:, 0] != data[:, 2]):
@@ -125,11 +147,18 @@ def main(argv=None):
     slope.add_argument("file", type=Path)
     linear = commands.add_parser("linear", help="linear range of the conveyed current, from a slow ramp")
     linear.add_argument("file", type=Path)
+    step = commands.add_parser("step", help="overshoot of a step response about its settled value")
+    step.add_argument("file", type=Path)
+    step.add_argument("--at", type=float, required=True, help="time of the step, s")
+    step.add_argument("--settled", type=float, required=True, help="start of the settled window, s")
     args = parser.parse_args(argv)
 
     try:
         if args.command == "burst":
             gain = burst_gain(read_wrdata(args.file), args.start, args.stop, args.freq)
+            signed = signed_gain(gain)
+        elif args.command == "step":
+            overshoot, step_size = step_overshoot(read_wrdata(args.file, columns=2), args.at, args.settled)
         elif args.command == "linear":
             low, high, small_gain = linear_range(read_wrdata(args.file))
         else:
@@ -138,9 +167,12 @@ def main(argv=None):
         sys.exit(f"ccii.measure: {error}")
 
     if args.command == "burst":
-        print(f"gain = {abs(gain):.6g}")
+        print(f"gain = {signed:.6g}")
         print(f"gain_real = {gain.real:.6g}")
         print(f"gain_phase_deg = {np.degrees(np.angle(gain)):.4g}")
+    elif args.command == "step":
+        print(f"overshoot_pct = {overshoot:.4g}")
+        print(f"step_ua = {1e6 * step_size:.4g}")
     elif args.command == "linear":
         print(f"low_ua = {1e6 * low:.4g}")
         print(f"high_ua = {1e6 * high:.4g}")

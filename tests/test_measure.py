@@ -183,3 +183,87 @@ def test_linear_range_missing_file_fails(tmp_path):
     )
     assert result.returncode != 0
     assert "no such file" in result.stderr
+
+
+def ringing_step(path, size=1e-6, zeta=0.5, offset=0.3e-6, step_at=200e-9, stop=600e-9):
+    # second-order step with a 50 ns natural period, whose overshoot is exp(-pi zeta / sqrt(1 - zeta^2))
+    time = np.arange(0, stop, 50e-12)
+    omega = 2 * np.pi / 50e-9
+    damped = omega * np.sqrt(1 - zeta**2)
+    since = np.clip(time - step_at, 0, None)
+    shape = 1 - np.exp(-zeta * omega * since) * (np.cos(damped * since) + zeta / np.sqrt(1 - zeta**2) * np.sin(damped * since))
+    np.savetxt(path, np.column_stack([time, offset + size * shape]), fmt="%.10e")
+    return path
+
+
+def step_figures(path, *extra):
+    result = subprocess.run(
+        [sys.executable, "-m", "ccii.measure", "step", str(path), "--at", "200e-9", "--settled", "500e-9", *extra],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+    return result
+
+
+@pytest.mark.parametrize("size", [1e-6, -1e-6])
+def test_step_overshoot_about_settled_value(tmp_path, size):
+    # zeta 0.5 overshoots by 16.3 %; an inverted step read as a maximum would give about -100 %
+    result = step_figures(ringing_step(tmp_path / "step.txt", size=size))
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["overshoot_pct"]) == pytest.approx(16.30, abs=0.1)
+    assert float(figures["step_ua"]) == pytest.approx(1e6 * size, rel=1e-3)
+
+
+@pytest.mark.parametrize("zeta, expected", [(0.3, 37.23), (0.7, 4.60)])
+def test_step_overshoot_unequal_dampings(tmp_path, zeta, expected):
+    for size in (1e-6, -1e-6):
+        data = measure.read_wrdata(ringing_step(tmp_path / "step.txt", size=size, zeta=zeta), columns=2)
+        overshoot, _ = measure.step_overshoot(data, 200e-9, 500e-9)
+        assert overshoot == pytest.approx(expected, abs=0.1)
+
+
+def test_step_without_step_fails(tmp_path):
+    result = step_figures(ringing_step(tmp_path / "step.txt", size=0.0))
+    assert result.returncode != 0
+    assert "does not step" in result.stderr
+
+
+def test_step_garbled_file_fails(tmp_path):
+    path = ringing_step(tmp_path / "step.txt")
+    lines = path.read_text().splitlines()
+    lines[300] = lines[300].split()[0] + " 4.1e-7q"
+    path.write_text("\n".join(lines) + "\n")
+    result = step_figures(path)
+    assert result.returncode != 0
+    assert ":301: non-numeric field" in result.stderr
+
+
+def test_step_missing_file_fails(tmp_path):
+    result = step_figures(tmp_path / "none.txt")
+    assert result.returncode != 0
+    assert "no such file" in result.stderr
+
+
+def test_step_window_outside_data_fails(tmp_path):
+    result = step_figures(ringing_step(tmp_path / "step.txt", stop=400e-9))
+    assert result.returncode != 0
+    assert "outside the data" in result.stderr
+
+
+@pytest.mark.parametrize("phase_deg", [-30.0, 30.0])
+def test_signed_gain_of_inverted_burst(tmp_path, phase_deg):
+    # the magnitude with the sign of the in-phase part: 0.97 at 150 or 210 degrees reads -0.97
+    path = burst(tmp_path / "burst.txt", gain=-0.97, phase_deg=phase_deg)
+    result = subprocess.run(
+        [sys.executable, "-m", "ccii.measure", "burst", str(path), "--start", str(START), "--stop", str(STOP)],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["gain"]) == pytest.approx(-0.97, rel=0.002)
+    assert float(figures["gain_real"]) == pytest.approx(-0.97 * np.cos(np.radians(30)), rel=0.002)
+
+
+def test_signed_gain_in_quadrature_fails():
+    with pytest.raises(measure.MeasureError, match="sign is undefined"):
+        measure.signed_gain(0.0 + 0.97j)
