@@ -333,8 +333,92 @@ ff, 85 C    2               3               2             2             0.43888 
 The core's own offset row runs the same bench and reads the same 2.9018 mV at ss in 2 s (``signoff sim signoff/ccii_core.toml offset --corner ss --samples 0 -j 2``).
 
 The other benches of the channel were run at tt and ss in the same way (``signoff sim signoff/ccii.toml op rx bw noise step startup trim system linear comparator dac --corner C --samples 0 -j 2``, 65 s and 94 s in all). None of them restarts at every point or time step. Each falls back to gmin stepping only for its operating points, and the most it costs is in the rx bench, whose four ac analyses each find the operating point again (8 s for the whole run at ss), so none was changed.
-=======
+
 Mirror cascodes short of margin at the slow process, warm
 ---------------------------------------------------------
 
 At the ss_hot_3v0 crossing (slow process, 3.0 V, 85 C, typical passives) the op bench reads a least saturation margin of 59.7 mV at the Y bias, against 150 mV for the saturation row and 157.4 mV at ss_cold_3v0 (``make crossings`` on commit 72ef5c9, extracted core), and 70.3 mV on the present circuit (crossings table). MEC and MBC keep 60 and 61 mV, and MRC and MRC2 81 mV. In a copy of that run's op deck, MIRC rises from 1.78 V at 0 C to 1.87 V at 85 C and the cascodes' gate-source voltage falls by 41 mV, so their sources rise by 134 mV, while E and B, which the native followers hold below Y, rise by 64 mV. The cascodes lose 70 mV of drain-source voltage as their saturation voltage grows. The specification states the saturation row at 3.0 V, slow, 0 C, and the crossings hold it at every crossing of the slow process. No fix was made, and the case is on the pending list.
+
+CCII- output over the power and noise rows
+-------------------------------------------
+
+The variant's output needs a pMOS copy of I + i_X and an nMOS sink of I whose gate tracks J, and the sink's gate needs a reference branch of its own. The CCII+ channel already uses 2.573 mW of the 2.6 mW power row at tt, so every attempt below either found the current elsewhere or failed a row. Each was run on the schematic with the variant's core put in place of the CCII+ core in a copy of the project (``signoff sim signoff/ccii.toml noise step bw rx --schematic``), and the power of attempts 1 to 3 is estimated from the core's supply current (710 uA for the CCII+ core at tt) at 3.3 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 15 15 25
+
+   * - No.
+     - Circuit
+     - Power at tt, mW
+     - Noise at ff, pA/rtHz
+     - Outcome
+   * - 1
+     - loop at 100 uA, tail reference back to one unit (1:2 tail), 1:1 sink reference
+     - about 2.57
+     - 23.76
+     - fails noise
+   * - 2
+     - loop at 100 uA, two-unit tail reference, 1:1 sink reference
+     - about 2.90
+     - 19.62
+     - fails power
+   * - 3
+     - loop at 100 uA, 1:2 tail, 1:2 sink reference
+     - about 2.41
+     - 24.44
+     - fails noise
+   * - 4
+     - loop at 90 uA (nine J units), two-unit tail reference, 1:3 sink reference
+     - about 2.44
+     - 20.89
+     - fails noise
+   * - 5
+     - loop at 80 uA, two-unit tail reference, 1:2 sink reference
+     - about 2.24
+     - 19.56
+     - 5 MHz system gain 1.020 at tt
+   * - 6
+     - loop at 80 uA, two-unit tail reference, 1:1 sink reference, the CCII+ damping network
+     - 2.376 (system bench)
+     - 18.85
+     - 5 MHz system gain 1.0205 at tt
+
+The noise comes from the output's reading of the tail. The loop gives 3 I_P = T + I_J + i_X, so the noise current i_r of the tail reference appears once in I_P, as in the CCII+ core, but MTZ is a copy of one tail unit and carries I_P + i_r/2. The reference therefore reaches Z- with a gain of 1.5, where it reaches Z+ with a gain of 1, and with the tail reference back to one unit the gain doubles to 3. In attempt 2 the tail reference gives 125 pA²/Hz at ff of the 385 pA²/Hz total, against 59 pA²/Hz in the CCII+ core. A sink reference at 1:k scales the noise power of its two devices by k. The loop current is the lever left. At 80 uA the core draws 651 uA at tt (startup bench, final_ua), and the noise falls with the current.
+
+The lower loop current raises the X port's inductance, and with the CCII+ damping network the 5 MHz gain at tt comes close to the function_typical row's 1.02 (the bw bench's system_5mhz_gain, which reads about 0.005 above the system bench). The network was tuned on attempt 6 with the bw and step benches:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Network
+     - 5 MHz system gain, tt
+     - Overshoot, worst, %
+     - Bandwidth at ss, MHz
+   * - CA 4 units
+     - 1.0144
+     - 17.9 (tt)
+     - 27.3
+   * - CA 3 units
+     - 1.0067
+     - 21.7 (tt), fails stability
+     - 27.5
+   * - CB 15 units
+     - 1.0249
+     - 12.1 (tt)
+     - 27.1
+   * - lead capacitors 30 x 76 um
+     - 0.9958
+     - 5.4 (ff)
+     - 19.3, fails bandwidth
+   * - lead capacitors 30 x 50 um
+     - 1.0138
+     - 10.8 (tt)
+     - 22.6
+   * - CA 4 units and lead capacitors 30 x 50 um (present)
+     - 1.0082
+     - 12.8 (tt)
+     - 22.7
+
+A narrower output cascode MTZC (w=50 instead of 200) was also tried on attempt 4 to unload E and Z. Its source then sits higher than A, MTZ loses its drain-source voltage at ss, and the conveyed gain at 1 MHz fell by 0.69 dB there, so MTZC stays the size of MTRC.

@@ -2,6 +2,8 @@
 
 thud-conveyor is the receive front end of a wearable ultrasound patch in SKY130. It is a class A positive second-generation current conveyor (CCII+): the transducer current enters the low-impedance X pin and leaves at Z, where an on-chip 4 kohm res_high_po load turns it into a voltage. A translinear loop of native and 5 V devices cancels the n-to-p offset of the follower, and a 6-bit current DAC at Z, set by a successive-approximation search in SystemVerilog after power-good, trims the Z offset current. The conveyor runs from VDD (3.0 to 3.6 V) on g5v0d10v5 and nfet_05v0_nvt devices, and the trim logic from VDD18 (1.8 V).
 
+A CCII- variant, whose Z current is the transducer current inverted (i_Z = -i_X), shares every block but the core and is judged by its own configuration.
+
 ```
                  VDD                                                   VDD18
  IREF --> ccii_bias --VBP VBPC VBNC--> ccii_core --> Z --+-- ccii_load 4k -- YR
@@ -10,9 +12,17 @@ thud-conveyor is the receive front end of a wearable ultrasound patch in SKY130.
                                  Y ------+    +-- X      +-- ccii_comparator(INN = YR) --> ccii_shift_down --> DECISION
                                                   ^          STROBE --> ccii_shift_up --> comparator strobe
                                               transducer
+
+ CCII+: ccii_analog with ccii_core          CCII-: ccii_analog_minus with ccii_core_minus
 ```
 
 The analog macro is `ccii_analog` in `analog/ccii_analog.spice`, which instantiates the seven leaf cells. The conveyor core `ccii_core` holds the loop, the mirror with its Z output and J_Z, the tail and the MIM capacitors that damp the X port, so that every device whose ratio sets a figure is drawn in one cell. It is drawn by `layout/ccii_core.tcl` and simulated from its extraction; the other cells stay schematic with estimated wire loads. The trim search is `rtl/ccii_trim.sv`; in the whole-circuit benches it runs from its RTL in ngspice through d_cosim and Icarus (`benches/ccii_trim_logic.spice`).
+
+## CCII- variant
+
+The variant's macro is `ccii_analog_minus` in `analog/ccii_analog_minus.spice`, and its core `ccii_core_minus` keeps the CCII+ core's loop, X port, mirror units, tail and start-up circuit. Its output is a fifth tail unit MTZ, which carries I + i_X into Z through a cascode gated from E, against a sink MK of I, whose gate KG comes from eight J units into a diode unit (a 1:1 reference). Z therefore sources i_X where the CCII+ core sinks it. The loop runs at 80 uA (eight J units) instead of 100 uA, so that the sink reference fits in the power row, and the damping network has four CA units and 3.0 pF lead capacitors. The DAC, comparator and trim logic are those of the CCII+ channel, and the search keeps its sense, because the DAC still adds current at Z and the comparator still compares Z with YR. The variant's gain reads about -1, and its rows read the signed gain (the magnitude with the sign of the in-phase part) and the overshoot about the settled value. The failure log gives the attempts that led to this output and its loop current.
+
+Every bench serves both channels. A configuration's spice include (`benches/channel_plus.spice` or `benches/channel_minus.spice`) defines the channel wrappers `ccii_channel_core` and `ccii_channel_analog` that the benches instantiate, and `benches/ccii_channels.spice` names both channels' cells so that signoff supplies them.
 
 ## Pins
 
@@ -125,7 +135,7 @@ make test    # the project's own tests
 | Target | Does |
 |---|---|
 | `make sim BENCH=rx CORNER=ss` | one bench at one corner |
-| `make signoff` | the whole sign-off run of the channel |
+| `make signoff` | the whole sign-off runs of both channels |
 | `make extracted`, `make schematic` | every bench at every corner with its seeds, the core extracted or as its schematic, into build/extracted_run and build/schematic (each exits non-zero while a row is missed) |
 | `make datasheet` | the results table of this file, the datasheet's tables and curves and the flow's slack table, from `make signoff`, `make schematic` and `make echo` |
 | `make tables` | gm/ID tables of nfet_05v0_nvt, nfet_g5v0d10v5 and pfet_g5v0d10v5 at tt into build/gmid (ngspice sweeps by `ccii/gmid.py`) |
@@ -135,11 +145,11 @@ make test    # the project's own tests
 | `make rtl` | the Icarus build of the trim logic for d_cosim |
 | `make flow` | the trim logic through the stock OpenROAD flow and its sign-off timing (`flow/run.sh`), as the bench `flow` runs it |
 | `make gates` | the trim bench at tt on the RTL and on the routed netlist of the flow, side by side (`flow/gates.sh`) |
-| `make layout` | the core layout, drawn by Magic from `layout/ccii_core.tcl` into build/layout/ccii_core.gds |
-| `make figures` | the layout picture doc/figures/ccii_core_layout.png, rendered by KLayout from that GDS |
+| `make layout` | both core layouts, drawn by Magic from `layout/ccii_core.tcl` into build/layout/ccii_core.gds and build/layout/ccii_core_minus.gds |
+| `make figures` | the layout pictures doc/figures/ccii_core_layout.png and doc/figures/ccii_core_minus_layout.png, rendered by KLayout from those GDS files |
 | `make echo` | the model bench at tt into build/model/echo, then the echo-train record through the fitted model, outside CI |
 
-The project needs `signoff`, the machine's tested sign-off command, which runs every bench at the three corners of `signoff/ccii.limits.toml` (a locked copy of the specification's limits) and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands on the pending list. `.ci/run` installs what is missing, runs `make test`, draws the core layout, runs `signoff run` on each configuration in `signoff/`, prints the pending list and the wall time. `signoff/ccii.toml` judges every row on the whole channel with the core extracted (capacitance only); `signoff/ccii_core.toml` judges the drawn core alone, with DRC in KLayout and Magic, LVS, and its core_offset row. Python packages (numpy, matplotlib, pillow, pytest) are installed with pip into `build/venv`. The trim logic's flow needs Yosys, OpenROAD and the OpenROAD flow scripts at `$FLOW_HOME`, as installed on this machine.
+The project needs `signoff`, the machine's tested sign-off command, which runs every bench at the three corners of `signoff/ccii.limits.toml` (a locked copy of the specification's limits) and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands on the pending list. `.ci/run` installs what is missing, runs `make test`, draws the core layout, runs `signoff run` on each configuration in `signoff/`, prints the pending list and the wall time. `signoff/ccii.toml` judges every row on the whole channel with the core extracted (capacitance only); `signoff/ccii_core.toml` judges the drawn core alone, with DRC in KLayout and Magic, LVS, and its core_offset row. `signoff/ccii_minus.toml` and `signoff/ccii_core_minus.toml` do the same for the CCII- variant, with the locked `signoff/ccii_minus.limits.toml` and `signoff/ccii_core_minus.limits.toml`. Python packages (numpy, matplotlib, pillow, pytest) are installed with pip into `build/venv`. The trim logic's flow needs Yosys, OpenROAD and the OpenROAD flow scripts at `$FLOW_HOME`, as installed on this machine.
 
 ## Documents
 
