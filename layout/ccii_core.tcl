@@ -25,6 +25,9 @@ array set unit {
     rgn      {sky130_fd_pr__res_high_po_1p41    1.41  8    1}
 }
 
+# the ccii- core is drawn by the same script, with its own floorplan
+if {![info exists core]} {set core ccii_core}
+
 # cells: name unit A B G ring, where A is the even stripes (outer) and B the odd ones
 # a resistor has A at its bottom end and B at its top end
 set cells {
@@ -82,10 +85,24 @@ foreach index {0 1 2 3 4 5 6 7 8 9} {
     lappend cells JC$index biascas jc h VBPC VDD   ZC$index biascas jz Z  VBPC VDD
 }
 
+# inverted output and sink of the ccii- core
+lappend cells {*}{
+    RMK runit VSS sk  -   VSS   RMKR runit VSS skr - VSS
+    MKa mirror sk  mk  kg  VSS  MKb mirror sk  mk  kg  VSS
+    MKRa mirror skr mkr kg VSS  MKRb mirror skr mkr kg VSS
+    CKa cascode mk  Z   mirc VSS  CKb cascode mk  Z   mirc VSS
+    CKRa cascode mkr kg mirc VSS  CKRb cascode mkr kg mirc VSS
+    MTZ tail VDD tz tg VDD
+    MTZC tailcas tz Z e tz
+}
+foreach index {0 1 2 3 4 5 6 7} {
+    lappend cells KS$index bias VDD kj VBP VDD  KJC$index biascas kj kg VBPC VDD
+}
+
 # floorplan, bottom to top: row name, rail net, nets wired to the channel below, cells
 # "|" is a well gap, and the cells in parentheses are centred on the block axis, where the rails are tapped
 # without parentheses the cells up to the first gap are centred
-set rows {
+set floorplan(ccii_core) {
     resistor VSS {VSS}
         {RD1 RME RMR RMR2 RMB2 RMZ RMB1 RMI RD2}
     mirror   -   {si se sb1 sb2 sr sr2 sz}
@@ -105,6 +122,33 @@ set rows {
     cascodej -   {jc jz}
         {KD1 JC0 ZC0 ZC1 JC1 JC2 ZC2 ZC3 JC3 JC4 ZC4 ZC5 JC5 JC6 ZC6 ZC7 JC7 JC8 ZC8 ZC9 JC9 KD2 | MGP MGPC MSP MVP}
 }
+
+# tracks are stacked in the order in which their nets first appear in the row below, so in the ccii- rows
+# mkr comes before mk (the drain of ckr falls to kg 0.15 um beside the drain of mkr, which must stay under it)
+# and mk before mr (the tail gates fall to tg beside the rising z drains of ck)
+# the j cascodes are on a shorter pitch than their units, and the j and k order is the one in which
+# no kj riser from a unit passes a jc riser from a cascode closer than the metal3 rules allow
+set floorplan(ccii_core_minus) {
+    resistor VSS {VSS}
+        {RD1 RME RMR RMR2 RMB2 RMK RMKR RMB1 RMI RD2}
+    mirror   -   {si se sb1 sb2 sr sr2 sk skr}
+        {ND1 MIa MEa MB1a MKRa MKa MRa MR2a MB2a MB2b MR2b MRb MKb MKRb MB1b MEb MIb ND2}
+    cascode  -   {mi me mb mr mr2 mk mkr mir kg}
+        {CD1 CIa CEa CB1a CKRa CKa CRa CR2a CB2a CB2b CR2b CRb CKb CKRb CB1b CEb CIb CD2 | MVS MVN MSS MSI | MPC | MDC | MVC MVCC MGN RGN}
+    tail     VDD {tg e Z}
+        {MTRC | ( TD1 MT1 MTR MTZ MTR2 MT2 TD2 ) | MTRC2 | MTZC}
+    pair     -   {a}
+        {MP1 MD1 MD2 MP2 MP3 MD3 MD4 MP4}
+    loopb    -   {}
+        {MNB MFB MFCB MJB RS}
+    loopt    -   {e f Y b xi h VDD VSS}
+        {MF MN MJ MFC}
+    source   VDD {}
+        {SD1 JS0 KS0 JS1 KS1 JS2 KS2 KS3 JS3 JS4 KS4 KS5 JS5 KS6 JS6 KS7 JS7 SD2}
+    cascodej -   {jc kj}
+        {KD1 JC0 KJC0 JC1 KJC1 JC2 KJC2 KJC3 JC3 JC4 KJC4 KJC5 JC5 KJC6 JC6 KJC7 JC7 KD2 | MGP MGPC MSP MVP}
+}
+set rows $floorplan($core)
 set centre 50.0
 
 # the resistor, mirror and cascode rows share one pitch, so every riser of one row clears those of the next
@@ -114,7 +158,11 @@ array set pitch {resistor 3.82 mirror 3.82 cascode 3.82}
 array set shift {loopt 5.0}
 
 set ports {VDD VSS Y X VBP VBPC VBNC Z}
-set wide {si se sb1 sb2 sr sr2 sz}
+array set widenets {
+    ccii_core       {si se sb1 sb2 sr sr2 sz}
+    ccii_core_minus {si se sb1 sb2 sr sr2 sk skr}
+}
+set wide $widenets($core)
 
 set wellgap 4.0
 set cellgap 0.9
@@ -172,11 +220,11 @@ foreach kind [array names unit] {
     dict set parameters w $w
     dict set parameters l $l
     dict set parameters viagt 100
-    load ccii_core_$kind -silent
+    load ${core}_$kind -silent
     box values 0 0 0 0
     sky130::${device}_draw $parameters
 }
-load ccii_core -silent
+load $core -silent
 
 foreach {name kind a b g ring} $cells {
     set cell($name) [dict create unit $kind A $a B $b G $g ring $ring]
@@ -312,7 +360,7 @@ proc ringtap {name rx ry row} {
 }
 
 proc draw {name x y row} {
-    global unit cell
+    global unit cell core
     lassign $unit([dict get $cell($name) unit]) device w l nf style
     lassign [cellsize $name] width height
     set cx [expr {$x + $width / 2.0}]
@@ -326,8 +374,8 @@ proc draw {name x y row} {
     if {[string match *res* $device]} {
         if {[string match *res_generic* $device]} {
             box values [grid $cx]um [grid $cy]um [grid $cx]um [grid $cy]um
-            getcell ccii_core_[dict get $cell($name) unit] child 0 0
-            checksize $name ccii_core_[dict get $cell($name) unit] $width $height
+            getcell ${core}_[dict get $cell($name) unit] child 0 0
+            checksize $name ${core}_[dict get $cell($name) unit] $width $height
         } else {
             box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
             magic::gencell sky130::$device $name {*}$parameters
@@ -488,6 +536,13 @@ set bottom -4.0
 set ceiling [expr {$top + 2.0}]
 set trunks [dict create]
 set claimed {}
+set crossing {}
+dict for {key list} $risers {
+    foreach item $list {
+        lassign $item px py ty
+        lappend crossing [list [lindex $key 1] $px [expr {min($py, $ty)}] [expr {max($py, $ty)}]]
+    }
+}
 foreach net [lsort [dict keys $present]] {
     set ys [dict get $present $net]
     if {[llength $ys] < 2 && $net ni {VDD VSS}} continue
@@ -508,6 +563,14 @@ foreach net [lsort [dict keys $present]] {
             lassign $other ox olow ohigh
             if {abs($ox - $tx) < 1.0 && $olow < $high + 1.0 && $ohigh > $low - 1.0} {
                 set tx [expr {$ox - 1.0}]
+                set moved 1
+            }
+        }
+        # a trunk reaches past its rows into the channels, where risers of a wider row may stand
+        foreach item $crossing {
+            lassign $item other px y1 y2
+            if {$other ne $net && abs($px - $tx) < 0.8 && $y1 < $high + 0.4 && $y2 > $low - 0.4} {
+                set tx [expr {$px - 0.8}]
                 set moved 1
             }
         }
@@ -601,24 +664,28 @@ foreach net {se sb2 sb1 b xi} {
 set arrayx [expr {$lx + 2.0}]
 set columngap 2.5
 
-# ca, one column of five, its top plate reached by the a track
+# ca, one column, its top plate reached by the a track
+# a shorter column is centred on those of cb (31.6 um a unit), so that the a track meets a unit and not a gap
+array set caunits {ccii_core 5 ccii_core_minus 4}
 set ytop 130.0
-set ca [capcolumn CA $arrayx $ytop 5]
+set ca [capcolumn CA $arrayx [expr {$ytop - (5 - $caunits($core)) * 15.8}] $caunits($core)]
 lassign $ca cx1 cy1 cx2 cy2
 set ya [extend a [expr {$cx1 + 3.0}]]
 set columns [list $ca]
 
 # cb, four columns of five, top plates joined in metal5 above the columns
-set bartop [expr {$cy2 + 4.0}]
 set x [expr {$cx2 + $columngap}]
 for {set k 1} {$k <= 4} {incr k} {
     set column [capcolumn CB$k $x $ytop 5]
+    lappend columns $column
+    set x [expr {[lindex $column 2] + $columngap}]
+}
+set bartop [expr {[tcl::mathfunc::max {*}[lmap column $columns {lindex $column 3}]] + 4.0}]
+foreach column [lrange $columns 1 end] {
     lassign $column x1 y1 x2 y2
     set px [expr {$x1 + 15.0}]
     rect metal4 [expr {$px - 1.0}] [expr {$y2 - 2.0}] [expr {$px + 1.0}] [expr {$bartop + 1.0}]
     via4pad $px $bartop
-    lappend columns $column
-    set x [expr {$x2 + $columngap}]
     set lastbar $px
 }
 set yb [extend b [dict get $lane b]]
@@ -628,7 +695,7 @@ via4pad [dict get $lane b] $bartop
 rect metal5 [expr {[dict get $lane b] - 0.8}] [expr {$bartop - 0.8}] [expr {$lastbar + 0.8}] [expr {$bartop + 0.8}]
 
 # bottom plates of ca and cb to x' by a metal4 bar under the columns
-set barlow [expr {$cy1 - 4.0}]
+set barlow [expr {[tcl::mathfunc::min {*}[lmap column $columns {lindex $column 1}]] - 4.0}]
 foreach column $columns {
     lassign $column x1 y1 x2 y2
     rect metal4 [expr {$x2 - 0.52}] [expr {$barlow - 0.5}] $x2 [expr {$y1 + 1.0}]
@@ -641,12 +708,14 @@ via4pad [dict get $lane xi] $barlow
 rect metal4 [expr {[dict get $lane xi] - 0.8}] [expr {$barlow - 0.5}] $lastlow [expr {$barlow + 0.5}]
 
 # lead capacitors of the e and b sinks under the core, bottom plates on the vss rail
+array set leadlength {ccii_core 38 ccii_core_minus 50}
+set lead $leadlength($core)
 set leadtop [expr {$bottom - 5.0}]
 set leadx 20.0
 set drop 5.0
 set railright 0.0
 foreach net {sb1 sb2 se} {
-    lassign [capcolumn CL$net $leadx [expr {$leadtop - 39.0}] 1 38] x1 y1 x2 y2
+    lassign [capcolumn CL$net $leadx [expr {$leadtop - $lead - 1.0}] 1 $lead] x1 y1 x2 y2
     rect metal4 [expr {$x2 - 0.52}] [expr {$y2 - 1.0}] $x2 [expr {$bottom + 0.5}]
     set railright $x2
     set leadx [expr {$x2 + 3.0}]
@@ -694,5 +763,5 @@ foreach net [concat $ports [lsort [dict keys $first]]] {
 
 select top cell
 file mkdir build/layout
-gds write build/layout/ccii_core.gds
+gds write build/layout/$core.gds
 quit -noprompt
