@@ -87,16 +87,20 @@ gates: rtl venv layout
 	test -f $(FLOW_NETLIST) || $(RUN) flow/run.sh
 	$(RUN) flow/gates.sh
 
-# core layout
-# magic stays at its prompt after a script error, so the GDS is checked
+# core layouts of both variants
+# magic stays at its prompt after a script error, so every GDS is checked
+CORES := ccii_core ccii_core_minus
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/ccii_core.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ccii_core.tcl < /dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
-	@test -s build/layout/ccii_core.gds || { tail -20 build/layout.log; echo "layout: no GDS written" >&2; exit 1; }
+	rm -f $(CORES:%=build/layout/%.gds)
+	for core in $(CORES); do \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$core.tcl < /dev/null > build/layout/$$core.log 2>&1 \
+			|| { tail -20 build/layout/$$core.log; exit 1; }; \
+		test -s build/layout/$$core.gds || { tail -20 build/layout/$$core.log; echo "layout: no GDS written for $$core" >&2; exit 1; }; \
+	done
 
 figures: layout
-	$(PYTHON_EXE) layout/render.py build/layout/ccii_core.gds doc/figures/ccii_core_layout.png
+	for core in $(CORES); do $(PYTHON_EXE) layout/render.py build/layout/$$core.gds doc/figures/$${core}_layout.png || exit 1; done
 
 venv: $(VENV)/ready
 
