@@ -126,11 +126,13 @@ set floorplan(ccii_core) {
 # tracks are stacked in the order in which their nets first appear in the row below, so in the ccii- rows
 # mkr comes before mk (the drain of ckr falls to kg 0.15 um beside the drain of mkr, which must stay under it)
 # and mk before mr (the tail gates fall to tg beside the rising z drains of ck)
+# no two of rme, rmb1 and rmb2 are neighbours, because the tracks of their nets run out past each other's
+# via4 pads to the lead capacitors; within that, the order gives the most even source drops
 # the j cascodes are on a shorter pitch than their units, and the j and k order is the one in which
 # no kj riser from a unit passes a jc riser from a cascode closer than the metal3 rules allow
 set floorplan(ccii_core_minus) {
     resistor VSS {VSS}
-        {RD1 RME RMR RMR2 RMB2 RMK RMKR RMB1 RMI RD2}
+        {RD1 RMK RMB1 RMR2 RMB2 RMI RMR RME RMKR RD2}
     mirror   -   {si se sb1 sb2 sr sr2 sk skr}
         {ND1 MIa MEa MB1a MKRa MKa MRa MR2a MB2a MB2b MR2b MRb MKb MKRb MB1b MEb MIb ND2}
     cascode  -   {mi me mb mr mr2 mk mkr mir kg}
