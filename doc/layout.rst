@@ -235,3 +235,97 @@ The wiring capacitance of the nets in the X path, from ``signoff extract signoff
      - 2.8
 
 Most of the coupling of tg is to t and e inside MTRC and MTRC2, whose drain stripes run beside their source stripes and gates over 400 um of width. Antenna and density rules were not run on this block, and no mismatch was simulated on the extracted core.
+
+CCII- core
+----------
+
+The core of the CCII- variant, ``ccii_core_minus``, is drawn by the same script. ``layout/ccii_core_minus.tcl`` names the cell and sources ``layout/ccii_core.tcl``, which keeps its unit sizes, procedures and wiring and takes the variant's floorplan, CA count and lead-capacitor length by the cell's name. ``make layout`` writes ``build/layout/ccii_core_minus.gds`` after ``build/layout/ccii_core.gds`` and fails if either is missing. The CCII+ GDS from the shared script was compared with the one from the script before the CCII- floorplan was added, by a KLayout XOR of every layer, and no difference was found.
+
+.. figure:: figures/ccii_core_minus_layout.png
+   :width: 60 %
+
+   The drawn CCII- core, rendered by ``make figures`` from the GDS of ``make layout`` on commit 2a8a679. This is the drawn layout, not a simulation.
+
+The loop and pair rows are those of the CCII+ core. The other rows are listed below from the bottom, in the style of the floorplan table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Row
+     - Cells, left to right
+     - Matching
+   * - resistor
+     - dummy, RMK, RMB1, RMR2, RMB2, RMI, RMR, RME, RMKR, dummy
+     - Every resistor lies between the halves of its unit. RME, RMB1 and RMB2 are never neighbours, because the tracks of se, sb1 and sb2 leave the core past one another's via4 pads to the lead capacitors.
+   * - mirror
+     - dummy, MI, ME, MB1, MKR, MK, MR, MR2, MB2, the same mirrored, dummy
+     - Eight units in halves mirrored about the row centre, with MK beside its reference MKR.
+   * - cascode
+     - dummy, MIC, MEC, MBC1, MKRC, MKC, MRC, MRC2, MBC2, the same mirrored, dummy, then the cells of the CCII+ row
+     - Each cascode half directly above its mirror half.
+   * - tail
+     - MTRC, then dummy, MT1, MTR, MTZ, MTR2, MT2, dummy, then MTRC2 and MTZC
+     - MTZ at the row centre, inside MTR, MTR2 and MT1, MT2, so all three have their centroid there. MTZC is in a well of its own, tied to tz.
+   * - source
+     - dummy, J and sink-reference units (K) in the order J K J K J K K J, the same mirrored, dummy
+     - Eight units each, with both centroids at the row centre.
+   * - J cascode
+     - dummy, cascodes in the order of the row below, dummy, then MGP, MGPC, MSP, MVP
+     - In the order of their units, on the shorter pitch of the CCII+ row, so a cascode is not directly above its unit.
+
+The order within the mirror and source rows is also set by the wiring. A net's track lies higher in its channel the later the net first appears in the row below, so MKR lies outside MK and MK outside MR, which lets the drains of MKRC and the tail gates fall past the rising drains beside them. The J and K order is the one in which no kj riser of a unit comes too close to a jc riser of a cascode. Where a trunk would pass a riser of another net, the script moves it further left, which in this core moves the VBP trunk clear of the wider source row.
+
+MK and MKR are drawn as the mirror units, MKC and MKRC as their cascodes, MTZ as a tail unit and MTZC as MTRC, one cell of 16 fingers of w=12.5. The sink-reference units and their cascodes (XMKJC0 to XMKJC7) are drawn as the J units and theirs. CA is one column of four units, centred on the CB columns so that the track of A meets a unit and not the gap between two. The three lead capacitors are single units of 30 by 50 um.
+
+The source drops are computed as for the CCII+ core, with the variant's design currents: 80 uA in each mirror unit and its resistor (40 uA a half), 80 uA in each of MT1, MT2, MTR, MTR2 and MTZ, and 10 uA in each J and sink-reference unit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 36
+
+   * - Row
+     - Largest drop (uV)
+     - Smallest drop (uV)
+     - Worst source-to-source (uV)
+   * - resistor (VSS rail)
+     - 64 (RMK)
+     - 8 (RMI)
+     - 57
+   * - mirror (source tracks)
+     - 54 (MI)
+     - 4 (MB2)
+     - 50
+   * - mirror and resistor in series
+     - 97 (MB1)
+     - 25 (MB2)
+     - 72
+   * - tail
+     - 34 (MT1)
+     - 7 (MTZ)
+     - 27
+   * - source (J, K)
+     - 36 (J, left end)
+     - 2 (J, right of centre)
+     - 34
+
+The Z current is set by MTZ against the mean of MTR and MTR2, 12 uV apart, and by MK against MKR, 6 uV apart in series with their resistors. MT1 and MT2 sit 9 uV from MTR and MTR2 on average, and the means of the J and sink-reference units differ by under 1 uV. At gm/ID 5.5 and 88 mV across a unit resistor, a source difference changes the current of a mirror unit by about 3.7 per volt, so the worst 72 uV are about 0.03 % of a ratio. MB1 and MB2 both feed B, and their mean lies 1 uV from MI.
+
+One run of ``signoff run signoff/ccii_core_minus.toml --only drc,lvs,pex`` (signoff 1.6c) on commit 2a8a679 gave the results below. The offset testbench was not run, because it cannot yet instantiate the CCII- core, so the core_offset row of this configuration has no result. On the same commit ``signoff run signoff/ccii_core.toml --only drc,lvs`` still passed both checks on the CCII+ core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Check
+     - Result
+     - Figures
+   * - drc
+     - pass
+     - no violation in the KLayout deck or in Magic
+   * - lvs
+     - pass
+     - 116 devices and 8 ports match, circuits match uniquely, area 86,221 um2 (344.3 um by 250.4 um)
+   * - pex
+     - pass
+     - wiring capacitance 4,649 fF

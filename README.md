@@ -135,11 +135,11 @@ make test    # the project's own tests
 | `make rtl` | the Icarus build of the trim logic for d_cosim |
 | `make flow` | the trim logic through the stock OpenROAD flow and its sign-off timing (`flow/run.sh`), as the bench `flow` runs it |
 | `make gates` | the trim bench at tt on the RTL and on the routed netlist of the flow, side by side (`flow/gates.sh`) |
-| `make layout` | the core layout, drawn by Magic from `layout/ccii_core.tcl` into build/layout/ccii_core.gds |
-| `make figures` | the layout picture doc/figures/ccii_core_layout.png, rendered by KLayout from that GDS |
+| `make layout` | the core layouts, drawn by Magic from `layout/ccii_core.tcl` into build/layout/ccii_core.gds and from `layout/ccii_core_minus.tcl` (the same script with the CCII- floorplan) into build/layout/ccii_core_minus.gds |
+| `make figures` | the layout pictures doc/figures/ccii_core_layout.png and doc/figures/ccii_core_minus_layout.png, rendered by KLayout from those GDS files |
 | `make echo` | the model bench at tt into build/model/echo, then the echo-train record through the fitted model, outside CI |
 
-The project needs `signoff`, the machine's tested sign-off command, which runs every bench at the three corners of `signoff/ccii.limits.toml` (a locked copy of the specification's limits) and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands on the pending list. `.ci/run` installs what is missing, runs `make test`, draws the core layout, runs `signoff run` on each configuration in `signoff/`, prints the pending list and the wall time. `signoff/ccii.toml` judges every row on the whole channel with the core extracted (capacitance only); `signoff/ccii_core.toml` judges the drawn core alone, with DRC in KLayout and Magic, LVS, and its core_offset row. Python packages (numpy, matplotlib, pillow, pytest) are installed with pip into `build/venv`. The trim logic's flow needs Yosys, OpenROAD and the OpenROAD flow scripts at `$FLOW_HOME`, as installed on this machine.
+The project needs `signoff`, the machine's tested sign-off command, which runs every bench at the three corners of `signoff/ccii.limits.toml` (a locked copy of the specification's limits) and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands on the pending list. `.ci/run` installs what is missing, runs `make test`, draws the core layout, runs `signoff run` on each configuration in `signoff/`, prints the pending list and the wall time. `signoff/ccii.toml` judges every row on the whole channel with the core extracted (capacitance only); `signoff/ccii_core.toml` judges the drawn core alone, with DRC in KLayout and Magic, LVS, and its core_offset row, and `signoff/ccii_core_minus.toml` does the same for the CCII- variant's core. Python packages (numpy, matplotlib, pillow, pytest) are installed with pip into `build/venv`. The trim logic's flow needs Yosys, OpenROAD and the OpenROAD flow scripts at `$FLOW_HOME`, as installed on this machine.
 
 ## Documents
 
