@@ -147,9 +147,9 @@ XCB17 b xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCB18 b xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCB19 b xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCB20 b xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCLE se VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=50 $ 3.0 pf, longer than in the ccii+ core to take the 5 mhz gain down at 80u
-XCLB1 sb1 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=50
-XCLB2 sb2 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=50
+XCLE se VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=90 $ 5.4 pf, which takes the 5 mhz gain down at 80u; a larger clb would cost bandwidth instead
+XCLB1 sb1 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=38
+XCLB2 sb2 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=38
 
 * x pin
 XRS X xi sky130_fd_pr__res_generic_po w=2 l=1.25 $ about 30 ohm, the positive floor of r_x

@@ -710,13 +710,16 @@ via4pad [dict get $lane xi] $barlow
 rect metal4 [expr {[dict get $lane xi] - 0.8}] [expr {$barlow - 0.5}] $lastlow [expr {$barlow + 0.5}]
 
 # lead capacitors of the e and b sinks under the core, bottom plates on the vss rail
-array set leadlength {ccii_core 38 ccii_core_minus 50}
-set lead $leadlength($core)
+array set leadlength {
+    ccii_core       {sb1 38 sb2 38 se 38}
+    ccii_core_minus {sb1 38 sb2 38 se 90}
+}
 set leadtop [expr {$bottom - 5.0}]
 set leadx 20.0
 set drop 5.0
 set railright 0.0
 foreach net {sb1 sb2 se} {
+    set lead [dict get $leadlength($core) $net]
     lassign [capcolumn CL$net $leadx [expr {$leadtop - $lead - 1.0}] 1 $lead] x1 y1 x2 y2
     rect metal4 [expr {$x2 - 0.52}] [expr {$y2 - 1.0}] $x2 [expr {$bottom + 0.5}]
     set railright $x2
