@@ -17,15 +17,24 @@ main: rtl venv layout
 sim: rtl venv layout
 	$(RUN) signoff sim signoff/ccii.toml $(BENCH) --corner $(CORNER)
 
+# both channels on one commit, the second run even when the first fails
 signoff: rtl venv layout
 	mkdir -p build
 	git describe --always --dirty > build/signoff.commit
-	$(RUN) signoff run signoff/ccii.toml
+	status=0; \
+	for config in signoff/ccii.toml signoff/ccii_minus.toml; do \
+		$(RUN) signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 # whole runs for the readme
 BENCHES := op offset gain rx bw noise step startup enable linear trim system drift ripple comparator dac model
+MINUS_BENCHES := op offset gain rx bw noise step startup trim system
 schematic: rtl venv
-	$(RUN) signoff sim signoff/ccii.toml $(BENCHES) --schematic -j 4 --out build/schematic
+	status=0; \
+	$(RUN) signoff sim signoff/ccii.toml $(BENCHES) --schematic -j 4 --out build/schematic || status=1; \
+	$(RUN) signoff sim signoff/ccii_minus.toml $(MINUS_BENCHES) --schematic -j 4 --out build/schematic_minus || status=1; \
+	exit $$status
 
 extracted: rtl venv layout
 	$(RUN) signoff sim signoff/ccii.toml $(BENCHES) -j 4 --out build/extracted_run
@@ -38,6 +47,8 @@ datasheet: venv
 		--run build/signoff/ccii/spec --name "make signoff on commit $$(cat build/signoff.commit)" \
 		--schematic build/schematic/spec --flow build/flow/sta --echo build/model/echo/echo.txt \
 		--echo-name "make echo on commit $$(cat build/model/echo.commit)" \
+		--minus-rows signoff/ccii_minus.limits.toml signoff/ccii_minus.toml --minus-run build/signoff/ccii_minus/spec \
+		--minus-name "make signoff on commit $$(cat build/signoff.commit)" --minus-schematic build/schematic_minus/spec \
 		--readme README.md --datasheet doc/datasheet.rst --logic doc/trim_logic.rst --figures doc/figures
 
 # crossings, outside ci
