@@ -60,6 +60,36 @@ CHARACTERISTICS = [
     ("Model against transistors, i_L/i_source at 5 MHz, phase", "model_system_phase", "deg", "model and extracted core"),
 ]
 
+# parameter, source, unit of the CCII- variant, whose netlist is read from its own runs
+MINUS_CHARACTERISTICS = [
+    ("X input impedance at 1 MHz", "rx", "ohm"),
+    ("Real part of Z_X at 1 MHz", "rx_real", "ohm"),
+    ("Magnitude of Z_X at 5 MHz", "rx.zx_5mhz_ohm", "ohm"),
+    ("Series inductance of the X port", "rx.port_l_uh", "uH"),
+    ("i_Z/i_X -3 dB bandwidth", "bandwidth", "MHz"),
+    ("System -3 dB bandwidth, i_Z over the transducer current", "bw.system_bw_mhz", "MHz"),
+    ("System peaking", "bw.system_peaking_db", "dB"),
+    ("5 MHz gain after trim, signed", "function", ""),
+    ("5 MHz gain after trim, in-phase part", "system.gain_real", ""),
+    ("5 MHz gain after trim, phase", "system.gain_phase_deg", "deg"),
+    ("Overshoot about the settled value, 1 uA step", "stability", "%"),
+    ("Systematic offset, v_X - v_Y", "offset", "mV"),
+    ("Random offset sigma, v_X - v_Y", "offset_sigma", "mV"),
+    ("Voltage-follower gain error", "gain_error", "%"),
+    ("Input-referred current noise at 1 MHz", "noise", "pA/rtHz"),
+    ("Z offset current before trim", "offset_before_trim", "uA"),
+    ("Z offset current after trim, magnitude", "trim_offset", "uA"),
+    ("Trim code", "trim_code", ""),
+    ("Trim time after PGOOD", "trim_time", "us"),
+    ("Supply power, both rails", "power", "mW"),
+    ("Saturation margin of the core", "saturation", "mV"),
+    ("Start-up time after the supply ramp", "startup", "us"),
+    ("Core supply current after a 1 ms ramp", "startup_current", "uA"),
+]
+
+# signoff heads each extracted cell that it hands a bench with this line
+EXTRACTED = re.compile(r"^\* (\S+), extracted by Magic$", re.M)
+
 # figure printed by the model bench, label, format
 MODEL_FIGURES = [
     ("gain", "G", ".5f"),
@@ -193,6 +223,53 @@ def characteristics_table(values, spec, rows_by_name):
     return rst_table(["Parameter", "Min", "Typ", "Max", "Unit", "From"], rows)
 
 
+def netlist_of(spec, bench):
+    """The extracted core or the schematic, as the bench's runs were given their cells."""
+    files = sorted((Path(spec) / bench).glob("*/cells.spice"))
+    if not files:
+        raise DatasheetError(f"{Path(spec) / bench}: no cells.spice in any run")
+    kinds = {"extracted core" if EXTRACTED.search(path.read_text(errors="replace")) else "schematic" for path in files}
+    if len(kinds) > 1:
+        raise DatasheetError(f"{Path(spec) / bench}: some runs on the extracted core and some on the schematic")
+    return kinds.pop()
+
+
+def minus_table(values, spec, rows_by_name):
+    netlists = {}
+    rows = []
+    for parameter, source, unit in MINUS_CHARACTERISTICS:
+        if "." in source:
+            bench = source.split(".")[0]
+        elif source in rows_by_name:
+            bench = results.bench_of(rows_by_name[source])
+        else:
+            raise DatasheetError(f"row {source} is not in the variant's rows")
+        if bench not in netlists:
+            netlists[bench] = netlist_of(spec, bench)
+        low, typical, high = characteristic(source, values, spec, rows_by_name.get(source, {}))
+        rows.append([parameter, figure_text(low), figure_text(typical), figure_text(high), unit or "-", netlists[bench]])
+    return rst_table(["Parameter", "Min", "Typ", "Max", "Unit", "From"], rows)
+
+
+def runs_text(plus, plus_name, minus, minus_name):
+    plus_netlist, minus_netlist = netlist_of(plus, "step"), netlist_of(minus, "step")
+    if (plus_name, plus_netlist) == (minus_name, minus_netlist):
+        return f"{plus_name}, both on the {plus_netlist}"
+    return f"CCII+ from {plus_name} on the {plus_netlist}, CCII- from {minus_name} on the {minus_netlist}"
+
+
+def minus_part(values, spec, rows_by_name, name, plus, plus_name):
+    """The variant's characteristics, and the figure of both channels' steps that main draws beside them."""
+    return "\n".join([
+        minus_table(values, spec, rows_by_name),
+        "",
+        ".. figure:: figures/step_channels.png",
+        "",
+        "   Change of i_Z for a 1 uA step of the transducer current with a 0.5 ns edge (step bench), CCII+ solid and "
+        f"CCII- dashed, each corner from its own level before the step ({runs_text(plus, plus_name, spec, name)}).",
+    ])
+
+
 def linear_table(values, spec):
     low = corner_values("linear_low", values, spec)
     high = corner_values("linear_high", values, spec)
@@ -252,19 +329,37 @@ def plot_response(spec, path):
     save(figure, path)
 
 
+def step_change(spec, corner):
+    step = read_curve(spec / "step" / corner / "step.txt", 2)
+    before = (step[:, 0] >= 150e-9) & (step[:, 0] < 200e-9)
+    if not np.any(before):
+        raise DatasheetError(f"{spec / 'step' / corner}: no samples before the step")
+    return step[:, 0], step[:, 1] - np.mean(step[before, 1])
+
+
 def plot_step(spec, path):
     figure, axes = plt.subplots(figsize=(6, 3.4))
     for corner in CORNERS:
-        step = read_curve(spec / "step" / corner / "step.txt", 2)
-        before = (step[:, 0] >= 150e-9) & (step[:, 0] < 200e-9)
-        if not np.any(before):
-            raise DatasheetError(f"{corner} step: no samples before the step")
-        level = np.mean(step[before, 1])
-        axes.plot(1e9 * step[:, 0], 1e6 * (step[:, 1] - level), color=COLOURS[corner], label=corner)
+        time, change = step_change(spec, corner)
+        axes.plot(1e9 * time, 1e6 * change, color=COLOURS[corner], label=corner)
     axes.set(xlabel="time (ns)", ylabel="change of i_Z (uA)", title="1 uA step of the transducer current at 200 ns",
              xlim=(150, 600))
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7)
+    save(figure, path)
+
+
+def plot_channels_step(plus, minus, path):
+    figure, axes = plt.subplots(figsize=(6, 3.4))
+    for spec, style, channel in ((plus, "-", "CCII+"), (minus, "--", "CCII-")):
+        for corner in CORNERS:
+            time, change = step_change(spec, corner)
+            axes.plot(1e9 * time, 1e6 * change, color=COLOURS[corner], linestyle=style, label=f"{channel} {corner}")
+    axes.axhline(0, color="black", linewidth=0.5)
+    axes.set(xlabel="time (ns)", ylabel="change of i_Z (uA)", title="1 uA step of the transducer current at 200 ns",
+             xlim=(150, 600))
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, ncol=2)
     save(figure, path)
 
 
@@ -340,6 +435,10 @@ def main(argv=None):
     parser.add_argument("--flow", required=True, type=Path, help="timing logs of the flow in the sign-off run")
     parser.add_argument("--echo", required=True, type=Path, help="what the echo-train record printed")
     parser.add_argument("--echo-name", required=True, help="words that name the echo-train run")
+    parser.add_argument("--minus-rows", nargs="+", required=True, help="the CCII- variant's limits and configuration")
+    parser.add_argument("--minus-run", required=True, type=Path, help="spec folder of the variant's sign-off run")
+    parser.add_argument("--minus-name", required=True, help="words that name the variant's sign-off run")
+    parser.add_argument("--minus-schematic", required=True, type=Path, help="spec folder of the variant's schematic run")
     parser.add_argument("--readme", required=True, type=Path)
     parser.add_argument("--datasheet", required=True, type=Path)
     parser.add_argument("--logic", required=True, type=Path, help="the trim logic's document")
@@ -350,6 +449,10 @@ def main(argv=None):
         rows = results.read_rows(args.rows)
         run = results.run(args.run)
         readme = results.replace_block(args.readme.read_text(), results.build(rows, results.run(args.schematic), run))
+        minus_rows = results.read_rows(args.minus_rows)
+        minus_run = results.run(args.minus_run)
+        minus_block = results.build(minus_rows, results.run(args.minus_schematic), minus_run)
+        readme = results.replace_block(readme, minus_block, results.MINUS_BEGIN, results.MINUS_END)
 
         datasheet = args.datasheet.read_text()
         parts = {
@@ -360,6 +463,9 @@ def main(argv=None):
         for part, block in parts.items():
             datasheet = replace_part(datasheet, part, args.name, block)
         datasheet = replace_part(datasheet, "echo train", args.echo_name, echo_table(args.echo))
+        minus = minus_part(minus_run["values"], args.minus_run, {row["name"]: row for row in minus_rows}, args.minus_name,
+                           args.run, args.name)
+        datasheet = replace_part(datasheet, "CCII- characteristics", args.minus_name, minus)
         logic = replace_part(args.logic.read_text(), "flow slack", args.name, flow_table(args.flow))
 
         args.figures.mkdir(parents=True, exist_ok=True)
@@ -367,6 +473,7 @@ def main(argv=None):
         plot_step(args.run, args.figures / "step.png")
         plot_noise(args.run, args.figures / "noise.png")
         plot_trim(run["values"], args.figures / "trim.png")
+        plot_channels_step(args.run, args.minus_run, args.figures / "step_channels.png")
     except (DatasheetError, results.ResultsError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

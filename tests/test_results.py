@@ -68,3 +68,16 @@ def test_readme_without_markers_fails():
 def test_row_at_named_corners_shows_those_corners():
     assert line_of(table(), "function_typical") == \
         "| function_typical | system | 0.98 to 1.02 | 1.011 | 1.011 (tt) | 1.015 | 1.015 (tt) | missed |"
+
+
+def test_each_channel_has_its_own_markers():
+    text = f"{results.BEGIN}\nplus\n{results.END}\n{results.MINUS_BEGIN}\nold\n{results.MINUS_END}\n"
+    minus = results.replace_block(text, "minus", results.MINUS_BEGIN, results.MINUS_END)
+    assert minus == f"{results.BEGIN}\nplus\n{results.END}\n{results.MINUS_BEGIN}\nminus\n{results.MINUS_END}\n"
+    assert results.replace_block(minus, "new") == minus.replace("\nplus\n", "\nnew\n")
+
+
+def test_markers_out_of_order_fail():
+    with pytest.raises(results.ResultsError, match="in that order"):
+        results.replace_block(f"{results.MINUS_END}\nold\n{results.MINUS_BEGIN}\n", "new", results.MINUS_BEGIN,
+                              results.MINUS_END)

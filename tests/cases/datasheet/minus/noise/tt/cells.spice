@@ -1,0 +1,7 @@
+* The cells of bench noise
+* ccii_bias
+* ccii_load
+* ccii_dac
+* ccii_comparator
+* ccii_shift_down
+* ccii_core_minus
