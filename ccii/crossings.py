@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import re
 import subprocess
 import sys
@@ -8,8 +9,7 @@ from pathlib import Path
 
 from ccii.results import signoff_limit
 
-CONFIG = "crossings/ccii.toml"
-ROWS = ["signoff/ccii.limits.toml", "signoff/ccii.toml", CONFIG]
+CORNERS = "crossings/corners.toml"
 BLOCKS = [
     ("Conveyor core", ["op", "offset", "gain", "rx", "bw", "step", "noise"]),
     ("DAC", ["dac"]),
@@ -17,8 +17,6 @@ BLOCKS = [
     ("Bias, level shifters and trim logic", ["trim"]),
     ("Whole circuit", ["system"]),
 ]
-
-EVERY = [bench for _, benches in BLOCKS for bench in benches]
 
 # only the shifters, the comparator's decision and the trim logic see VDD18
 ACROSS_DOMAINS = ["comparator", "trim", "system"]
@@ -28,6 +26,13 @@ CHOSEN = {
     "ff_hot_3v0_1v98": ACROSS_DOMAINS,
 }
 
+# the variant's shortest benches, none of which sees VDD18
+MINUS_BLOCKS = [
+    ("Conveyor core", ["op", "offset", "gain", "rx", "bw", "step", "noise"]),
+    ("Start-up", ["startup"]),
+]
+MINUS_CHOSEN = {name: [] for name in CHOSEN}
+
 ROW_LINE = re.compile(
     r"row (?P<name>\w+), (?P<verdict>met|missed|measured) on the (?P<netlist>\w+): "
     r"(?P<value>[-+0-9.eE]+)(?: (?P<unit>[^\s(]+))? \((?P<limit>[^)]*)\) at (?P<corner>\S+)(?P<conditions>(?: \S+=\S+)*)$"
@@ -36,6 +41,47 @@ ROW_LINE = re.compile(
 
 class CrossingsError(Exception):
     pass
+
+
+@dataclasses.dataclass
+class Channel:
+    name: str
+    title: str
+    config: str
+    rows: list
+    blocks: list
+    chosen: dict
+    about: str = ""
+
+    @property
+    def every(self):
+        return [bench for _, benches in self.blocks for bench in benches]
+
+    def benches_at(self, crossing):
+        return self.chosen.get(crossing, self.every)
+
+
+@dataclasses.dataclass
+class Outcome:
+    channel: Channel
+    rows: dict
+    processes: dict
+    results: dict
+    locked: list = ()
+
+
+PLUS = Channel("ccii", "CCII+ channel", "crossings/ccii.toml",
+               ["signoff/ccii.limits.toml", "signoff/ccii.toml", "crossings/ccii.toml"], BLOCKS, CHOSEN)
+MINUS = Channel(
+    "ccii_minus", "CCII- variant", "crossings/ccii_minus.toml",
+    ["signoff/ccii_minus.limits.toml", "signoff/ccii_minus.toml", "crossings/ccii_minus.toml"], MINUS_BLOCKS,
+    MINUS_CHOSEN,
+    "The CCII- variant runs its core and start-up benches at the crossings, judged against its own locked limits "
+    "and its own rows. Its trim and system benches are left to the locked corners. Its benches run from VDD alone, "
+    "so it is not run at the two crossings named for their VDD18. Its configuration ``crossings/ccii_minus.toml`` "
+    "includes the variant's sign-off configuration and the same crossings.",
+)
+CHANNELS = [PLUS, MINUS]
 
 
 def read_rows(paths):
@@ -48,10 +94,6 @@ def read_rows(paths):
 
 def read_locked(path):
     return tomllib.loads(Path(path).read_text()).get("corner", [])
-
-
-def benches_at(name):
-    return CHOSEN.get(name, EVERY)
 
 
 def own_row(row, corner, rows, locked):
@@ -94,6 +136,13 @@ def read_corners(path):
     return corners
 
 
+def check_includes(config, corners=CORNERS):
+    """Each channel's crossings come from the one shared list, so the channels can't drift apart."""
+    included = tomllib.loads(Path(config).read_text()).get("include", [])
+    if corners not in ([included] if isinstance(included, str) else included):
+        raise CrossingsError(f"{config} does not include {corners}")
+
+
 def parse_run(text, bench, corner):
     """Figures and row verdicts from the output of one signoff sim run."""
     figures = {}
@@ -127,8 +176,8 @@ def parse_run(text, bench, corner):
     return figures, verdicts
 
 
-def run_bench(bench, corner, out):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
+def run_bench(config, bench, corner, out):
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1",
                "--out", str(out / corner / bench)]
     result = subprocess.run(command, capture_output=True, text=True)
     text = result.stdout + result.stderr
@@ -194,13 +243,60 @@ def describe(corner):
             f"{corner['temp']:g}", passives]
 
 
-def write_table(path, corners, rows, processes, results, command, revision, locked=()):
+def judge(outcome, corners):
+    """The channel's block tables and misses as text, and its misses, failed runs and misses kept by own rows."""
+    rows, results = outcome.rows, outcome.results
     names = [corner["name"] for corner in corners]
-    misses = []
-    kept = []
-    short = []
-    failures = []
+    misses, failures, kept, short = [], [], [], []
+    text = []
+    for block, benches in outcome.channel.blocks:
+        lines = []
+        for bench in benches:
+            for row in rows.values():
+                if row["figure"].split(".", 1)[0] != bench or not shown(row, rows):
+                    continue
+                fields = []
+                for corner in corners:
+                    name = corner["name"]
+                    result = results.get((name, bench))
+                    binding = binds(row, corner, outcome.processes)
+                    fields.append(cell(result, row, binding))
+                    verdict = (result or {}).get("verdicts", {}).get(row["name"])
+                    if not verdict or verdict["met"] or row.get("stretch") or verdict["aside"]:
+                        continue
+                    line = f"``{row['name']}`` at {name}: {number(verdict['value'])} {verdict['unit']}".rstrip()
+                    judged = own_row(row, corner, rows, outcome.locked) if binding else None
+                    if judged:
+                        kept.append(f"{line} (own row {judged})")
+                    else:
+                        (misses if binding else short).append(line)
+                lines.append([bench, row["name"], limit_text(row)] + fields)
+            for name in names:
+                result = results.get((name, bench), {})
+                if "error" in result:
+                    failures.append(f"``{bench}`` at {name}: {result['error']}")
+        text += [block, "~" * len(block), ""]
+        text += list_table(["Bench", "Row", "Limit"] + names, lines, [8, 16, 12] + [10] * len(names))
 
+    text += ["Misses", "~~~~~~", ""]
+    if not misses and not failures:
+        text += ["Every binding row is met at every crossing.", ""]
+    text += [f"- {miss}" for miss in misses]
+    text += [f"- run failed: {failure}" for failure in failures]
+    text += [""]
+    if kept:
+        text += ["These misses are judged in the sign-off run by an own row at the same process, supply and "
+                 "temperature:", ""]
+        text += [f"- {line}" for line in kept]
+        text += [""]
+    if short:
+        text += ["These figures fall short of a row that does not bind at their crossing:", ""]
+        text += [f"- {line}" for line in short]
+        text += [""]
+    return text, misses, failures, kept
+
+
+def write_table(path, corners, outcomes, command, revision):
     text = [
         ".. This file is generated by ccii/crossings.py (make crossings). Rerun the target rather than edit it.",
         "",
@@ -213,10 +309,10 @@ def write_table(path, corners, rows, processes, results, command, revision, lock
         "transistors. The benches run once at each crossing, without mismatch, with the core from its "
         "capacitance-only extraction and the other blocks on their schematics with estimated wire loads.",
         "",
-        f"The table was made by ``{command}`` on {revision}. Each figure is judged by ``signoff sim`` against "
-        "the rows of the locked limits and the project's own rows. The configuration "
-        "``crossings/ccii.toml`` includes the sign-off configuration and adds the crossings, so that CI, "
-        "which runs every configuration in ``signoff/``, never runs it.",
+        f"The tables were made by ``{command}`` on {revision}. Each figure is judged by ``signoff sim`` against "
+        "the rows of the channel's locked limits and the project's own rows. The crossings are listed once, in "
+        f"``{CORNERS}``, and each channel's crossings configuration includes them with its sign-off "
+        "configuration, so that CI, which runs every configuration in ``signoff/``, never runs them.",
         "",
         "Corners",
         "-------",
@@ -247,57 +343,20 @@ def write_table(path, corners, rows, processes, results, command, revision, lock
         "here is the systematic value. A row with conditions of its own runs beside each crossing at those "
         "conditions and is marked own conditions.",
         "",
-        "Results",
-        "-------",
-        "",
     ]
 
-    for block, benches in BLOCKS:
-        lines = []
-        for bench in benches:
-            for row in rows.values():
-                if row["figure"].split(".", 1)[0] != bench or not shown(row, rows):
-                    continue
-                fields = []
-                for corner in corners:
-                    name = corner["name"]
-                    result = results.get((name, bench))
-                    binding = binds(row, corner, processes)
-                    fields.append(cell(result, row, binding))
-                    verdict = (result or {}).get("verdicts", {}).get(row["name"])
-                    if not verdict or verdict["met"] or row.get("stretch") or verdict["aside"]:
-                        continue
-                    line = f"``{row['name']}`` at {name}: {number(verdict['value'])} {verdict['unit']}".rstrip()
-                    judged = own_row(row, corner, rows, locked) if binding else None
-                    if judged:
-                        kept.append(f"{line} (own row {judged})")
-                    else:
-                        (misses if binding else short).append(line)
-                lines.append([bench, row["name"], limit_text(row)] + fields)
-            for name in names:
-                result = results.get((name, bench), {})
-                if "error" in result:
-                    failures.append(f"``{bench}`` at {name}: {result['error']}")
-        text += [block, "~" * len(block), ""]
-        text += list_table(["Bench", "Row", "Limit"] + names, lines, [8, 16, 12] + [10] * len(names))
-
-    text += ["Misses", "------", ""]
-    if not misses and not failures:
-        text += ["Every binding row is met at every crossing.", ""]
-    text += [f"- {miss}" for miss in misses]
-    text += [f"- run failed: {failure}" for failure in failures]
-    text += [""]
-    if kept:
-        text += ["These misses are judged in the sign-off run by an own row at the same process, supply and "
-                 "temperature:", ""]
-        text += [f"- {line}" for line in kept]
-        text += [""]
-    if short:
-        text += ["These figures fall short of a row that does not bind at their crossing:", ""]
-        text += [f"- {line}" for line in short]
-        text += [""]
+    found = {}
+    for outcome in outcomes:
+        channel = outcome.channel
+        text += [channel.title, "-" * len(channel.title), ""]
+        if channel.about:
+            text += [channel.about, ""]
+        ran = [corner for corner in corners if channel.benches_at(corner["name"])]
+        part, misses, failures, kept = judge(outcome, ran)
+        found[channel.name] = misses, failures, kept
+        text += part
     Path(path).write_text("\n".join(text))
-    return misses, failures, kept
+    return found
 
 
 def revision():
@@ -316,27 +375,39 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
 
-    corners = read_corners(CONFIG)
-    rows = read_rows(ROWS)
-    locked = read_locked(ROWS[0])
-    processes = {corner["name"]: corner["process"] for corner in locked}
-    if unknown := set(CHOSEN) - {corner["name"] for corner in corners}:
-        raise CrossingsError(f"benches chosen for crossings that {CONFIG} lacks: {', '.join(sorted(unknown))}")
+    corners = read_corners(CORNERS)
+    outcomes = []
+    for channel in CHANNELS:
+        check_includes(channel.config)
+        if unknown := set(channel.chosen) - {corner["name"] for corner in corners}:
+            raise CrossingsError(f"benches chosen for crossings that {CORNERS} lacks: {', '.join(sorted(unknown))}")
+        locked = read_locked(channel.rows[0])
+        processes = {corner["name"]: corner["process"] for corner in locked}
+        outcomes.append(Outcome(channel, read_rows(channel.rows), processes, {}, locked))
     circuit = revision()
     out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
 
-    jobs = [(corner["name"], bench) for corner in corners for bench in benches_at(corner["name"])]
+    jobs = [(outcome, corner["name"], bench) for outcome in outcomes for corner in corners
+            for bench in outcome.channel.benches_at(corner["name"])]
+    for outcome in outcomes:
+        (out / outcome.channel.name).mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(max(1, args.jobs)) as pool:
-        futures = {job: pool.submit(run_bench, job[1], job[0], out) for job in jobs}
-    results = {job: future.result() for job, future in futures.items()}
+        futures = [(outcome, (name, bench), pool.submit(run_bench, outcome.channel.config, bench, name,
+                                                        out / outcome.channel.name))
+                   for outcome, name, bench in jobs]
+    for outcome, job, future in futures:
+        outcome.results[job] = future.result()
 
-    misses, failures, kept = write_table(args.table, corners, rows, processes, results, "make crossings", circuit,
-                                         locked)
-    print(f"{args.table}: {len(misses)} missed rows, {len(kept)} judged by own rows, {len(failures)} failed runs")
-    for line in misses + kept + failures:
-        print(line)
-    return 1 if misses or failures else 0
+    found = write_table(args.table, corners, outcomes, "make crossings", circuit)
+    status = 0
+    for outcome in outcomes:
+        misses, failures, kept = found[outcome.channel.name]
+        print(f"{args.table}, {outcome.channel.title}: {len(misses)} missed rows, {len(kept)} judged by own rows, "
+              f"{len(failures)} failed runs")
+        for line in misses + kept + failures:
+            print(line)
+        status |= bool(misses or failures)
+    return int(status)
 
 
 if __name__ == "__main__":

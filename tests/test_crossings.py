@@ -1,6 +1,11 @@
+from pathlib import Path
+
 import pytest
 
 from ccii import crossings
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases" / "crossings"
 
 RUN = """\
 rx ss_cold_3v6: rx_ohm=38.702, rx_real_ohm=32.827, rx_imag_ohm=20.5
@@ -70,8 +75,11 @@ def test_sampled_row_gives_way_to_its_twin():
     assert crossings.shown(rows["offset_sigma"], rows)
 
 
-def test_table_lists_misses_and_failures(tmp_path, monkeypatch):
-    monkeypatch.setattr(crossings, "BLOCKS", [("Core", ["rx"]), ("Whole circuit", ["system"])])
+def channel(blocks, chosen=None, name="ccii", title="CCII+ channel", about=""):
+    return crossings.Channel(name, title, f"crossings/{name}.toml", [], blocks, chosen or {}, about)
+
+
+def test_table_lists_misses_and_failures(tmp_path):
     corners = [{"name": "ss_cold_3v6", "process": "ss", "vdd": 3.6, "temp": 0, "params": {"vdd18": 1.98}}]
     rows = {"rx": {"name": "rx", "figure": "rx.rx_ohm", "max": 100},
             "rx_real": {"name": "rx_real", "figure": "rx.rx_real_ohm", "min": 0},
@@ -80,23 +88,25 @@ def test_table_lists_misses_and_failures(tmp_path, monkeypatch):
     figures, verdicts = crossings.parse_run(RUN, "rx", "ss_cold_3v6")
     results = {("ss_cold_3v6", "rx"): {"figures": figures, "verdicts": verdicts},
                ("ss_cold_3v6", "system"): {"error": "printed no figures"}}
+    outcome = crossings.Outcome(channel([("Core", ["rx"]), ("Whole circuit", ["system"])]), rows, {"tt": "tt"}, results)
     table = tmp_path / "crossings.rst"
-    misses, failures, kept = crossings.write_table(table, corners, rows, {"tt": "tt"}, results, "make crossings", "HEAD")
+    misses, failures, kept = crossings.write_table(table, corners, [outcome], "make crossings", "HEAD")["ccii"]
     assert misses == ["``rx_real`` at ss_cold_3v6: -3.5 ohm"]
     assert failures == ["``system`` at ss_cold_3v6: printed no figures"]
     assert kept == []
     assert table.read_text().startswith(".. This file is generated")
 
 
-def test_bench_not_run_is_marked(tmp_path, monkeypatch):
-    monkeypatch.setattr(crossings, "BLOCKS", [("Core", ["rx"])])
+def test_bench_not_run_is_marked(tmp_path):
     corners = [{"name": "ss_cold_3v6", "process": "ss", "vdd": 3.6, "temp": 0, "params": {"vdd18": 1.98}},
                {"name": "ff_hot_3v0", "process": "ff", "vdd": 3.0, "temp": 85, "params": {"vdd18": 1.62}}]
     rows = {"rx_real": {"name": "rx_real", "figure": "rx.rx_real_ohm", "min": 0}}
     figures, verdicts = crossings.parse_run(RUN, "rx", "ss_cold_3v6")
     results = {("ss_cold_3v6", "rx"): {"figures": figures, "verdicts": verdicts}}
     table = tmp_path / "crossings.rst"
-    misses, failures, _ = crossings.write_table(table, corners, rows, {}, results, "make crossings", "HEAD")
+    found = crossings.write_table(table, corners, [crossings.Outcome(channel([("Core", ["rx"])]), rows, {}, results)],
+                                  "make crossings", "HEAD")
+    misses, failures, _ = found["ccii"]
     assert misses == ["``rx_real`` at ss_cold_3v6: -3.5 ohm"]
     assert failures == []
     assert "     - not run" in table.read_text()
@@ -104,9 +114,16 @@ def test_bench_not_run_is_marked(tmp_path, monkeypatch):
 
 
 def test_benches_at_crossings():
-    assert crossings.benches_at("ss_hot_3v0") == crossings.EVERY
-    assert crossings.benches_at("ss_cold_3v0") == crossings.EVERY
-    assert crossings.benches_at("ss_cold_3v6_1v62") == ["comparator", "trim", "system"]
+    assert crossings.PLUS.benches_at("ss_hot_3v0") == crossings.PLUS.every
+    assert crossings.PLUS.benches_at("ss_cold_3v0") == crossings.PLUS.every
+    assert crossings.PLUS.benches_at("ss_cold_3v6_1v62") == ["comparator", "trim", "system"]
+
+
+def test_variant_runs_its_shortest_benches_from_vdd_alone():
+    assert sorted(crossings.MINUS.benches_at("ss_hot_3v0")) == sorted(
+        ["op", "offset", "gain", "rx", "bw", "step", "noise", "startup"])
+    assert crossings.MINUS.benches_at("ss_cold_3v6_1v62") == []
+    assert crossings.MINUS.benches_at("ff_hot_3v0_1v98") == []
 
 
 LOCKED = [{"name": "tt", "process": "tt", "vdd": 3.3, "temp": 27},
@@ -136,8 +153,7 @@ def test_own_row_needs_same_figure_and_limit():
     assert crossings.own_row(OFFSET_HOT, corner, {"offset": OFFSET, "offset_ss_hot": OFFSET_HOT}, LOCKED) is None
 
 
-def test_miss_at_own_row_conditions_is_kept(tmp_path, monkeypatch):
-    monkeypatch.setattr(crossings, "BLOCKS", [("Core", ["offset"])])
+def test_miss_at_own_row_conditions_is_kept(tmp_path):
     corners = [{"name": "ss_hot_3v0", "process": "ss", "vdd": 3.0, "temp": 85, "params": {"vdd18": 1.62}}]
     text = (
         "offset ss_hot_3v0: offset_mv=4.18\n"
@@ -148,8 +164,8 @@ def test_miss_at_own_row_conditions_is_kept(tmp_path, monkeypatch):
     results = {("ss_hot_3v0", "offset"): {"figures": figures, "verdicts": verdicts}}
     rows = {"offset": OFFSET, "offset_ss_hot": OFFSET_HOT}
     table = tmp_path / "crossings.rst"
-    misses, failures, kept = crossings.write_table(table, corners, rows, {"ss": "ss"}, results, "make crossings",
-                                                   "HEAD", LOCKED)
+    outcome = crossings.Outcome(channel([("Core", ["offset"])]), rows, {"ss": "ss"}, results, LOCKED)
+    misses, failures, kept = crossings.write_table(table, corners, [outcome], "make crossings", "HEAD")["ccii"]
     assert misses == [] and failures == []
     assert kept == ["``offset`` at ss_hot_3v0: 4.18 mV (own row offset_ss_hot)"]
 
@@ -194,8 +210,99 @@ def test_limit_text(row, text):
 
 
 def test_configuration_names_the_chosen_crossings():
-    names = {corner["name"] for corner in crossings.read_corners(crossings.CONFIG)}
-    assert set(crossings.CHOSEN) <= names
-    rows = crossings.read_rows([crossings.CONFIG])
+    names = {corner["name"] for corner in crossings.read_corners(ROOT / crossings.CORNERS)}
+    for each in crossings.CHANNELS:
+        assert set(each.chosen) <= names
+    rows = crossings.read_rows([ROOT / crossings.PLUS.config])
     for row in rows.values():
         assert set(row["corners"]) == names, row["name"]
+
+
+def test_each_channel_includes_the_one_list_of_crossings(tmp_path):
+    for each in crossings.CHANNELS:
+        crossings.check_includes(ROOT / each.config)
+    lone = tmp_path / "ccii_minus.toml"
+    lone.write_text('include = "signoff/ccii_minus.toml"\n')
+    with pytest.raises(crossings.CrossingsError, match="does not include crossings/corners.toml"):
+        crossings.check_includes(lone)
+
+
+def test_variant_benches_are_in_its_configuration():
+    configuration = crossings.tomllib.loads((ROOT / "signoff" / "ccii_minus.toml").read_text())
+    benches = {bench["name"] for bench in configuration["bench"]}
+    assert set(crossings.MINUS.every) <= benches
+    assert not {"trim", "system"} & set(crossings.MINUS.every)
+
+
+def recorded(name, bench, corner):
+    figures, verdicts = crossings.parse_run((CASES / name).read_text(), bench, corner)
+    return {"figures": figures, "verdicts": verdicts}
+
+
+def list_tables(text):
+    """Each list-table of the text as its rows of cells."""
+    tables, rows = [], None
+    for line in text.splitlines():
+        if line.startswith(".. list-table::"):
+            rows = []
+            tables.append(rows)
+        elif line.startswith("   * - ") and rows is not None:
+            rows.append([line[7:]])
+        elif line.startswith("     - ") and rows:
+            rows[-1].append(line[7:])
+    return tables
+
+
+def cell_of(table, row, column):
+    header = table[0]
+    line = next(line for line in table[1:] if line[1] == row)
+    return line[header.index(column)]
+
+
+def variant_section(tmp_path, results):
+    corners = crossings.read_corners(ROOT / crossings.CORNERS)
+    outcomes = []
+    for each, found in ((crossings.PLUS, {}), (crossings.MINUS, results)):
+        locked = crossings.read_locked(ROOT / each.rows[0])
+        processes = {corner["name"]: corner["process"] for corner in locked}
+        outcomes.append(crossings.Outcome(each, crossings.read_rows([ROOT / path for path in each.rows]), processes,
+                                          found, locked))
+    table = tmp_path / "crossings.rst"
+    found = crossings.write_table(table, corners, outcomes, "make crossings", "HEAD")
+    text = table.read_text()
+    assert text.index("CCII+ channel\n-------------") < text.index("CCII- variant\n-------------")
+    return text.split("CCII- variant\n-------------")[1], found["ccii_minus"]
+
+
+def test_variant_figures_land_in_their_crossing_column(tmp_path):
+    results = {("ss_hot_3v0", "rx"): recorded("minus_rx_ss_hot_3v0.log", "rx", "ss_hot_3v0"),
+               ("ff_hot_3v0", "step"): recorded("minus_step_ff_hot_3v0.log", "step", "ff_hot_3v0")}
+    section, (misses, failures, kept) = variant_section(tmp_path, results)
+    core, startup = list_tables(section)
+    assert "ss_cold_3v6_1v62" not in core[0] and "ff_hot_3v0_1v98" not in core[0]
+    assert cell_of(core, "rx", "ss_hot_3v0") == "57.7"
+    assert cell_of(core, "rx_real", "ss_hot_3v0") == "56.85"
+    assert cell_of(core, "rx", "ss_cold_3v0") == "not run"
+    assert cell_of(core, "stability", "ff_hot_3v0") == "15.24"
+    assert cell_of(startup, "startup_current", "ff_hot_3v0") == "not run"
+    assert misses == failures == kept == []
+
+
+def test_variant_run_without_its_layout_fails(tmp_path, monkeypatch):
+    text = (CASES / "minus_op_ss_cold_3v0_no_layout.log").read_text()
+    with pytest.raises(crossings.CrossingsError):
+        crossings.parse_run(text, "op", "ss_cold_3v0")
+    monkeypatch.setattr(crossings.subprocess, "run",
+                        lambda *args, **kwargs: crossings.subprocess.CompletedProcess(args, 1, text, ""))
+    result = crossings.run_bench(crossings.MINUS.config, "op", "ss_cold_3v0", tmp_path)
+    assert "(exit 1)" in result["error"]
+    section, (misses, failures, _) = variant_section(tmp_path, {("ss_cold_3v0", "op"): result})
+    assert cell_of(list_tables(section)[0], "saturation", "ss_cold_3v0") == "run failed"
+    assert misses == [] and failures == [f"``op`` at ss_cold_3v0: {result['error']}"]
+    assert "- run failed: ``op`` at ss_cold_3v0" in section
+
+
+def test_variant_run_cut_short_fails():
+    lines = (CASES / "minus_rx_ss_hot_3v0.log").read_text().splitlines()
+    with pytest.raises(crossings.CrossingsError, match="printed no figures"):
+        crossings.parse_run("\n".join(lines[1:]), "rx", "ss_hot_3v0")
