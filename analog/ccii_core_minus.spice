@@ -66,17 +66,17 @@ XMR2 mr2 mir sr2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=1 ad=4.35 as=4.35 pd=30
 XRMR2 sr2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.6
 
 * tracking tail, 2i into a
-XMTR t tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.5 l=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ gm/id 1.8, so mtrc keeps 67 mV at ff with y at 1.3 V, though not below y = 1.1 V
-XMTR2 t tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.5 l=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMTR t tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5.8 l=1 ad=1.682 as=1.682 pd=12.18 ps=12.18 $ narrower than in the ccii+ core for the same current density at 80u, so mtrc stays saturated at ff
+XMTR2 t tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5.8 l=1 ad=1.682 as=1.682 pd=12.18 ps=12.18
 XMTRC tg e t t sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.7 ad=58 as=58 pd=400.6 ps=400.6 $ one mp for each unit of current, so t sits at a
 XMTRC2 tg e t t sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.7 ad=58 as=58 pd=400.6 ps=400.6
-XMT1 a tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.5 l=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ mt = mtr, 0.17 V of margin at ss
-XMT2 a tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.5 l=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMT1 a tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5.8 l=1 ad=1.682 as=1.682 pd=12.18 ps=12.18 $ mt = mtr
+XMT2 a tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5.8 l=1 ad=1.682 as=1.682 pd=12.18 ps=12.18
 
 * inverted output
 * mtz is a fifth tail unit, so it carries i + i_x with no diode branch of its own;
 * mtzc is sized as mtrc and mp at the same current, so tz sits at a and mtz sees the v_sd of mt
-XMTZ tz tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.5 l=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMTZ tz tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5.8 l=1 ad=1.682 as=1.682 pd=12.18 ps=12.18
 XMTZC Z e tz tz sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.7 ad=58 as=58 pd=400.6 ps=400.6
 
 * sink of i at z
@@ -120,7 +120,7 @@ XMSS su mir VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 XMSI VDD su mir VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ feeds mi from the zero-current state, off by 1.4 V once running
 
 * x port damping
-* ca bypasses mn and md into a, cb to b offsets the inductance that ca adds,
+* ca bypasses mn and md into a, cb to b offsets the inductance that ca adds (15 units here, against 20 in the ccii+ core, for the overshoot at ff),
 * and the lead capacitors speed up the e and b sinks only; on the tail units they cut the damping.
 * bottom plates (the second pin, metal 3) on x', where the transducer's 10 pf already sits
 XCA1 a xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ four units, one fewer than the ccii+ core, for the 5 mhz gain at tt
@@ -142,12 +142,7 @@ XCB12 b xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCB13 b xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCB14 b xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCB15 b xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCB16 b xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCB17 b xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCB18 b xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCB19 b xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCB20 b xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCLE se VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=90 $ 5.4 pf, which takes the 5 mhz gain down at 80u; a larger clb would cost bandwidth instead
+XCLE se VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=120 $ 7.2 pf, which takes the 5 mhz gain down at 80u; a larger clb would cost bandwidth instead
 XCLB1 sb1 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=38
 XCLB2 sb2 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=38
 

@@ -1,5 +1,6 @@
 * the ccii- channel, for the benches
 .param channel_sign = -1
+.param tail_unit_w = 5.8
 
 .subckt ccii_channel_core VDD VSS Y X VBP VBPC VBNC Z
 xdut VDD VSS Y X VBP VBPC VBNC Z ccii_core_minus

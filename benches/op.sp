@@ -67,12 +67,12 @@ xprobe_mb xchannel.xcore.xdut.mb xchannel.xcore.xdut.mir xchannel.xcore.xdut.sb1
 xprobe_mbc xchannel.xcore.xdut.b xchannel.xcore.xdut.mirc xchannel.xcore.xdut.mb 0 probe_n5 w=40 l=0.5
 xprobe_mr xchannel.xcore.xdut.mr xchannel.xcore.xdut.mir xchannel.xcore.xdut.sr 0 probe_n5 w=15 l=1
 xprobe_mrc xchannel.xcore.xdut.tg xchannel.xcore.xdut.mirc xchannel.xcore.xdut.mr 0 probe_n5 w=40 l=0.5
-xprobe_mtr xchannel.xcore.xdut.t xchannel.xcore.xdut.tg vdd vdd probe_p5 w=6.5 l=1
+xprobe_mtr xchannel.xcore.xdut.t xchannel.xcore.xdut.tg vdd vdd probe_p5 w={tail_unit_w} l=1
 xprobe_mtrc xchannel.xcore.xdut.tg xchannel.xcore.xdut.e xchannel.xcore.xdut.t xchannel.xcore.xdut.t probe_p5 w=200 l=0.7
-xprobe_mt xchannel.xcore.xdut.a xchannel.xcore.xdut.tg vdd vdd probe_p5 w=6.5 l=1
+xprobe_mt xchannel.xcore.xdut.a xchannel.xcore.xdut.tg vdd vdd probe_p5 w={tail_unit_w} l=1
 xprobe_mr2 xchannel.xcore.xdut.mr2 xchannel.xcore.xdut.mir xchannel.xcore.xdut.sr2 0 probe_n5 w=15 l=1
 xprobe_mrc2 xchannel.xcore.xdut.tg xchannel.xcore.xdut.mirc xchannel.xcore.xdut.mr2 0 probe_n5 w=40 l=0.5
-xprobe_mtr2 xchannel.xcore.xdut.t xchannel.xcore.xdut.tg vdd vdd probe_p5 w=6.5 l=1
+xprobe_mtr2 xchannel.xcore.xdut.t xchannel.xcore.xdut.tg vdd vdd probe_p5 w={tail_unit_w} l=1
 xprobe_mtrc2 xchannel.xcore.xdut.tg xchannel.xcore.xdut.e xchannel.xcore.xdut.t xchannel.xcore.xdut.t probe_p5 w=200 l=0.7
 xprobe_mvc vdd xchannel.xcore.xdut.e xchannel.xcore.xdut.vc 0 probe_nvt w=4 l=2
 xprobe_mvs xchannel.xcore.xdut.vcs xchannel.xcore.xdut.vn 0 0 probe_n5 w=4 l=1
@@ -89,7 +89,7 @@ xprobe_mz xchannel.xcore.xdut.mz xchannel.xcore.xdut.mir xchannel.xcore.xdut.sz 
 xprobe_mzc xchannel.zout xchannel.xcore.xdut.mirc xchannel.xcore.xdut.mz 0 probe_n5 w=40 l=0.5
 xprobe_mjzs xchannel.xcore.xdut.jz xchannel.vbp vdd vdd probe_p5 w=6.4 l=2
 xprobe_mjzc xchannel.zout xchannel.vbpc xchannel.xcore.xdut.jz vdd probe_p5 w=3.2 l=1
-xprobe_mtz xchannel.xcore.xdut.tz xchannel.xcore.xdut.tg vdd vdd probe_p5 w=6.5 l=1
+xprobe_mtz xchannel.xcore.xdut.tz xchannel.xcore.xdut.tg vdd vdd probe_p5 w={tail_unit_w} l=1
 xprobe_mtzc xchannel.zout xchannel.xcore.xdut.e xchannel.xcore.xdut.tz xchannel.xcore.xdut.tz probe_p5 w=200 l=0.7
 xprobe_mk xchannel.xcore.xdut.mk xchannel.xcore.xdut.kg xchannel.xcore.xdut.sk 0 probe_n5 w=15 l=1
 xprobe_mkc xchannel.zout xchannel.xcore.xdut.mirc xchannel.xcore.xdut.mk 0 probe_n5 w=40 l=0.5

@@ -151,6 +151,11 @@ set floorplan(ccii_core_minus) {
         {KD1 JC0 KJC0 JC1 KJC1 JC2 KJC2 KJC3 JC3 JC4 KJC4 KJC5 JC5 KJC6 JC6 KJC7 JC7 KD2 | MGP MGPC MSP MVP}
 }
 set rows $floorplan($core)
+
+# the ccii- core runs its loop at 80 ua, so its tail units are narrowed to keep the tail's current density
+if {$core eq "ccii_core_minus"} {
+    lset unit(tail) 1 2.9
+}
 set centre 50.0
 
 # the resistor, mirror and cascode rows share one pitch, so every riser of one row clears those of the next
@@ -675,9 +680,10 @@ lassign $ca cx1 cy1 cx2 cy2
 set ya [extend a [expr {$cx1 + 3.0}]]
 set columns [list $ca]
 
-# cb, four columns of five, top plates joined in metal5 above the columns
+# cb, columns of five, top plates joined in metal5 above the columns
+array set cbcolumns {ccii_core 4 ccii_core_minus 3}
 set x [expr {$cx2 + $columngap}]
-for {set k 1} {$k <= 4} {incr k} {
+for {set k 1} {$k <= $cbcolumns($core)} {incr k} {
     set column [capcolumn CB$k $x $ytop 5]
     lappend columns $column
     set x [expr {[lindex $column 2] + $columngap}]
@@ -712,7 +718,7 @@ rect metal4 [expr {[dict get $lane xi] - 0.8}] [expr {$barlow - 0.5}] $lastlow [
 # lead capacitors of the e and b sinks under the core, bottom plates on the vss rail
 array set leadlength {
     ccii_core       {sb1 38 sb2 38 se 38}
-    ccii_core_minus {sb1 38 sb2 38 se 90}
+    ccii_core_minus {sb1 38 sb2 38 se 120}
 }
 set leadtop [expr {$bottom - 5.0}]
 set leadx 20.0
