@@ -187,12 +187,12 @@ The plan's X port section was rewritten from a probe on the schematic core, and 
    * - 15
      - The CCII- variant's budget counted one added branch, but the inverted output needs a pMOS copy of I + i_X and an nMOS sink of I with a reference branch of its own: 3.23 mW at tt, or 2.90 mW with the tail reference back to one unit, against 2.6.
      - serious
-     - Both branches are named in the plan, with the pMOS copy of a tail unit as the branch-free source and the sink's reference ratio chosen from noise, offset and power together. The variant is not built yet.
-     - power row of the variant's configuration (on the pending list as an unbuilt part)
+     - The variant's core has the pMOS copy of a tail unit (MTZ) and a 1:1 sink reference, and runs its loop at 80 uA (eight J units) to pay for the reference branch. The attempts that led there are in the failure log (CCII- output over the power and noise rows), and the power row is met (results table).
+     - power row of the variant's configuration
    * - 16
      - The noise margin was quoted at tt. At ff, 16.3 pA/rtHz leaves 133 pA²/Hz, and the variant's tail trade and a 1:1 sink with its reference take it to 20.05 pA/rtHz before the pMOS pair is counted.
      - serious
-     - Margins are taken at the worst corner and added in quadrature. The CCII+ keeps its noise below 16 pA/rtHz at ff after the port change (results table).
+     - Margins are taken at the worst corner and added in quadrature. The CCII+ keeps its noise below 16 pA/rtHz at ff after the port change, and the variant, whose output gives the tail reference a gain of 1.5 to Z, meets the row at 80 uA with its 1:1 reference (results tables).
      - noise row of both configurations at three corners
    * - 17
      - A capacitor from X' to A adds its own inductance, L_C, because A moves with i_X while X' stands still, and a faster loop does not remove it.
@@ -207,12 +207,12 @@ The plan's X port section was rewritten from a probe on the schematic core, and 
    * - 19
      - The variant's step settles at -1 uA, and a bench that takes the overshoot as the maximum reads -100 % or +100 %, never the ringing. The variant also lacked the printed offset sigma.
      - moderate
-     - Planned with the variant: the step bench refers the overshoot to the settled value whatever its sign, with a test on an inverted ringing step. Not built yet.
-     - stability row of the variant and the measurement's tests (pending as an unbuilt part)
+     - The step bench writes its response, and ``ccii.measure step`` takes the overshoot about the settled value in the direction of the step. Its tests read 16.3 % from ringing steps of both signs with a damping of 0.5, and the variant's configuration prints offset_sigma.
+     - stability row of both configurations; the measurement's tests
    * - 20
      - The variant's offset before trim gains the sink against its reference and the inverting pair, 2.6 to 2.9 uA of sigma, and six sigma exceeds the DAC as built.
      - moderate
-     - The DAC now meets its rows over the seeds (-15.5 and +15.0 uA guaranteed), and the variant's offset chain gets its own budget when it is built.
+     - The DAC meets its rows over the seeds (-15.5 and +15.0 uA guaranteed). The variant's offset before trim has a sigma of 3.3 uA over the 8 seeds at tt on its extracted core, so six sigma (19.6 uA) exceeds that reach, as the CCII+ channel's does. Every seed is trimmed, and the case stands on the pending list (trim_coverage).
      - trim_offset and offset_before_trim rows of the variant; dac_low and dac_high rows
 
 Review of the port network
@@ -266,6 +266,38 @@ The port change (capacitors from X' to A and to B, lead capacitors across the de
      - ccii_core configuration
 
 The reviewer found sound: the real part of Z_X stays positive from 1 MHz to 3 GHz at every corner, steps of plus and minus 10 uA ring alike, nothing slews with a 1 ns edge, and start-up on the supply ramps of the startup and system benches is untouched.
+
+Review of the CCII- variant's output
+------------------------------------
+
+Before the variant was built, its output was written as a note (branches, the sink's 1:1 reference, the loop at 80 uA, the power at tt, the noise at ff in quadrature, the offset chain against the DAC) and given with the specification to one reviewer with no part in it. The reviewer worked cases by hand and with copies of the project's bench decks, including a variant core pieced together from the CCII+ extraction. Its findings and what the circuit now does about each are listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The tail units kept the CCII+ width at 80 uA, so at ff (3.6 V, 85 C) TG rose to 0.10 V below T, MTRC and MTRC2 left saturation at the Y bias (-46 mV) and the offset read 2.97 mV on the extracted core against 3 mV. The tail's ratio fell to 0.991, which Z- carries with a weight of 3, and r_X at ff rose to 84 ohm.
+     - serious
+     - MT1, MT2, MTR, MTR2 and MTZ are w=5.8 in the variant. The offset at ff is now 2.0 mV and r_X at ff 65 ohm on the extracted core (results table). w=5.2, the CCII+ density, was not taken, because it put the offset at ss, 85 C at 3.27 mV in the reviewer's runs. The op bench's probes of the tail take the channel's own width.
+     - offset and rx rows of the variant, core_offset row of its drawn core, op bench
+   * - 29
+     - The bandwidth row was met on the schematic only, and the variant's extraction took ff to 19.6 MHz.
+     - serious
+     - Found on the extracted core before the review's report as well (failure log). With the narrower tail the ff corner is no longer the slowest, and the damping network was sized again on the schematic with the bw and step benches at the corners and crossings: CB is 15 units, the E sink's lead capacitor 7.2 pF and the B sinks' 2.3 pF. The extracted core meets bandwidth, stability and the function rows at three corners (results table).
+     - bandwidth, stability, function_typical and function rows of the variant
+   * - 30
+     - At the crossings the variant fell further behind the CCII+ than at the corners: 14.9 MHz of bandwidth at ff_hot_3v6_rc_high against 21.8 MHz, and no lead capacitor met both that bandwidth and the overshoot at ff_hot_3v0.
+     - moderate
+     - The network was sized with those crossings in the loop (on the schematic 22.4 MHz at ff_hot_3v6_rc_high and 14.3 % of overshoot at ff_hot_3v0). The crossings table gives the present figures, and a crossing still missed stands on the pending list.
+     - make crossings on the variant's configuration; the pending list
+
+The reviewer found sound: the loop equation and the tail reference's gain of 1.5 to Z-, the noise at every corner and crossing (18.84 pA/rtHz at most), the saturation row at ss with the new devices (least margin on the J units, as on the CCII+), the Z pole with MTZC's drain (under 0.03 % at 5 MHz), the load on MIRC, start-up on the ramp and with IREF enabled late, the trim's sense, the power sum, and the offset chain, whose sigma over 40 seeds of the core alone is 3.04 uA for the variant and 3.06 uA for the CCII+ (so trim_coverage applies to both alike).
 
 Review of the channel and its records
 -------------------------------------

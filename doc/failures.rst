@@ -422,3 +422,38 @@ The lower loop current raises the X port's inductance, and with the CCII+ dampin
      - 22.7
 
 A narrower output cascode MTZC (w=50 instead of 200) was also tried on attempt 4 to unload E and Z. Its source then sits higher than A, MTZ loses its drain-source voltage at ss, and the conveyed gain at 1 MHz fell by 0.69 dB there, so MTZC stays the size of MTRC.
+
+The present network of the table above was then drawn and extracted. The extracted core read 19.6 MHz of bandwidth at ff (``signoff run signoff/ccii_minus.toml`` on commit 357075a with the variant's spice include added), against 22.7 MHz on the schematic. Moving capacitance from the B sinks' lead capacitors to the E sink's kept the 5 MHz gain and gave the bandwidth back, because the B sinks' lead sets the bandwidth and the E sink's the 5 MHz gain (E 30 x 90 um and B 30 x 38 um: 21.0 MHz at ff, extracted, commit 927a11c). The offset at ff still read 2.97 mV there.
+
+The cause of both was in the tail. At 80 uA the tail units, at the CCII+ width, put TG within 0.10 V of T at ff, so MTRC left saturation. Narrowing the five tail units to w=5.8 brought the offset at ff to 1.74 mV and the bandwidth at ff to 30.5 MHz on the schematic, but raised the overshoot at ff to 19.1 %. The network was sized again on the schematic (bw and step benches, tt, ss and ff):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Network, tail units w=5.8
+     - 5 MHz system gain, tt
+     - Overshoot at ff, %
+     - Bandwidth at ss, MHz
+   * - CB 20, E 30 x 90, B 30 x 38
+     - 1.0064
+     - 19.1
+     - 26.5
+   * - CB 20, E and B 30 x 42
+     - 1.0112
+     - 19.0
+     - 24.8
+   * - CB 20, E 30 x 90, B 30 x 44
+     - 1.0043
+     - 17.5
+     - 24.1
+   * - CB 17, E 30 x 90, B 30 x 38
+     - 1.0091
+     - 16.7
+     - 26.4
+   * - CB 15, E 30 x 120, B 30 x 38 (present)
+     - 1.0081
+     - 14.8
+     - 26.4
+
+The present network reads 22.4 MHz of bandwidth at ff_hot_3v6_rc_high and at most 15.0 % of overshoot over ff_hot_3v0, ff_hot_3v6_rc_high, ss_hot_3v0 and ss_cold_3v0_rc_low on the schematic (``signoff sim crossings/ccii.toml bw step`` on a copy with the variant's core). The extracted figures are in the results table and the crossings table.

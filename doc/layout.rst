@@ -244,7 +244,7 @@ The core of the CCII- variant, ``ccii_core_minus``, is drawn by the same script.
 .. figure:: figures/ccii_core_minus_layout.png
    :width: 60 %
 
-   The drawn CCII- core, rendered by ``make figures`` from the GDS of ``make layout`` on commit 2a8a679. This is the drawn layout, not a simulation.
+   The drawn CCII- core, rendered by ``make figures`` from the GDS of ``make layout`` on commit 758d58f. This is the drawn layout, not a simulation.
 
 The loop and pair rows are those of the CCII+ core. The other rows are listed below from the bottom, in the style of the floorplan table above.
 
@@ -276,9 +276,9 @@ The loop and pair rows are those of the CCII+ core. The other rows are listed be
 
 The order within the mirror and source rows is also set by the wiring. A net's track lies higher in its channel the later the net first appears in the row below, so MKR lies outside MK and MK outside MR, which lets the drains of MKRC and the tail gates fall past the rising drains beside them. The J and K order is the one in which no kj riser of a unit comes too close to a jc riser of a cascode. Where a trunk would pass a riser of another net, the script moves it further left, which in this core moves the VBP trunk clear of the wider source row.
 
-MK and MKR are drawn as the mirror units, MKC and MKRC as their cascodes, MTZ as a tail unit and MTZC as MTRC, one cell of 16 fingers of w=12.5. The sink-reference units and their cascodes (XMKJC0 to XMKJC7) are drawn as the J units and theirs. CA is one column of four units, centred on the CB columns so that the track of A meets a unit and not the gap between two. The three lead capacitors are single units of 30 by 50 um.
+MK and MKR are drawn as the mirror units, MKC and MKRC as their cascodes, MTZ as a tail unit and MTZC as MTRC, one cell of 16 fingers of w=12.5. The sink-reference units and their cascodes (XMKJC0 to XMKJC7) are drawn as the J units and theirs. CA is one column of four units, centred on the CB columns so that the track of A meets a unit and not the gap between two. CB is three columns of five units. The lead capacitors are single units, 30 by 120 um on the E sink and 30 by 38 um on the B sinks. The tail units are drawn as those of the CCII+ core with fingers of 2.9 um instead of 3.25 um (w=5.8), so the tail keeps the CCII+ current density at 80 uA.
 
-The source drops are computed as for the CCII+ core, with the variant's design currents: 80 uA in each mirror unit and its resistor (40 uA a half), 80 uA in each of MT1, MT2, MTR, MTR2 and MTZ, and 10 uA in each J and sink-reference unit.
+The source drops below were computed on the layout of commit 2a8a679, as for the CCII+ core. The present layout narrows the five tail units and changes the capacitor arrays, and its drops were not computed again. The design currents are 80 uA in each mirror unit and its resistor (40 uA a half), 80 uA in each of MT1, MT2, MTR, MTR2 and MTZ, and 10 uA in each J and sink-reference unit.
 
 .. list-table::
    :header-rows: 1
@@ -311,7 +311,7 @@ The source drops are computed as for the CCII+ core, with the variant's design c
 
 The Z current is set by MTZ against the mean of MTR and MTR2, 12 uV apart, and by MK against MKR, 6 uV apart in series with their resistors. MT1 and MT2 sit 9 uV from MTR and MTR2 on average, and the means of the J and sink-reference units differ by under 1 uV. At gm/ID 5.5 and 88 mV across a unit resistor, a source difference changes the current of a mirror unit by about 3.7 per volt, so the worst 72 uV are about 0.03 % of a ratio. MB1 and MB2 both feed B, and their mean lies 1 uV from MI.
 
-One run of ``signoff run signoff/ccii_core_minus.toml --only drc,lvs,pex`` (signoff 1.6c) on commit 2a8a679 gave the results below. The offset testbench was not run, because it cannot yet instantiate the CCII- core, so the core_offset row of this configuration has no result. On the same commit ``signoff run signoff/ccii_core.toml --only drc,lvs`` still passed both checks on the CCII+ core.
+One run of ``signoff run signoff/ccii_core_minus.toml`` (signoff 1.6c) on the layout of commit 758d58f checked DRC, LVS and extraction and ran the offset testbench on the extracted core, with the verdict SIGNOFF PASS. Its core_offset figures are 0.59, 1.98 and 2.00 mV at tt, ss and ff. On the same commit ``signoff run signoff/ccii_core.toml --only drc,lvs`` passed both checks on the CCII+ core.
 
 .. list-table::
    :header-rows: 1
@@ -325,7 +325,7 @@ One run of ``signoff run signoff/ccii_core_minus.toml --only drc,lvs,pex`` (sign
      - no violation in the KLayout deck or in Magic
    * - lvs
      - pass
-     - 116 devices and 8 ports match, circuits match uniquely, area 86,221 um2 (344.3 um by 250.4 um)
+     - 111 devices and 8 ports match, circuits match uniquely, area 99,316 um2 (310.0 um by 320.4 um)
    * - pex
      - pass
-     - wiring capacitance 4,649 fF
+     - wiring capacitance 4,287 fF

@@ -20,7 +20,7 @@ The analog macro is `ccii_analog` in `analog/ccii_analog.spice`, which instantia
 
 ## CCII- variant
 
-The variant's macro is `ccii_analog_minus` in `analog/ccii_analog_minus.spice`, and its core `ccii_core_minus` keeps the CCII+ core's loop, X port, mirror units, tail and start-up circuit. Its output is a fifth tail unit MTZ, which carries I + i_X into Z through a cascode gated from E, against a sink MK of I, whose gate KG comes from eight J units into a diode unit (a 1:1 reference). Z therefore sources i_X where the CCII+ core sinks it. The loop runs at 80 uA (eight J units) instead of 100 uA, so that the sink reference fits in the power row, and the damping network has four CA units and 3.0 pF lead capacitors. The DAC, comparator and trim logic are those of the CCII+ channel, and the search keeps its sense, because the DAC still adds current at Z and the comparator still compares Z with YR. The variant's gain reads about -1, and its rows read the signed gain (the magnitude with the sign of the in-phase part) and the overshoot about the settled value. The failure log gives the attempts that led to this output and its loop current.
+The variant's macro is `ccii_analog_minus` in `analog/ccii_analog_minus.spice`, and its core `ccii_core_minus` keeps the CCII+ core's loop, X port, mirror units, tail and start-up circuit. Its output is a fifth tail unit MTZ, which carries I + i_X into Z through a cascode gated from E, against a sink MK of I, whose gate KG comes from eight J units into a diode unit (a 1:1 reference). Z therefore sources i_X where the CCII+ core sinks it. The loop runs at 80 uA (eight J units) instead of 100 uA, so that the sink reference fits in the power row. The tail units are narrowed to w=5.8 to keep the tail's current density, and the damping network has four CA units, 15 CB units, 7.2 pF across the E sink's resistor and 2.3 pF across each B sink's. The DAC, comparator and trim logic are those of the CCII+ channel, and the search keeps its sense, because the DAC still adds current at Z and the comparator still compares Z with YR. The variant's gain reads about -1, and its rows read the signed gain (the magnitude with the sign of the in-phase part) and the overshoot about the settled value. The failure log gives the attempts that led to this output and its loop current.
 
 Every bench serves both channels. A configuration's spice include (`benches/channel_plus.spice` or `benches/channel_minus.spice`) defines the channel wrappers `ccii_channel_core` and `ccii_channel_analog` that the benches instantiate, and `benches/ccii_channels.spice` names both channels' cells so that signoff supplies them.
 
