@@ -311,7 +311,7 @@ The source drops below were computed on the layout of commit 2a8a679, as for the
 
 The Z current is set by MTZ against the mean of MTR and MTR2, 12 uV apart, and by MK against MKR, 6 uV apart in series with their resistors. MT1 and MT2 sit 9 uV from MTR and MTR2 on average, and the means of the J and sink-reference units differ by under 1 uV. At gm/ID 5.5 and 88 mV across a unit resistor, a source difference changes the current of a mirror unit by about 3.7 per volt, so the worst 72 uV are about 0.03 % of a ratio. MB1 and MB2 both feed B, and their mean lies 1 uV from MI.
 
-One run of ``signoff run signoff/ccii_core_minus.toml`` (signoff 1.6c) on the layout of commit 758d58f checked DRC, LVS and extraction and ran the offset testbench on the extracted core, with the verdict SIGNOFF PASS. Its core_offset figures are 0.59, 1.98 and 2.00 mV at tt, ss and ff. On the same commit ``signoff run signoff/ccii_core.toml --only drc,lvs`` passed both checks on the CCII+ core.
+One run of ``signoff run signoff/ccii_core_minus.toml`` (signoff 1.6c) on the layout of commit 758d58f checked DRC, LVS and extraction and ran the offset testbench on the extracted core, with the verdict SIGNOFF PASS. Its core_offset figures, area and wiring capacitance are given in the README. On the same commit ``signoff run signoff/ccii_core.toml --only drc,lvs`` passed both checks on the CCII+ core.
 
 .. list-table::
    :header-rows: 1
@@ -325,7 +325,7 @@ One run of ``signoff run signoff/ccii_core_minus.toml`` (signoff 1.6c) on the la
      - no violation in the KLayout deck or in Magic
    * - lvs
      - pass
-     - 111 devices and 8 ports match, circuits match uniquely, area 99,316 um2 (310.0 um by 320.4 um)
+     - 111 devices and 8 ports match, circuits match uniquely, bounding box 310.0 um by 320.4 um
    * - pex
      - pass
-     - wiring capacitance 4,287 fF
+     - capacitance-only netlist for the variant's benches
