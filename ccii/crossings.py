@@ -27,10 +27,7 @@ CHOSEN = {
 }
 
 # the variant's shortest benches, none of which sees VDD18
-MINUS_BLOCKS = [
-    ("Conveyor core", ["op", "offset", "gain", "rx", "bw", "step", "noise"]),
-    ("Start-up", ["startup"]),
-]
+MINUS_BLOCKS = [BLOCKS[0], ("Start-up", ["startup"])]
 MINUS_CHOSEN = {name: [] for name in CHOSEN}
 
 ROW_LINE = re.compile(

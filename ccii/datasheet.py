@@ -22,15 +22,15 @@ BLOCK = "schematic"
 CHARACTERISTICS = [
     ("X input impedance at 1 MHz", "rx", "ohm", CORE),
     ("Real part of Z_X at 1 MHz", "rx_real", "ohm", CORE),
-    ("|Z_X| at 5 MHz", "zx_5mhz", "ohm", CORE),
+    ("Magnitude of Z_X at 5 MHz", "rx.zx_5mhz_ohm", "ohm", CORE),
     ("Series inductance of the X port", "rx.port_l_uh", "uH", CORE),
     ("i_Z/i_X -3 dB bandwidth", "bandwidth", "MHz", CORE),
     ("System -3 dB bandwidth, i_Z over the transducer current", "bw.system_bw_mhz", "MHz", CORE),
     ("System peaking", "bw.system_peaking_db", "dB", CORE),
-    ("5 MHz gain after trim, magnitude", "function", "", CORE),
+    ("5 MHz gain after trim, signed", "function", "", CORE),
     ("5 MHz gain after trim, in-phase part", "system.gain_real", "", CORE),
     ("5 MHz gain after trim, phase", "system.gain_phase_deg", "deg", CORE),
-    ("Overshoot, 1 uA step", "stability", "%", CORE),
+    ("Overshoot about the settled value, 1 uA step", "stability", "%", CORE),
     ("Systematic offset, v_X - v_Y", "offset", "mV", CORE),
     ("Random offset sigma, v_X - v_Y", "offset_sigma", "mV", CORE),
     ("Voltage-follower gain error", "gain_error", "%", CORE),
@@ -58,33 +58,6 @@ CHARACTERISTICS = [
     ("Model against transistors, i_L/i_source at 5 MHz, magnitude", "model_system_magnitude", "dB",
      "model and extracted core"),
     ("Model against transistors, i_L/i_source at 5 MHz, phase", "model_system_phase", "deg", "model and extracted core"),
-]
-
-# parameter, source, unit of the CCII- variant, whose netlist is read from its own runs
-MINUS_CHARACTERISTICS = [
-    ("X input impedance at 1 MHz", "rx", "ohm"),
-    ("Real part of Z_X at 1 MHz", "rx_real", "ohm"),
-    ("Magnitude of Z_X at 5 MHz", "rx.zx_5mhz_ohm", "ohm"),
-    ("Series inductance of the X port", "rx.port_l_uh", "uH"),
-    ("i_Z/i_X -3 dB bandwidth", "bandwidth", "MHz"),
-    ("System -3 dB bandwidth, i_Z over the transducer current", "bw.system_bw_mhz", "MHz"),
-    ("System peaking", "bw.system_peaking_db", "dB"),
-    ("5 MHz gain after trim, signed", "function", ""),
-    ("5 MHz gain after trim, in-phase part", "system.gain_real", ""),
-    ("5 MHz gain after trim, phase", "system.gain_phase_deg", "deg"),
-    ("Overshoot about the settled value, 1 uA step", "stability", "%"),
-    ("Systematic offset, v_X - v_Y", "offset", "mV"),
-    ("Random offset sigma, v_X - v_Y", "offset_sigma", "mV"),
-    ("Voltage-follower gain error", "gain_error", "%"),
-    ("Input-referred current noise at 1 MHz", "noise", "pA/rtHz"),
-    ("Z offset current before trim", "offset_before_trim", "uA"),
-    ("Z offset current after trim, magnitude", "trim_offset", "uA"),
-    ("Trim code", "trim_code", ""),
-    ("Trim time after PGOOD", "trim_time", "us"),
-    ("Supply power, both rails", "power", "mW"),
-    ("Saturation margin of the core", "saturation", "mV"),
-    ("Start-up time after the supply ramp", "startup", "us"),
-    ("Core supply current after a 1 ms ramp", "startup_current", "uA"),
 ]
 
 # signoff heads each extracted cell that it hands a bench with this line
@@ -234,16 +207,18 @@ def netlist_of(spec, bench):
     return kinds.pop()
 
 
+def minus_characteristics(rows_by_name):
+    """The characteristics whose row or bench the variant's configuration has, its netlist read from its own runs."""
+    benches = {results.bench_of(row) for row in rows_by_name.values()}
+    return [(parameter, source, unit) for parameter, source, unit, _ in CHARACTERISTICS
+            if (source.split(".")[0] in benches if "." in source else source in rows_by_name)]
+
+
 def minus_table(values, spec, rows_by_name):
     netlists = {}
     rows = []
-    for parameter, source, unit in MINUS_CHARACTERISTICS:
-        if "." in source:
-            bench = source.split(".")[0]
-        elif source in rows_by_name:
-            bench = results.bench_of(rows_by_name[source])
-        else:
-            raise DatasheetError(f"row {source} is not in the variant's rows")
+    for parameter, source, unit in minus_characteristics(rows_by_name):
+        bench = source.split(".")[0] if "." in source else results.bench_of(rows_by_name[source])
         if bench not in netlists:
             netlists[bench] = netlist_of(spec, bench)
         low, typical, high = characteristic(source, values, spec, rows_by_name.get(source, {}))

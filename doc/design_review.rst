@@ -284,7 +284,7 @@ Before the variant was built, its output was written as a note (branches, the si
    * - 28
      - The tail units kept the CCII+ width at 80 uA, so at ff (3.6 V, 85 C) TG rose to 0.10 V below T, MTRC and MTRC2 left saturation at the Y bias (-46 mV) and the offset read 2.97 mV on the extracted core against 3 mV. The tail's ratio fell to 0.991, which Z- carries with a weight of 3, and r_X at ff rose to 84 ohm.
      - serious
-     - MT1, MT2, MTR, MTR2 and MTZ are w=5.8 in the variant. The offset at ff is now 2.0 mV and r_X at ff 65 ohm on the extracted core (results table). w=5.2, the CCII+ density, was not taken, because it put the offset at ss, 85 C at 3.27 mV in the reviewer's runs. The op bench's probes of the tail take the channel's own width.
+     - MT1, MT2, MTR, MTR2 and MTZ are w=5.8 in the variant, and the offset and rx rows at ff are met with margin on the extracted core (results table). w=5.2, the CCII+ density, was not taken, because it put the offset at ss, 85 C at 3.27 mV in the reviewer's runs. The op bench's probes of the tail take the channel's own width.
      - offset and rx rows of the variant, core_offset row of its drawn core, op bench
    * - 29
      - The bandwidth row was met on the schematic only, and the variant's extraction took ff to 19.6 MHz.
@@ -297,7 +297,7 @@ Before the variant was built, its output was written as a note (branches, the si
      - The network was sized with those crossings in the loop (on the schematic 22.4 MHz at ff_hot_3v6_rc_high and 14.3 % of overshoot at ff_hot_3v0). The crossings table gives the present figures, and a crossing still missed stands on the pending list.
      - make crossings on the variant's configuration; the pending list
 
-The reviewer found sound: the loop equation and the tail reference's gain of 1.5 to Z-, the noise at every corner and crossing (18.84 pA/rtHz at most), the saturation row at ss with the new devices (least margin on the J units, as on the CCII+), the Z pole with MTZC's drain (under 0.03 % at 5 MHz), the load on MIRC, start-up on the ramp and with IREF enabled late, the trim's sense, the power sum, and the offset chain, whose sigma over 40 seeds of the core alone is 3.04 uA for the variant and 3.06 uA for the CCII+ (so trim_coverage applies to both alike).
+The reviewer found sound: the loop equation and the tail reference's gain of 1.5 to Z-, the noise at every corner and crossing (18.84 pA/rtHz at most in its schematic runs of the reviewed design), the saturation row at ss with the new devices (least margin on the J units, as on the CCII+), the Z pole with MTZC's drain (under 0.03 % at 5 MHz), the load on MIRC, start-up on the ramp and with IREF enabled late, the trim's sense, the power sum, and the offset chain, whose sigma over 40 seeds of the core alone is 3.04 uA for the variant and 3.06 uA for the CCII+ (so trim_coverage applies to both alike).
 
 Review of the channel and its records
 -------------------------------------

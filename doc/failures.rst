@@ -342,7 +342,7 @@ At the ss_hot_3v0 crossing (slow process, 3.0 V, 85 C, typical passives) the op 
 CCII- output over the power and noise rows
 -------------------------------------------
 
-The variant's output needs a pMOS copy of I + i_X and an nMOS sink of I whose gate tracks J, and the sink's gate needs a reference branch of its own. The CCII+ channel already uses 2.573 mW of the 2.6 mW power row at tt, so every attempt below either found the current elsewhere or failed a row. Each was run on the schematic with the variant's core put in place of the CCII+ core in a copy of the project (``signoff sim signoff/ccii.toml noise step bw rx --schematic``), and the power of attempts 1 to 3 is estimated from the core's supply current (710 uA for the CCII+ core at tt) at 3.3 V.
+The variant's output needs a pMOS copy of I + i_X and an nMOS sink of I whose gate tracks J, and the sink's gate needs a reference branch of its own. The CCII+ channel already uses 2.573 mW of the 2.6 mW power row at tt, so every attempt below either found the current elsewhere or failed a row. Each was run on the schematic with the variant's core put in place of the CCII+ core in a copy of the project at commit 99e62ce (``signoff sim signoff/ccii.toml noise step bw rx --schematic``), and the power of attempts 1 to 3 is estimated from the core's supply current (710 uA for the CCII+ core at tt) at 3.3 V.
 
 .. list-table::
    :header-rows: 1
@@ -425,7 +425,7 @@ A narrower output cascode MTZC (w=50 instead of 200) was also tried on attempt 4
 
 The present network of the table above was then drawn and extracted. The extracted core read 19.6 MHz of bandwidth at ff (``signoff run signoff/ccii_minus.toml`` on commit 357075a with the variant's spice include added), against 22.7 MHz on the schematic. Moving capacitance from the B sinks' lead capacitors to the E sink's kept the 5 MHz gain and gave the bandwidth back, because the B sinks' lead sets the bandwidth and the E sink's the 5 MHz gain (E 30 x 90 um and B 30 x 38 um: 21.0 MHz at ff, extracted, commit 927a11c). The offset at ff still read 2.97 mV there.
 
-The cause of both was in the tail. At 80 uA the tail units, at the CCII+ width, put TG within 0.10 V of T at ff, so MTRC left saturation. Narrowing the five tail units to w=5.8 brought the offset at ff to 1.74 mV and the bandwidth at ff to 30.5 MHz on the schematic, but raised the overshoot at ff to 19.1 %. The network was sized again on the schematic (bw and step benches, tt, ss and ff):
+The cause of both was in the tail. At 80 uA the tail units, at the CCII+ width, put TG within 0.10 V of T at ff, so MTRC left saturation. Narrowing the five tail units to w=5.8 brought the offset at ff to 1.74 mV and the bandwidth at ff to 30.5 MHz on the schematic, but raised the overshoot at ff to 19.1 %. The network was sized again on the schematic (bw and step benches at tt, ss and ff, in a copy of the project at commit 927a11c with the variant's core in place of the CCII+ core):
 
 .. list-table::
    :header-rows: 1
@@ -456,4 +456,14 @@ The cause of both was in the tail. At 80 uA the tail units, at the CCII+ width, 
      - 14.8
      - 26.4
 
-The present network reads 22.4 MHz of bandwidth at ff_hot_3v6_rc_high and at most 15.0 % of overshoot over ff_hot_3v0, ff_hot_3v6_rc_high, ss_hot_3v0 and ss_cold_3v0_rc_low on the schematic (``signoff sim crossings/ccii.toml bw step`` on a copy with the variant's core). The extracted figures are in the results table and the crossings table.
+The present network reads 22.4 MHz of bandwidth at ff_hot_3v6_rc_high and at most 15.0 % of overshoot over ff_hot_3v0, ff_hot_3v6_rc_high, ss_hot_3v0 and ss_cold_3v0_rc_low on the schematic (``signoff sim crossings/ccii.toml bw step`` on the same copy). The extracted figures are in the results table and the crossings table.
+
+Channel choice by .if
+---------------------
+
+The benches first picked the channel with ngspice's ``.if`` on a parameter from the configuration's spice include. Every bench then failed with "Undefined parameter [rrdl]" and "Cannot compute substitute" on the kit's resistor and capacitor models, and the same happened with ``.if (1 == 1)``. Any ``.if`` makes ngspice evaluate the ``.model`` lines in file order, and the kit's model files refer to parameters that the corner files define later. The include now defines the channel wrappers ``ccii_channel_core`` and ``ccii_channel_analog`` instead, ahead of the deck, and ngspice keeps a subcircuit's first definition. A wrapper defined only in the include then left the core out of the run, because signoff supplies the cells that it finds instantiated in the deck. ``benches/ccii_channels.spice`` therefore also defines both wrappers with both channels' cells in them. These definitions come second and are never simulated.
+
+First draw of the CCII- core
+----------------------------
+
+Three faults were met while drawing the variant's core with the CCII+ script. The VBP trunk of the wider source row ran past a jc riser and shorted to it, so a trunk now steps left where it would pass a riser of another net. The A track of the four-unit CA column landed in the gap between two units and LVS found A open, so the shorter column is centred on the CB columns. With RME, RMB1 and RMB2 as neighbours in the resistor row, the tracks to the lead capacitors broke a metal4 spacing rule at each other's via4 pads, so no two of them are neighbours. Each was found by ``signoff run signoff/ccii_core_minus.toml --only drc,lvs`` and is clean in the present layout.

@@ -102,7 +102,17 @@ foreach index {0 1 2 3 4 5 6 7} {
 # floorplan, bottom to top: row name, rail net, nets wired to the channel below, cells
 # "|" is a well gap, and the cells in parentheses are centred on the block axis, where the rails are tapped
 # without parentheses the cells up to the first gap are centred
-set floorplan(ccii_core) {
+# the loop and pair rows are the same in both cores
+set looprows {
+    pair     -   {a}
+        {MP1 MD1 MD2 MP2 MP3 MD3 MD4 MP4}
+    loopb    -   {}
+        {MNB MFB MFCB MJB RS}
+    loopt    -   {e f Y b xi h VDD VSS}
+        {MF MN MJ MFC}
+}
+
+set floorplan(ccii_core) [concat {
     resistor VSS {VSS}
         {RD1 RME RMR RMR2 RMB2 RMZ RMB1 RMI RD2}
     mirror   -   {si se sb1 sb2 sr sr2 sz}
@@ -111,17 +121,12 @@ set floorplan(ccii_core) {
         {CD1 CIa CEa CB1a CRa CZa CR2a CB2a CB2b CR2b CZb CRb CB1b CEb CIb CD2 | MVS MVN MSS MSI | MPC | MDC | MVC MVCC MGN RGN}
     tail     VDD {tg e}
         {MTRC | ( TD1 MT1 MTR MTR2 MT2 TD2 ) | MTRC2}
-    pair     -   {a}
-        {MP1 MD1 MD2 MP2 MP3 MD3 MD4 MP4}
-    loopb    -   {}
-        {MNB MFB MFCB MJB RS}
-    loopt    -   {e f Y b xi h VDD VSS}
-        {MF MN MJ MFC}
+} $looprows {
     source   VDD {}
         {SD1 JS0 ZS0 ZS1 JS1 JS2 ZS2 ZS3 JS3 JS4 ZS4 ZS5 JS5 JS6 ZS6 ZS7 JS7 JS8 ZS8 ZS9 JS9 SD2}
     cascodej -   {jc jz}
         {KD1 JC0 ZC0 ZC1 JC1 JC2 ZC2 ZC3 JC3 JC4 ZC4 ZC5 JC5 JC6 ZC6 ZC7 JC7 JC8 ZC8 ZC9 JC9 KD2 | MGP MGPC MSP MVP}
-}
+}]
 
 # tracks are stacked in the order in which their nets first appear in the row below, so in the ccii- rows
 # mkr comes before mk (the drain of ckr falls to kg 0.15 um beside the drain of mkr, which must stay under it)
@@ -130,7 +135,7 @@ set floorplan(ccii_core) {
 # via4 pads to the lead capacitors; within that, the order gives the most even source drops
 # the j cascodes are on a shorter pitch than their units, and the j and k order is the one in which
 # no kj riser from a unit passes a jc riser from a cascode closer than the metal3 rules allow
-set floorplan(ccii_core_minus) {
+set floorplan(ccii_core_minus) [concat {
     resistor VSS {VSS}
         {RD1 RMK RMB1 RMR2 RMB2 RMI RMR RME RMKR RD2}
     mirror   -   {si se sb1 sb2 sr sr2 sk skr}
@@ -139,23 +144,17 @@ set floorplan(ccii_core_minus) {
         {CD1 CIa CEa CB1a CKRa CKa CRa CR2a CB2a CB2b CR2b CRb CKb CKRb CB1b CEb CIb CD2 | MVS MVN MSS MSI | MPC | MDC | MVC MVCC MGN RGN}
     tail     VDD {tg e Z}
         {MTRC | ( TD1 MT1 MTR MTZ MTR2 MT2 TD2 ) | MTRC2 | MTZC}
-    pair     -   {a}
-        {MP1 MD1 MD2 MP2 MP3 MD3 MD4 MP4}
-    loopb    -   {}
-        {MNB MFB MFCB MJB RS}
-    loopt    -   {e f Y b xi h VDD VSS}
-        {MF MN MJ MFC}
+} $looprows {
     source   VDD {}
         {SD1 JS0 KS0 JS1 KS1 JS2 KS2 KS3 JS3 JS4 KS4 KS5 JS5 KS6 JS6 KS7 JS7 SD2}
     cascodej -   {jc kj}
         {KD1 JC0 KJC0 JC1 KJC1 JC2 KJC2 KJC3 JC3 JC4 KJC4 KJC5 JC5 KJC6 JC6 KJC7 JC7 KD2 | MGP MGPC MSP MVP}
-}
+}]
 set rows $floorplan($core)
 
-# the ccii- core runs its loop at 80 ua, so its tail units are narrowed to keep the tail's current density
-if {$core eq "ccii_core_minus"} {
-    lset unit(tail) 1 2.9
-}
+# tail finger width; the ccii- core runs its loop at 80 ua, so its tail units are narrower for the same density
+array set tailfinger {ccii_core 3.25 ccii_core_minus 2.9}
+lset unit(tail) 1 $tailfinger($core)
 set centre 50.0
 
 # the resistor, mirror and cascode rows share one pitch, so every riser of one row clears those of the next

@@ -243,8 +243,12 @@ def cells_of(table, parameter):
 def test_every_variant_characteristic_names_a_row_or_a_bench():
     configuration = tomllib.loads((SIGNOFF / "ccii_minus.toml").read_text())
     benches = {bench["name"] for bench in configuration["bench"]}
-    for _, source, _ in datasheet.MINUS_CHARACTERISTICS:
+    chosen = datasheet.minus_characteristics(minus_limits())
+    for _, source, _ in chosen:
         assert (source.split(".")[0] in benches) if "." in source else (source in minus_limits()), source
+    sources = [source for _, source, _ in chosen]
+    assert "rx.zx_5mhz_ohm" in sources and "startup_current" in sources
+    assert "trim_offset_light_load" not in sources and "model_agreement" not in sources
 
 
 def test_variant_table_known_figures():
