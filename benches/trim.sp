@@ -4,7 +4,7 @@
 .include $ROOT/benches/ccii_trim_logic.spice
 
 .include $ROOT/benches/ccii_power_up.spice
-.param t_stop=4.1u
+.param t_stop={t_pgood + 2.1u}
 .csparam t_stop={t_stop}
 
 * transducer current
