@@ -14,32 +14,32 @@ itransducer bias x 0
 .control
 * trim at the nominal 3.3 v whatever the corner's vdd, then vdd ramps to 3.0 v and to 3.6 v with the code held
 * each level is read 0.4 us after its ramp, once the dac and bias gates have settled
-alter @vdd[pwl] = [ 0 0 100n 0 600n 3.3 3.35u 3.3 3.65u 3.0 4.2u 3.0 4.8u 3.6 5.35u 3.6 ]
-tran 200p 5.35u 0 1n
+alter @vdd[pwl] = [ 0 0 100n 0 600n 3.3 4.35u 3.3 4.65u 3.0 5.2u 3.0 5.8u 3.6 6.35u 3.6 ]
+tran 200p 6.35u 0 1n
 let half18 = vdd18/2
 let load_current = -i(vyrsense)
 
 * trim done before the supply moves
 meas tran pgood_rise when v(pgood)=$&half18 rise=1
 meas tran done_rise when v(done)=$&half18 rise=1
-if done_rise > 3.2u
+if done_rise > 4.2u
   echo trim not done before the supply moves
   quit 1
 end
 
 * z offset current out of z and vdd at each level
-meas tran nominal_a avg load_current from=3.2u to=3.35u
-meas tran low_a avg load_current from=4.05u to=4.2u
-meas tran high_a avg load_current from=5.2u to=5.35u
-meas tran nominal_v avg v(vdd) from=3.2u to=3.35u
-meas tran low_v avg v(vdd) from=4.05u to=4.2u
-meas tran high_v avg v(vdd) from=5.2u to=5.35u
+meas tran nominal_a avg load_current from=4.2u to=4.35u
+meas tran low_a avg load_current from=5.05u to=5.2u
+meas tran high_a avg load_current from=6.2u to=6.35u
+meas tran nominal_v avg v(vdd) from=4.2u to=4.35u
+meas tran low_v avg v(vdd) from=5.05u to=5.2u
+meas tran high_v avg v(vdd) from=6.2u to=6.35u
 
 * code after trim and at the end
 let code_bits = vector(2)
 let instants = vector(2)
-let instants[0] = 3.35u
-let instants[1] = 5.35u
+let instants[0] = 4.35u
+let instants[1] = 6.35u
 let pass = 0
 while pass < 2
   let at_time = instants[pass]

@@ -4,11 +4,11 @@
 .include $ROOT/benches/ccii_trim_logic.spice
 
 .include $ROOT/benches/ccii_power_up.spice
-.param t_stop=6u
+.param t_stop=7u
 .csparam t_stop={t_stop}
 
 * transducer current
-bburst bias xsource i=(time > 3.5u && time < 4.5u) ? 10u*sin(2*pi*5meg*(time - 3.5u)) : 0
+bburst bias xsource i=(time > 4.5u && time < 5.5u) ? 10u*sin(2*pi*5meg*(time - 4.5u)) : 0
 vsourcesense xsource x 0
 
 .save v(pgood) v(done) v(z) v(yr) i(vyrsense) i(vsourcesense) i(vdd) i(vdd18)
@@ -26,24 +26,24 @@ let source_current = i(vsourcesense)
 meas tran pgood_rise when v(pgood)=$&half18 rise=1
 meas tran done_rise when v(done)=$&half18 rise=1
 let done_us = 1e6 * (done_rise - pgood_rise)
-meas tran code0_v find v(code0) at=3.4u
-meas tran code1_v find v(code1) at=3.4u
-meas tran code2_v find v(code2) at=3.4u
-meas tran code3_v find v(code3) at=3.4u
-meas tran code4_v find v(code4) at=3.4u
-meas tran code5_v find v(code5) at=3.4u
+meas tran code0_v find v(code0) at=4.4u
+meas tran code1_v find v(code1) at=4.4u
+meas tran code2_v find v(code2) at=4.4u
+meas tran code3_v find v(code3) at=4.4u
+meas tran code4_v find v(code4) at=4.4u
+meas tran code5_v find v(code5) at=4.4u
 let code = (code0_v gt half18) + 2*(code1_v gt half18) + 4*(code2_v gt half18) + 8*(code3_v gt half18) + 16*(code4_v gt half18) + 32*(code5_v gt half18)
 let before_from = t_pgood - 150n
 let before_to = t_pgood - 50n
 meas tran before_a avg load_current from=$&before_from to=$&before_to
-meas tran after_a avg load_current from=3.3u to=3.45u
+meas tran after_a avg load_current from=4.3u to=4.45u
 * the z offset current is counted out of z, as in the trim bench
 let offset_before_ua = -1e6 * before_a
 let offset_after_ua = 1e6 * abs(after_a)
 
 * idle power on both rails
 let rail_power = -(vdd * i(vdd) + vdd18 * i(vdd18))
-meas tran idle_w avg rail_power from=5u to=6u
+meas tran idle_w avg rail_power from=6u to=7u
 let power_mw = 1000 * idle_w
 
 * burst for the gain

@@ -363,3 +363,8 @@ A review of the channel read its netlists, benches and documents, and a set of c
      - moderate
      - The rejection from each supply is printed and given in the datasheet.
      - own rows ripple_vdd and ripple_vdd18 (printed)
+   * - H4
+     - With PGOOD at the end of the supply ramps the search decided before the core and DAC settled (15 uA after trim).
+     - serious
+     - Nine CLK cycles of wait precede the first strobe.
+     - rows trim_offset_early_pgood and trim_time_early_pgood, both channels

@@ -467,3 +467,12 @@ First draw of the CCII- core
 ----------------------------
 
 Three faults were met while drawing the variant's core with the CCII+ script. The VBP trunk of the wider source row ran past a jc riser and shorted to it, so a trunk now steps left where it would pass a riser of another net. The A track of the four-unit CA column landed in the gap between two units and LVS found A open, so the shorter column is centred on the CB columns. With RME, RMB1 and RMB2 as neighbours in the resistor row, the tracks to the lead capacitors broke a metal4 spacing rule at each other's via4 pads, so no two of them are neighbours. Each was found by ``signoff run signoff/ccii_core_minus.toml --only drc,lvs`` and is clean in the present layout.
+
+Trim with power-good at the end of the ramps
+--------------------------------------------
+
+With PGOOD raised at the end of the 0.5 us ramps of VDD, VDD18 and IREF, the trim missed its 3 uA in 16 of the 24 seed runs of the CCII+ channel (up to 14.94 uA at ss, codes down to 3) and in all 24 of the CCII- channel (7.9 to 15.0 uA, codes 3 to 7), on the extracted core (``signoff sim`` of the trim bench with the own row trim_offset_early_pgood, on commit d752731). The benches had raised PGOOD 1.4 us after the ramps, and the search then found a settled channel.
+
+The search strobed its first decision 0.3 us after PGOOD. Plain-ngspice copies of the trim bench's deck with the code held at 32 and the logic taken out showed what it met there. The core's own Z current came within 0.25 uA of its final value 0.37 to 0.44 us after the ramps at tt, ss and ff (0.62 us at the slow process, 3.0 V and 85 C), after swinging by up to 136 uA. The DAC came within 0.25 uA 0.86 to 0.91 us after the ramps (0.98 us at the slow process, 3.0 V and 85 C) and added up to +12.5 uA on the way. Its IDAC node, loaded by 88 pairs of l=8 gates, is slewed by the 8 uA reference, so the sources turn on 0.3 us after the ramps. The sink then follows through its 4 uA copy, which must charge ten l=12 gates on vbn, and its cascode gate, which is charged by 0.5 uA. Early decisions therefore read Z above YR and cleared their bits.
+
+Speeding up the DAC's bias alone would have left the first decision inside the core's own start-up, so the repair went into the search. After the synchronizer the search holds the code at 32 for nine CLK cycles before its first strobe. The first strobe then comes at least 1.15 us after PGOOD, and DONE rises at the eighteenth rising edge, 1.75 us after PGOOD in the bench, against 2 us. The same runs then trimmed every seed of both channels (trim_offset_early_pgood in the README's results table). At the slow process without mismatch, PGOOD 0.2, 0.4 and 0.6 us after the ramps gave code 30 and 0.25 uA each time (``signoff sim signoff/ccii.toml trim --corner ss --samples 0 --at t_pgood=0.8u,1.0u,1.2u``), and with PGOOD at the end of the ramps at 3.0 V and 85 C two seeds trimmed to 0.07 and 0.18 uA (``--samples 2 --at t_pgood=0.6u --at temp=85``). The system and drift benches moved their measurements 1 us later to follow the longer search.

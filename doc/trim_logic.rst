@@ -3,7 +3,7 @@
 Trim logic
 ==========
 
-``ccii_trim`` (rtl/ccii_trim.sv) runs the successive-approximation search of the DAC code once after power-good. PGOOD passes a two-register synchronizer, and PGOOD low resets every register at once. While the synchronized power-good is low the search is also held in reset synchronously, so that no register sees a reset released by another register at its own clock edge. The reset code 32 is the first trial, so the first rising edge after the synchronizer only enables the strobe. Each later rising edge clears the trial bit if the comparator found Z above YR, sets the next bit and shifts the trial down. DONE rises with the last trial, nine rising edges after PGOOD, and the strobe is gated off from then on. The strobe is strobe_enable gated with the low phase of CLK, and strobe_enable changes only while CLK is high, so the gate cannot glitch.
+``ccii_trim`` (rtl/ccii_trim.sv) runs the successive-approximation search of the DAC code once after power-good. PGOOD passes a two-register synchronizer, and PGOOD low resets every register at once. While the synchronized power-good is low the search is also held in reset synchronously, so that no register sees a reset released by another register at its own clock edge. The reset code 32 is the first trial. The nine rising edges after the synchronizer only count the settling wait, and the tenth enables the strobe. PGOOD may rise as soon as both supplies are in range and IREF flows, while the core and the DAC's sink are still settling, and the wait places the first strobe at least 1.15 us after PGOOD (Design failures, section Trim with power-good at the end of the ramps). Each later rising edge clears the trial bit if the comparator found Z above YR, sets the next bit and shifts the trial down. DONE rises with the last trial, eighteen rising edges after PGOOD, and the strobe is gated off from then on. The strobe is strobe_enable gated with the low phase of CLK, and strobe_enable changes only while CLK is high, so the gate cannot glitch.
 
 ========================  =========  ==============================================
 Register                  Reset      Use
@@ -11,6 +11,7 @@ Register                  Reset      Use
 pgood_sync[1:0]           0          power-good synchronizer
 code[5:0]                 32         DAC code, also an output
 trial[5:0]                32         bit under trial
+settle[3:0]               0          settling wait, counts to 9
 strobe_enable             0          comparator strobe allowed in the low phase
 done                      0          search finished
 ========================  =========  ==============================================
@@ -18,14 +19,14 @@ done                      0          search finished
 Testbench
 ---------
 
-The self-checking testbench (benches/logic/ccii_trim_tb.sv) runs the RTL in Icarus around a behavioural model of the channel (benches/logic/ccii_channel_model.sv). The model holds the Z offset current, the 4 kohm load, the DAC's 0.5 uA steps with optional errors for each code, and a comparator with its own offset that samples at the strobe's rising edge and starts unknown. For each case the testbench computes the expected code by scanning all 64 codes, and checks the code, the residual within one step, DONE at the ninth edge and within 2 us, the six trial codes in order, at least 10 ns of code settling before each strobe, no strobe outside the search, the code held for 12 edges after DONE while the offset moves, and the reset when PGOOD falls.
+The self-checking testbench (benches/logic/ccii_trim_tb.sv) runs the RTL in Icarus around a behavioural model of the channel (benches/logic/ccii_channel_model.sv). The model holds the Z offset current, the 4 kohm load, the DAC's 0.5 uA steps with optional errors for each code, and a comparator with its own offset that samples at the strobe's rising edge and starts unknown. For each case the testbench computes the expected code by scanning all 64 codes, and checks the code, the residual within one step, DONE at the eighteenth edge and within 2 us, the first strobe at least 1.1 us after PGOOD, the six trial codes in order, at least 10 ns of code settling before each strobe, no strobe outside the search, the code held for 12 edges after DONE while the offset moves, and the reset when PGOOD falls.
 
 The cases are:
 
 - offsets from -20 to +20 uA, beyond both ends of the DAC, with comparator offsets of 0, +1.5 and -2 mV and seeded DAC step errors of up to 0.2 uA,
 - offsets exactly at 13 code boundaries and 1/1024 uA either side of each,
-- PGOOD dropped after each of the edges 1 to 9, with CLK high and low, then a new search at another offset, and two short drops,
-- CLK stopped for 1 us after each of the edges 1 to 8, high and low, and PGOOD raised while CLK is stopped. Nothing may change while CLK is stopped.
+- PGOOD dropped after each of the edges 1 to 18, with CLK high and low, then a new search at another offset, and two short drops,
+- CLK stopped for 1 us after each of the edges 1 to 17, high and low, and PGOOD raised while CLK is stopped. Nothing may change while CLK is stopped.
 
 The reset test (benches/logic/ccii_trim_reset_tb.sv) starts with PGOOD unknown and CLK running, stops with an error unless the registers are still unknown at that point, and from the first PGOOD edge on samples every output of ccii_trim in both phases of every cycle and 1 ps after any output change. It covers three searches to DONE and beyond and PGOOD low after power-up, after DONE and in mid-search with the strobe high.
 

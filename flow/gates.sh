@@ -27,28 +27,32 @@ grep -q 'build/gates/ccii_trim_gates.vvp' "$out/ccii_trim_logic.spice"
 grep -q 'build/gates/ccii_trim_logic.spice' "$out/trim.sp"
 grep -q '^deck = "build/gates/trim.sp"$' "$out/ccii_gates.toml"
 
-# rtl and netlist runs
-signoff sim signoff/ccii.toml trim --corner tt --samples 0 --out "$out/rtl" | tee "$out/rtl.log"
-signoff sim "$out/ccii_gates.toml" trim --corner tt --samples 0 --out "$out/netlist" | tee "$out/netlist.log"
+# rtl and netlist runs, power-good late and at the end of the ramps
+signoff sim signoff/ccii.toml trim --corner tt --samples 0 --at t_pgood=2u,0.6u --out "$out/rtl" | tee "$out/rtl.log"
+signoff sim "$out/ccii_gates.toml" trim --corner tt --samples 0 --at t_pgood=2u,0.6u --out "$out/netlist" | tee "$out/netlist.log"
 
 figure() {
     local value
-    value=$(grep '^trim tt:' "$out/$1.log" | grep -o " $2=[^,]*" | cut -d= -f2)
-    [ -n "$value" ] || { echo "gates: no $2 in $out/$1.log" >&2; exit 1; }
+    value=$(grep "^trim tt t_pgood=$2:" "$out/$1.log" | grep -o " $3=[^,]*" | cut -d= -f2)
+    [ -n "$value" ] || { echo "gates: no $3 at t_pgood=$2 in $out/$1.log" >&2; exit 1; }
     echo "$value"
 }
 
 echo
-printf '%-8s %6s %16s %8s\n' logic code offset_after_ua done_us
-codes=()
-for run in rtl netlist; do
-    code=$(figure "$run" code)
-    offset=$(figure "$run" offset_after_ua)
-    done_us=$(figure "$run" done_us)
-    printf '%-8s %6s %16s %8s\n' "$run" "$code" "$offset" "$done_us"
-    codes+=("$code")
+printf '%-8s %8s %6s %16s %8s\n' logic t_pgood code offset_after_ua done_us
+status=0
+for pgood in 2u 0.6u; do
+    codes=()
+    for run in rtl netlist; do
+        code=$(figure "$run" "$pgood" code)
+        offset=$(figure "$run" "$pgood" offset_after_ua)
+        done_us=$(figure "$run" "$pgood" done_us)
+        printf '%-8s %8s %6s %16s %8s\n' "$run" "$pgood" "$code" "$offset" "$done_us"
+        codes+=("$code")
+    done
+    if [ "${codes[0]}" != "${codes[1]}" ]; then
+        echo "gates: with PGOOD at $pgood the netlist trims to code ${codes[1]}, the rtl to ${codes[0]}" >&2
+        status=1
+    fi
 done
-if [ "${codes[0]}" != "${codes[1]}" ]; then
-    echo "gates: the netlist trims to code ${codes[1]}, the rtl to ${codes[0]}" >&2
-    exit 1
-fi
+exit $status

@@ -112,7 +112,7 @@ module ccii_trim_reset_tb;
         phase = "second search";
 
         // pgood low in mid-search, strobe high
-        repeat (5)
+        repeat (14)
             @(posedge clk);
         #71;
         pgood = 1'b0;

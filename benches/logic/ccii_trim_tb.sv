@@ -14,8 +14,11 @@ module ccii_trim_tb;
     localparam int  WAIT_EDGES     = 40;
     localparam int  SHOWN          = 20;
 
-    // two synchronizer edges, one edge to enable the strobe, then six decisions
-    localparam int  DONE_EDGE      = 9;
+    // two synchronizer edges, nine settling edges, one edge to enable the strobe, then six decisions
+    localparam int  DONE_EDGE      = 18;
+
+    // power-good may rise with the supplies, and the core and the DAC's sink settle up to 1 us later
+    localparam real FIRST_STROBE_NS = 1100.0;
 
     // settling of 4 kohm and 0.5 pF to well under an LSB, with margin for the level shifters
     localparam real SETTLE_NS      = 10.0;
@@ -104,6 +107,9 @@ module ccii_trim_tb;
     always @(posedge strobe) begin
         check(pgood === 1'b1 && done === 1'b0, "strobe outside the search");
         check($realtime - code_time >= SETTLE_NS, "trial code changed too close to the strobe");
+        if (strobes == 0)
+            check($realtime - pgood_time >= FIRST_STROBE_NS,
+                  $sformatf("first strobe %0.1f ns after pgood, before the channel settles", $realtime - pgood_time));
         if (strobes < BITS)
             trials[strobes] = code;
         strobes++;

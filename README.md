@@ -171,7 +171,7 @@ make test    # the project's own tests
 | `make logic` | the trim logic's self-checking testbench and its reset test in Icarus, into build/logic |
 | `make rtl` | the Icarus build of the trim logic for d_cosim |
 | `make flow` | the trim logic through the stock OpenROAD flow and its sign-off timing (`flow/run.sh`), as the bench `flow` runs it |
-| `make gates` | the trim bench at tt on the RTL and on the routed netlist of the flow, side by side (`flow/gates.sh`) |
+| `make gates` | the trim bench at tt on the RTL and on the routed netlist of the flow, side by side, with PGOOD 1.4 us after the supply ramps and at their end (`flow/gates.sh`) |
 | `make layout` | the core layouts, drawn by Magic from `layout/ccii_core.tcl` into build/layout/ccii_core.gds and from `layout/ccii_core_minus.tcl` (the same script with the CCII- floorplan) into build/layout/ccii_core_minus.gds |
 | `make figures` | the layout pictures doc/figures/ccii_core_layout.png and doc/figures/ccii_core_minus_layout.png, rendered by KLayout from those GDS files |
 | `make echo` | the model bench at tt into build/model/echo, then the echo-train record through the fitted model, outside CI |

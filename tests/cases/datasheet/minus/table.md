@@ -18,3 +18,5 @@
 | core at its operating point after the supply ramp reaches 90 % | at most 1 | 0 | us | tt | 0 | 0 | met on the schematic |
 | signed real part of the X impedance at 1 MHz, with the Z load returned to its own pin | at least 0 | 37.883 | ohm | tt | 37.883 | 70.897 | met on the schematic |
 | core supply current at the end of a 1 ms ramp from zero, so a core left at zero current fails | at least 400 | 647.25 | uA | ss | 647.25 | 655.28 | met on the schematic |
+| \|Z offset current\| 2 us after power-good, whole circuit, over mismatch seeds, power-good at the end of the 0.5 us ramps of VDD, VDD18 and IREF | at most 3 | 1.3015 | uA | ss t_pgood=0.6u sample 8 | 0.038433 | 1.3015 | met on the schematic |
+| trim done after power-good at a 10 MHz clock, whole circuit, power-good at the end of the 0.5 us ramps of VDD, VDD18 and IREF | at most 2 | 1.7513 | us | tt t_pgood=0.6u sample 1 | 1.7512 | 1.7513 | met on the schematic |
