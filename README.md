@@ -57,8 +57,8 @@ The CCII- variant (`signoff/ccii_minus.toml`, with its own locked limits) has a 
 | offset | offset | at most 3 mV | 0.9609 | 2.6338 (ss) | 0.9474 | 2.817 (ss) | met |
 | offset_sigma | offset | printed | 4.681 | 4.6807 (tt, sigma of 30 samples) | 4.327 | 4.3275 (tt, sigma of 30 samples) | measured (stretch) |
 | gain_error | gain | at most 1.5 % | 0.5214 | 0.5588 (ff) | 0.5438 | 0.5881 (ff) | met |
-| trim_offset | trim | at most 3 uA | 0.1002 to 0.9643 | 1.3015 (ff sample 2) | 0.004697 to 0.7887 | 1.243 (ff sample 1) | met |
-| trim_time | trim | at most 2 us | 0.8512 | 0.8512 (tt sample 1) | 0.8512 | 0.8512 (tt sample 1) | met |
+| trim_offset | trim | at most 3 uA | 0.1194 to 0.9836 | 1.2773 (ff sample 2) | 0.01453 to 0.7696 | 1.2192 (ff sample 1) | met |
+| trim_time | trim | at most 2 us | 1.751 | 1.7512 (tt sample 1) | 1.751 | 1.7512 (tt sample 1) | met |
 | offset_before_trim | trim | printed | -4.688 to 1.302 | -3.9305 (tt sample 1) | -5.351 to 7.155 | 2.3163 (tt sample 1) | measured (stretch) |
 | trim_code | trim | printed | 30 to 42 | 38 (tt sample 1) | 19 to 43 | 29 (tt sample 1) | measured (stretch) |
 | noise | noise | at most 20 pA/rtHz | 14.91 | 15.992 (ff) | 14.86 | 15.9 (ff) | met |
@@ -72,8 +72,8 @@ The CCII- variant (`signoff/ccii_minus.toml`, with its own locked limits) has a 
 | logic_bench | logic | at most 0 |  |  | 0 | 0 (tt) | met |
 | logic_reset | logic | at most 0 |  |  | 0 | 0 (tt) | met |
 | flow_routing | flow | at most 0 |  |  | 0 | 0 (tt) | met |
-| flow_setup | flow | at least 0 ns |  |  | 3.325 | 3.3255 (tt) | met |
-| flow_hold | flow | at least 0 ns |  |  | 0.1974 | 0.1974 (tt) | met |
+| flow_setup | flow | at least 0 ns |  |  | 3.35 | 3.3498 (tt) | met |
+| flow_hold | flow | at least 0 ns |  |  | 0.2204 | 0.2204 (tt) | met |
 | rx_real | rx | at least 0 ohm | 44.83 | 41.095 (ff) | 47.5 | 44.704 (ff) | met |
 | startup_current | startup | at least 400 uA | 710.2 | 705.4 (ss) | 710.5 | 705.21 (ss) | met |
 | startup_enable | enable | at most 1 us | 0.4453 | 0.70434 (ss) | 0.5319 | 0.53186 (tt) | met |
@@ -82,10 +82,12 @@ The CCII- variant (`signoff/ccii_minus.toml`, with its own locked limits) has a 
 | linear_low | linear | printed | -75.64 | -75.64 (tt) | -64.9 | -64.9 (tt) | measured (stretch) |
 | linear_high | linear | printed | 60.75 | 60.75 (tt) | 57.56 | 57.56 (tt) | measured (stretch) |
 | zx_5mhz | rx | printed | 112.7 | 112.66 (tt) | 137.4 | 137.35 (tt) | measured (stretch) |
-| supply_drift | drift | printed | 2.099 | 2.0987 (tt) | 2.292 | 2.2922 (tt) | measured (stretch) |
+| supply_drift | drift | printed | 2.093 | 2.0926 (tt) | 2.286 | 2.286 (tt) | measured (stretch) |
 | ripple_vdd | ripple | printed | 1613 | 1612.5 (tt) | 1936 | 1936.1 (tt) | measured (stretch) |
 | ripple_vdd18 | ripple | printed | 4.029e-12 | 4.0288e-12 (tt) | 4.034e-12 | 4.0338e-12 (tt) | measured (stretch) |
-| trim_offset_light_load | trim | at most 3 uA | 0.2155 to 1.357 | 1.5462 (ff z_capacitance=0.05p sample 1) | 0.004623 to 0.7458 | 0.74576 (tt z_capacitance=0.05p sample 3) | met |
+| trim_offset_light_load | trim | at most 3 uA | 0.2346 to 1.376 | 1.5702 (ff z_capacitance=0.05p sample 1) | 0.02382 to 0.7649 | 0.76495 (tt z_capacitance=0.05p sample 3) | met |
+| trim_offset_early_pgood | trim | at most 3 uA | 0.1192 to 0.9834 | 1.2777 (ff t_pgood=0.6u sample 2) | 0.01412 to 0.7698 | 1.2197 (ff t_pgood=0.6u sample 1) | met |
+| trim_time_early_pgood | trim | at most 2 us | 1.751 to 1.751 | 1.7513 (tt t_pgood=0.6u sample 1) | 1.751 | 1.7513 (tt t_pgood=0.6u sample 1) | met |
 | comparator_offset_sigma | comparator | at most 2 mV | 1.437 | 1.4367 (tt, sigma of 30 samples) | 1.437 | 1.4367 (tt, sigma of 30 samples) | met |
 | dac_low | dac | -16.5 to -15.5 uA | -16.12 to -15.84 | -15.784 (ss sample 7) | -16.12 to -15.84 | -15.784 (ss sample 7) | met |
 | dac_high | dac | 15.0 to 16.0 uA | 15.46 to 15.6 | 15.627 (ff sample 3) | 15.46 to 15.6 | 15.627 (ff sample 3) | met |
@@ -104,8 +106,8 @@ The CCII- variant (`signoff/ccii_minus.toml`, with its own locked limits) has a 
 | offset | offset | at most 3 mV | 0.6375 | 1.8638 (ss) | 0.5863 | 1.9974 (ff) | met |
 | offset_sigma | offset | printed | 5.333 | 5.333 (tt, sigma of 30 samples) | 4.779 | 4.7794 (tt, sigma of 30 samples) | measured (stretch) |
 | gain_error | gain | at most 1.5 % | 0.4597 | 0.4828 (ss) | 0.477 | 0.5029 (ss) | met |
-| trim_offset | trim | at most 3 uA | 0.05748 to 1.012 | 1.284 (ss sample 8) | 0.1496 to 0.495 | 0.98301 (ss sample 2) | met |
-| trim_time | trim | at most 2 us | 0.8512 | 0.85124 (ss sample 5) | 0.8512 | 0.8512 (tt sample 1) | met |
+| trim_offset | trim | at most 3 uA | 0.03835 to 1.031 | 1.3015 (ss sample 8) | 0.1689 to 0.5143 | 1.0004 (ss sample 2) | met |
+| trim_time | trim | at most 2 us | 1.751 | 1.7512 (ss sample 5) | 1.751 | 1.7512 (tt sample 1) | met |
 | offset_before_trim | trim | printed | -4.498 to 2.257 | -3.4178 (tt sample 1) | -1.233 to 4.29 | 4.2898 (tt sample 1) | measured (stretch) |
 | trim_code | trim | printed | 27 to 40 | 39 (tt sample 1) | 24 to 35 | 24 (tt sample 1) | measured (stretch) |
 | noise | noise | at most 20 pA/rtHz | 17.55 | 18.725 (ff) | 17.45 | 18.567 (ff) | met |
@@ -117,6 +119,8 @@ The CCII- variant (`signoff/ccii_minus.toml`, with its own locked limits) has a 
 | startup | startup | at most 1 us | 0 | 0 (tt) | 0 | 0 (tt) | met |
 | rx_real | rx | at least 0 ohm | 41.36 | 41.36 (tt) | 44.19 | 44.189 (tt) | met |
 | startup_current | startup | at least 400 uA | 650.6 | 646.65 (ss) | 651 | 646.59 (ss) | met |
+| trim_offset_early_pgood | trim | at most 3 uA | 0.03843 to 1.031 | 1.3015 (ss t_pgood=0.6u sample 8) | 0.1686 to 0.514 | 1.0002 (ss t_pgood=0.6u sample 2) | met |
+| trim_time_early_pgood | trim | at most 2 us | 1.751 | 1.7513 (tt t_pgood=0.6u sample 1) | 1.751 to 1.751 | 1.7513 (tt t_pgood=0.6u sample 1) | met |
 <!-- end of results table of the CCII- variant -->
 
 Rows of the CCII+ channel that move by more than 10 % between the schematic and the extraction:
