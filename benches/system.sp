@@ -11,7 +11,7 @@
 bburst bias xsource i=(time > 4.5u && time < 5.5u) ? 10u*sin(2*pi*5meg*(time - 4.5u)) : 0
 vsourcesense xsource x 0
 
-.save v(pgood) v(done) v(z) v(yr) i(vyrsense) i(vsourcesense) i(vdd) i(vdd18)
+.save v(pgood) v(done) v(strobe) v(z) v(yr) i(vyrsense) i(vsourcesense) i(vdd) i(vdd18)
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 
 .control
@@ -33,8 +33,10 @@ meas tran code3_v find v(code3) at=4.4u
 meas tran code4_v find v(code4) at=4.4u
 meas tran code5_v find v(code5) at=4.4u
 let code = (code0_v gt half18) + 2*(code1_v gt half18) + 4*(code2_v gt half18) + 8*(code3_v gt half18) + 16*(code4_v gt half18) + 32*(code5_v gt half18)
-let before_from = t_pgood - 150n
-let before_to = t_pgood - 50n
+* before is taken ahead of the first strobe, as in the trim bench
+meas tran strobe_rise when v(strobe)=$&half18 rise=1
+let before_from = strobe_rise - 150n
+let before_to = strobe_rise - 50n
 meas tran before_a avg load_current from=$&before_from to=$&before_to
 meas tran after_a avg load_current from=4.3u to=4.45u
 * the z offset current is counted out of z, as in the trim bench

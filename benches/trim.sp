@@ -19,8 +19,11 @@ let half18 = vdd18/2
 let load_current = -i(vyrsense)
 
 * offset before and after
-let before_from = t_pgood - 150n
-let before_to = t_pgood - 50n
+* before is taken ahead of the first strobe, where the code is still 32 and the
+* channel has settled however early pgood rose
+meas tran strobe_rise when v(strobe)=$&half18 rise=1
+let before_from = strobe_rise - 150n
+let before_to = strobe_rise - 50n
 let after_from = t_pgood + 1.9u
 let after_to = t_pgood + 2u
 meas tran before_a avg load_current from=$&before_from to=$&before_to
@@ -41,7 +44,6 @@ meas tran code5_v find v(code5) at=$&after_to
 let code = (code0_v gt half18) + 2*(code1_v gt half18) + 4*(code2_v gt half18) + 8*(code3_v gt half18) + 16*(code4_v gt half18) + 32*(code5_v gt half18)
 
 * kick at the first strobe
-meas tran strobe_rise when v(strobe)=$&half18 rise=1
 let kick_from = strobe_rise - 1n
 let kick_to = strobe_rise + 25n
 meas tran z_kick pp v(z) from=$&kick_from to=$&kick_to

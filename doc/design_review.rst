@@ -364,7 +364,49 @@ A review of the channel read its netlists, benches and documents, and a set of c
      - The rejection from each supply is printed and given in the datasheet.
      - own rows ripple_vdd and ripple_vdd18 (printed)
    * - H4
-     - With PGOOD at the end of the supply ramps the search decided before the core and DAC settled (15 uA after trim).
+     - With PGOOD at the ramps' end the search decided before the core and DAC settled (15 uA after trim, extracted).
      - serious
      - Nine CLK cycles of wait precede the first strobe.
-     - rows trim_offset_early_pgood and trim_time_early_pgood, both channels
+     - rows trim_offset_early_pgood (also at ss hot) and trim_time_early_pgood, both channels
+
+Review of the settling wait
+---------------------------
+
+The wait was reviewed after it was built, by a reviewer who read the note on it with the requirements, the logic, its testbenches and the benches that run it. The reviewer ran the testbenches with PGOOD swept in 1 ns steps against CLK and with other wait lengths, and ran no analog simulation. No serious fault was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The testbench raised PGOOD 13 to 89 ns after a rising edge only, so it never met the latest DONE (1.8 us) or the earliest first strobe (1.15 us).
+     - minor
+     - PGOOD also rises 1 ns and 99 ns after an edge, and the first strobe is held to 1.15 us.
+     - logic_bench row
+   * - W2
+     - The search counts cycles, so DONE passes 2 us below about 9 MHz, and the datasheet gave the trim time at the bench's one PGOOD phase.
+     - minor
+     - The datasheet gives DONE as 1.7 to 1.8 us at 10 MHz and the trim at 10 MHz only.
+     - datasheet, section Trim
+   * - W3
+     - The DAC settles last at the slow process, 3.0 V and 85 C, where no early power-good row ran.
+     - minor
+     - An own row runs the early power-good trim there in each channel.
+     - own row trim_offset_early_pgood_ss_hot
+   * - W4
+     - With PGOOD at the end of the ramps the offset before trim was read inside the ramps.
+     - minor
+     - The trim and system benches read it ahead of the first strobe.
+     - offset_before_trim row
+   * - W5
+     - The analog runs raise PGOOD 50 ns before a rising edge, so the earliest first strobe, 49 ns sooner against the ramps, is not run on transistors.
+     - minor
+     - None. The margin then shrinks from 0.22 to 0.17 us against the DAC's settling at the slow process, 3.0 V and 85 C (Design failures, section Trim with power-good at the end of the ramps).
+     - trim_offset_early_pgood_ss_hot row at the bench's phase
+
+The reviewer found sound: the counter's width, reset and stop at nine, the six strobes and none during the wait or after DONE, PGOOD drops and glitches and a stopped CLK during the wait, and every measurement window of the trim, system, drift and block benches after DONE.

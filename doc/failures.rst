@@ -473,6 +473,6 @@ Trim with power-good at the end of the ramps
 
 With PGOOD raised at the end of the 0.5 us ramps of VDD, VDD18 and IREF, the trim missed its 3 uA in 16 of the 24 seed runs of the CCII+ channel (up to 14.94 uA at ss, codes down to 3) and in all 24 of the CCII- channel (7.9 to 15.0 uA, codes 3 to 7), on the extracted core (``signoff sim`` of the trim bench with the own row trim_offset_early_pgood, on commit d752731). The benches had raised PGOOD 1.4 us after the ramps, and the search then found a settled channel.
 
-The search strobed its first decision 0.3 us after PGOOD. Plain-ngspice copies of the trim bench's deck with the code held at 32 and the logic taken out showed what it met there. The core's own Z current came within 0.25 uA of its final value 0.37 to 0.44 us after the ramps at tt, ss and ff (0.62 us at the slow process, 3.0 V and 85 C), after swinging by up to 136 uA. The DAC came within 0.25 uA 0.86 to 0.91 us after the ramps (0.98 us at the slow process, 3.0 V and 85 C) and added up to +12.5 uA on the way. Its IDAC node, loaded by 88 pairs of l=8 gates, is slewed by the 8 uA reference, so the sources turn on 0.3 us after the ramps. The sink then follows through its 4 uA copy, which must charge ten l=12 gates on vbn, and its cascode gate, which is charged by 0.5 uA. Early decisions therefore read Z above YR and cleared their bits.
+The search strobed its first decision 0.3 us after PGOOD. Plain-ngspice copies of the trim bench's deck on the extracted core, with the code held at 32 and the logic taken out, showed what it met there. The core's own Z current came within 0.25 uA of its final value 0.37 to 0.44 us after the ramps at tt, ss and ff (0.62 us at the slow process, 3.0 V and 85 C), after swinging by up to 136 uA. The DAC came within 0.25 uA 0.86 to 0.91 us after the ramps (0.98 us at the slow process, 3.0 V and 85 C) and added up to +12.5 uA on the way. Its IDAC node, loaded by 88 pairs of l=8 gates, is slewed by the 8 uA reference, so the sources turn on 0.3 us after the ramps. The sink then follows through its 4 uA copy, which must charge ten l=12 gates on vbn, and its cascode gate, which is charged by 0.5 uA. Early decisions therefore read Z above YR and cleared their bits.
 
-Speeding up the DAC's bias alone would have left the first decision inside the core's own start-up, so the repair went into the search. After the synchronizer the search holds the code at 32 for nine CLK cycles before its first strobe. The first strobe then comes at least 1.15 us after PGOOD, and DONE rises at the eighteenth rising edge, 1.75 us after PGOOD in the bench, against 2 us. The same runs then trimmed every seed of both channels (trim_offset_early_pgood in the README's results table). At the slow process without mismatch, PGOOD 0.2, 0.4 and 0.6 us after the ramps gave code 30 and 0.25 uA each time (``signoff sim signoff/ccii.toml trim --corner ss --samples 0 --at t_pgood=0.8u,1.0u,1.2u``), and with PGOOD at the end of the ramps at 3.0 V and 85 C two seeds trimmed to 0.07 and 0.18 uA (``--samples 2 --at t_pgood=0.6u --at temp=85``). The system and drift benches moved their measurements 1 us later to follow the longer search.
+Speeding up the DAC's bias alone would have left the first decision inside the core's own start-up, so the repair went into the search. After the synchronizer the search holds the code at 32 for nine CLK cycles before its first strobe. The first strobe then comes at least 1.15 us after PGOOD, and DONE rises at the eighteenth rising edge. The same runs then trimmed every seed of both channels within 2 us (trim_offset_early_pgood and trim_time_early_pgood in the README's results table). On the extracted core at the slow process without mismatch, PGOOD 0.2, 0.4 and 0.6 us after the ramps gave code 30 and 0.25 uA each time (``signoff sim signoff/ccii.toml trim --corner ss --samples 0 --at t_pgood=0.8u,1.0u,1.2u``). The slow process at 3.0 V and 85 C, where the DAC settles last, has an own row with PGOOD at the end of the ramps in each channel (trim_offset_early_pgood_ss_hot). With PGOOD there, the trim bench's offset before trim was first read 50 ns before PGOOD, inside the ramps, and it is now read ahead of the first strobe, in the trim and system benches alike. The system and drift benches moved their measurements 1 us later to follow the longer search.

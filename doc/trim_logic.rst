@@ -19,9 +19,9 @@ done                      0          search finished
 Testbench
 ---------
 
-The self-checking testbench (benches/logic/ccii_trim_tb.sv) runs the RTL in Icarus around a behavioural model of the channel (benches/logic/ccii_channel_model.sv). The model holds the Z offset current, the 4 kohm load, the DAC's 0.5 uA steps with optional errors for each code, and a comparator with its own offset that samples at the strobe's rising edge and starts unknown. For each case the testbench computes the expected code by scanning all 64 codes, and checks the code, the residual within one step, DONE at the eighteenth edge and within 2 us, the first strobe at least 1.1 us after PGOOD, the six trial codes in order, at least 10 ns of code settling before each strobe, no strobe outside the search, the code held for 12 edges after DONE while the offset moves, and the reset when PGOOD falls.
+The self-checking testbench (benches/logic/ccii_trim_tb.sv) runs the RTL in Icarus around a behavioural model of the channel (benches/logic/ccii_channel_model.sv). The model holds the Z offset current, the 4 kohm load, the DAC's 0.5 uA steps with optional errors for each code, and a comparator with its own offset that samples at the strobe's rising edge and starts unknown. For each case the testbench computes the expected code by scanning all 64 codes, and checks the code, the residual within one step, DONE at the eighteenth edge and within 2 us, the first strobe at least 1.15 us after PGOOD, the six trial codes in order, at least 10 ns of code settling before each strobe, no strobe outside the search, the code held for 12 edges after DONE while the offset moves, and the reset when PGOOD falls.
 
-The cases are:
+PGOOD rises at eight phases against CLK, from 1 ns to 99 ns after a rising edge, taken in turn. The cases are:
 
 - offsets from -20 to +20 uA, beyond both ends of the DAC, with comparator offsets of 0, +1.5 and -2 mV and seeded DAC step errors of up to 0.2 uA,
 - offsets exactly at 13 code boundaries and 1/1024 uA either side of each,

@@ -18,7 +18,7 @@ module ccii_trim_tb;
     localparam int  DONE_EDGE      = 18;
 
     // power-good may rise with the supplies, and the core and the DAC's sink settle up to 1 us later
-    localparam real FIRST_STROBE_NS = 1100.0;
+    localparam real FIRST_STROBE_NS = 1150.0;
 
     // settling of 4 kohm and 0.5 pF to well under an LSB, with margin for the level shifters
     localparam real SETTLE_NS      = 10.0;
@@ -53,7 +53,7 @@ module ccii_trim_tb;
 
     real boundary_comparator_mv [2] = '{0.0, 1.5};
     int  boundary_levels [13]       = '{0, 1, 2, 15, 16, 17, 31, 32, 33, 47, 48, 62, 63};
-    real rise_phases_ns [6]         = '{13.0, 27.0, 38.0, 61.0, 74.0, 89.0};
+    real rise_phases_ns [8]         = '{13.0, 27.0, 38.0, 61.0, 74.0, 89.0, 1.0, 99.0};
     real drop_phases_ns [4]         = '{15.0, 43.0, 62.0, 86.0};
 
     int    checks;
@@ -174,7 +174,7 @@ module ccii_trim_tb;
         channel.offset_ua = offset_ua;
         label = $sformatf("offset %0.4f uA, comparator %0.3f mV", offset_ua, channel.comparator_offset_mv);
         @(posedge clk);
-        #(rise_phases_ns[run_index % 6]);
+        #(rise_phases_ns[run_index % $size(rise_phases_ns)]);
         pgood = 1'b1;
         run_index++;
     endtask
