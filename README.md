@@ -59,7 +59,7 @@ The CCII- variant (`signoff/ccii_minus.toml`, with its own locked limits) has a 
 | gain_error | gain | at most 1.5 % | 0.5214 | 0.5588 (ff) | 0.5438 | 0.5881 (ff) | met |
 | trim_offset | trim | at most 3 uA | 0.1194 to 0.9836 | 1.2773 (ff sample 2) | 0.01453 to 0.7696 | 1.2192 (ff sample 1) | met |
 | trim_time | trim | at most 2 us | 1.751 | 1.7512 (tt sample 1) | 1.751 | 1.7512 (tt sample 1) | met |
-| offset_before_trim | trim | printed | -4.688 to 1.302 | -3.9305 (tt sample 1) | -5.351 to 7.155 | 2.3163 (tt sample 1) | measured (stretch) |
+| offset_before_trim | trim | printed | -4.7 to 1.291 | -3.9422 (tt sample 1) | -5.362 to 7.143 | 2.3045 (tt sample 1) | measured (stretch) |
 | trim_code | trim | printed | 30 to 42 | 38 (tt sample 1) | 19 to 43 | 29 (tt sample 1) | measured (stretch) |
 | noise | noise | at most 20 pA/rtHz | 14.91 | 15.992 (ff) | 14.86 | 15.9 (ff) | met |
 | power | system | at most 2.6 mW | 2.572 | 2.5716 (tt) | 2.573 | 2.5726 (tt) | met |
@@ -88,6 +88,7 @@ The CCII- variant (`signoff/ccii_minus.toml`, with its own locked limits) has a 
 | trim_offset_light_load | trim | at most 3 uA | 0.2346 to 1.376 | 1.5702 (ff z_capacitance=0.05p sample 1) | 0.02382 to 0.7649 | 0.76495 (tt z_capacitance=0.05p sample 3) | met |
 | trim_offset_early_pgood | trim | at most 3 uA | 0.1192 to 0.9834 | 1.2777 (ff t_pgood=0.6u sample 2) | 0.01412 to 0.7698 | 1.2197 (ff t_pgood=0.6u sample 1) | met |
 | trim_time_early_pgood | trim | at most 2 us | 1.751 to 1.751 | 1.7513 (tt t_pgood=0.6u sample 1) | 1.751 | 1.7513 (tt t_pgood=0.6u sample 1) | met |
+| trim_offset_early_pgood_ss_hot | trim | at most 3 uA |  | 1.1058 (ss t_pgood=0.6u temp=85 sample 6) |  | 0.57447 (ss t_pgood=0.6u temp=85 sample 3) | met |
 | comparator_offset_sigma | comparator | at most 2 mV | 1.437 | 1.4367 (tt, sigma of 30 samples) | 1.437 | 1.4367 (tt, sigma of 30 samples) | met |
 | dac_low | dac | -16.5 to -15.5 uA | -16.12 to -15.84 | -15.784 (ss sample 7) | -16.12 to -15.84 | -15.784 (ss sample 7) | met |
 | dac_high | dac | 15.0 to 16.0 uA | 15.46 to 15.6 | 15.627 (ff sample 3) | 15.46 to 15.6 | 15.627 (ff sample 3) | met |
@@ -108,7 +109,7 @@ The CCII- variant (`signoff/ccii_minus.toml`, with its own locked limits) has a 
 | gain_error | gain | at most 1.5 % | 0.4597 | 0.4828 (ss) | 0.477 | 0.5029 (ss) | met |
 | trim_offset | trim | at most 3 uA | 0.03835 to 1.031 | 1.3015 (ss sample 8) | 0.1689 to 0.5143 | 1.0004 (ss sample 2) | met |
 | trim_time | trim | at most 2 us | 1.751 | 1.7512 (ss sample 5) | 1.751 | 1.7512 (tt sample 1) | met |
-| offset_before_trim | trim | printed | -4.498 to 2.257 | -3.4178 (tt sample 1) | -1.233 to 4.29 | 4.2898 (tt sample 1) | measured (stretch) |
+| offset_before_trim | trim | printed | -4.51 to 2.246 | -3.4293 (tt sample 1) | -1.244 to 4.278 | 4.278 (tt sample 1) | measured (stretch) |
 | trim_code | trim | printed | 27 to 40 | 39 (tt sample 1) | 24 to 35 | 24 (tt sample 1) | measured (stretch) |
 | noise | noise | at most 20 pA/rtHz | 17.55 | 18.725 (ff) | 17.45 | 18.567 (ff) | met |
 | power | system | at most 2.6 mW | 2.375 | 2.3751 (tt) | 2.376 | 2.3764 (tt) | met |
@@ -121,6 +122,7 @@ The CCII- variant (`signoff/ccii_minus.toml`, with its own locked limits) has a 
 | startup_current | startup | at least 400 uA | 650.6 | 646.65 (ss) | 651 | 646.59 (ss) | met |
 | trim_offset_early_pgood | trim | at most 3 uA | 0.03843 to 1.031 | 1.3015 (ss t_pgood=0.6u sample 8) | 0.1686 to 0.514 | 1.0002 (ss t_pgood=0.6u sample 2) | met |
 | trim_time_early_pgood | trim | at most 2 us | 1.751 | 1.7513 (tt t_pgood=0.6u sample 1) | 1.751 to 1.751 | 1.7513 (tt t_pgood=0.6u sample 1) | met |
+| trim_offset_early_pgood_ss_hot | trim | at most 3 uA |  | 1.2947 (ss t_pgood=0.6u temp=85 sample 8) |  | 0.80251 (ss t_pgood=0.6u temp=85 sample 8) | met |
 <!-- end of results table of the CCII- variant -->
 
 Rows of the CCII+ channel that move by more than 10 % between the schematic and the extraction:
