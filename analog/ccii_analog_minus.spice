@@ -9,8 +9,8 @@
 .subckt ccii_analog_minus VDD VDD18 VSS IREF Y YR X Z CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 STROBE DECISION
 
 * conveyor
-xbias VDD VSS IREF vbp vbpc vbnc idac ccii_bias
-xcore VDD VSS Y X vbp vbpc vbnc Z ccii_core_minus
+xbias VDD VSS IREF vbp vbpc idac ccii_bias
+xcore VDD VSS Y X vbp vbpc Z ccii_core_minus
 
 * the load and the comparator return to yr, so the z current never flows in the follower's input
 xload Z YR VSS ccii_load

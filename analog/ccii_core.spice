@@ -1,4 +1,4 @@
-.subckt ccii_core VDD VSS Y X VBP VBPC VBNC Z
+.subckt ccii_core VDD VSS Y X VBP VBPC Z
 
 * translinear loop
 * the natives are two w=80 halves each, at the kit's width limit, drawn in common centroid
@@ -13,8 +13,7 @@ XMD dc b a a sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.7 ad=58 as=58 pd=400.6 ps=40
 XMPC mir vc pc pc sky130_fd_pr__pfet_g5v0d10v5 w=90 l=0.7 ad=26.1 as=26.1 pd=180.6 ps=180.6 $ gm/id 10, keeps 0.15 V on itself and mp with mir raised by the unit resistors
 XMDC b vc dc dc sky130_fd_pr__pfet_g5v0d10v5 w=90 l=0.7 ad=26.1 as=26.1 pd=180.6 ps=180.6
 XMVC VDD e vc VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vc about 0.6 V under e, follows a
-XMVCC vc VBNC vcs VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMVS vcs vn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 2u, gated from its own diode, because mir sits too high for it with vc 0.55 V up
+XMVS vc vn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 2u, gated from its own diode, because mir sits too high for it with vc 0.55 V up
 XMVN vn vn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMVP vn VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 2u from the j bias
 
@@ -75,12 +74,12 @@ XMR2 mr2 mir sr2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=1 ad=4.35 as=4.35 pd=30
 XRMR2 sr2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.6
 
 * tracking tail, 2i into a
-XMTR t tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.5 l=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ gm/id 1.8, so mtrc keeps 67 mV at ff with y at 1.3 V, though not below y = 1.1 V
-XMTR2 t tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.5 l=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMTR t tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/id 1.8, so mt keeps 65 mV at y = 1.55 V, 3.0 V, 85 C, while mtrc leaves saturation at ff below y = 1.5 V
+XMTR2 t tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMTRC tg e t t sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.7 ad=58 as=58 pd=400.6 ps=400.6 $ one mp for each unit of current, so t sits at a
 XMTRC2 tg e t t sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.7 ad=58 as=58 pd=400.6 ps=400.6
-XMT1 a tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.5 l=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ mt = mtr, 0.17 V of margin at ss
-XMT2 a tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.5 l=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMT1 a tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mt = mtr, 0.31 V of margin at ss
+XMT2 a tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * j_z, ten bias units as j
 XMJZS0 jz VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.4 l=2 ad=1.86 as=1.86 pd=13.38 ps=13.38

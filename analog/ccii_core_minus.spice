@@ -1,4 +1,4 @@
-.subckt ccii_core_minus VDD VSS Y X VBP VBPC VBNC Z
+.subckt ccii_core_minus VDD VSS Y X VBP VBPC Z
 
 * translinear loop
 * the natives are two w=80 halves each, at the kit's width limit, drawn in common centroid
@@ -13,8 +13,7 @@ XMD dc b a a sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.7 ad=58 as=58 pd=400.6 ps=40
 XMPC mir vc pc pc sky130_fd_pr__pfet_g5v0d10v5 w=90 l=0.7 ad=26.1 as=26.1 pd=180.6 ps=180.6 $ gm/id 10, keeps 0.15 V on itself and mp with mir raised by the unit resistors
 XMDC b vc dc dc sky130_fd_pr__pfet_g5v0d10v5 w=90 l=0.7 ad=26.1 as=26.1 pd=180.6 ps=180.6
 XMVC VDD e vc VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vc about 0.6 V under e, follows a
-XMVCC vc VBNC vcs VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMVS vcs vn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 2u, gated from its own diode, because mir sits too high for it with vc 0.55 V up
+XMVS vc vn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 2u, gated from its own diode, because mir sits too high for it with vc 0.55 V up
 XMVN vn vn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMVP vn VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 2u from the j bias
 
@@ -66,7 +65,7 @@ XMR2 mr2 mir sr2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=1 ad=4.35 as=4.35 pd=30
 XRMR2 sr2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.6
 
 * tracking tail, 2i into a
-XMTR t tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5.8 l=1 ad=1.682 as=1.682 pd=12.18 ps=12.18 $ narrower than in the ccii+ core for the same current density at 80u, so mtrc stays saturated at ff
+XMTR t tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5.8 l=1 ad=1.682 as=1.682 pd=12.18 ps=12.18 $ denser than the ccii+ tail, so mtrc stays saturated at ff with y at 1.3 V
 XMTR2 t tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5.8 l=1 ad=1.682 as=1.682 pd=12.18 ps=12.18
 XMTRC tg e t t sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.7 ad=58 as=58 pd=400.6 ps=400.6 $ one mp for each unit of current, so t sits at a
 XMTRC2 tg e t t sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.7 ad=58 as=58 pd=400.6 ps=400.6

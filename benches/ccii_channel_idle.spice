@@ -1,8 +1,8 @@
 .subckt ccii_channel_idle VDD VDD18 VSS IREF Y YR X Z
 
 * conveyor
-xbias VDD VSS IREF vbp vbpc vbnc idac ccii_bias
-xcore VDD VSS Y X vbp vbpc vbnc zout ccii_channel_core
+xbias VDD VSS IREF vbp vbpc idac ccii_bias
+xcore VDD VSS Y X vbp vbpc zout ccii_channel_core
 
 * i_z is sensed at the core, ahead of the load and the trim circuits
 vzsense zout Z 0

@@ -11,8 +11,8 @@ rtransducer x bias 20k
 ctransducer x bias 10p
 
 * idle channel at code 32
-xbias vdd 0 iref vbp vbpc vbnc idac ccii_bias
-xcore vddcore 0 y x vbp vbpc vbnc z ccii_channel_core
+xbias vdd 0 iref vbp vbpc idac ccii_bias
+xcore vddcore 0 y x vbp vbpc z ccii_channel_core
 xload z yr 0 ccii_load
 xdac vdd 0 idac z low low low low low vdd vdd vdd vdd vdd vdd low ccii_dac
 xcomparator vdd 0 z yr low compare ccii_comparator

@@ -2,8 +2,8 @@
 .param channel_sign = -1
 .param tail_unit_w = 5.8
 
-.subckt ccii_channel_core VDD VSS Y X VBP VBPC VBNC Z
-xdut VDD VSS Y X VBP VBPC VBNC Z ccii_core_minus
+.subckt ccii_channel_core VDD VSS Y X VBP VBPC Z
+xdut VDD VSS Y X VBP VBPC Z ccii_core_minus
 .ends ccii_channel_core
 
 .subckt ccii_channel_analog VDD VDD18 VSS IREF Y YR X Z CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 STROBE DECISION

@@ -8,7 +8,7 @@
 * supply and reference
 vsupply vdd 0 {vdd}
 iref vdd iref 10u
-xbias vdd 0 iref vbp vbpc vbnc idac ccii_bias
+xbias vdd 0 iref vbp vbpc idac ccii_bias
 
 * z at the y bias
 vbias bias 0 1.3

@@ -74,8 +74,7 @@ xprobe_mrc2 xchannel.xcore.xdut.tg xchannel.xcore.xdut.mirc xchannel.xcore.xdut.
 xprobe_mtr2 xchannel.xcore.xdut.t xchannel.xcore.xdut.tg vdd vdd probe_p5 w={tail_unit_w} l=1
 xprobe_mtrc2 xchannel.xcore.xdut.tg xchannel.xcore.xdut.e xchannel.xcore.xdut.t xchannel.xcore.xdut.t probe_p5 w=200 l=0.7
 xprobe_mvc vdd xchannel.xcore.xdut.e xchannel.xcore.xdut.vc 0 probe_nvt w=4 l=2
-xprobe_mvcc xchannel.xcore.xdut.vc xchannel.vbnc xchannel.xcore.xdut.vcs 0 probe_n5 w=2 l=1
-xprobe_mvs xchannel.xcore.xdut.vcs xchannel.xcore.xdut.vn 0 0 probe_n5 w=4 l=1
+xprobe_mvs xchannel.xcore.xdut.vc xchannel.xcore.xdut.vn 0 0 probe_n5 w=4 l=1
 xprobe_mvn xchannel.xcore.xdut.vn xchannel.xcore.xdut.vn 0 0 probe_n5 w=4 l=1
 xprobe_mvp xchannel.xcore.xdut.vn xchannel.vbp vdd vdd probe_p5 w=1 l=2
 xprobe_mgp xchannel.xcore.xdut.gp xchannel.vbp vdd vdd probe_p5 w=3.2 l=2
@@ -109,7 +108,7 @@ let index = 0
 foreach ybias 1.3 1.05 1.55
   alter vbias dc=$ybias
   op
-  let margin = vector(33)
+  let margin = vector(32)
   let margin[0] = @m.xprobe_mf.xdevice.msky130_fd_pr__nfet_05v0_nvt[vds] - @m.xprobe_mf.xdevice.msky130_fd_pr__nfet_05v0_nvt[vdsat]
   let margin[1] = @m.xprobe_mn.xdevice.msky130_fd_pr__nfet_05v0_nvt[vds] - @m.xprobe_mn.xdevice.msky130_fd_pr__nfet_05v0_nvt[vdsat]
   let margin[2] = @m.xprobe_mj.xdevice.msky130_fd_pr__nfet_05v0_nvt[vds] - @m.xprobe_mj.xdevice.msky130_fd_pr__nfet_05v0_nvt[vdsat]
@@ -142,7 +141,6 @@ foreach ybias 1.3 1.05 1.55
   let margin[29] = @m.xprobe_mgp.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mgp.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
   let margin[30] = @m.xprobe_mgpc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mgpc.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
   let margin[31] = @m.xprobe_mgn.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mgn.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-  let margin[32] = @m.xprobe_mvcc.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe_mvcc.xdevice.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
   if channel_sign < 0
     let output = vector(8)
     let output[0] = @m.xprobe_mtz.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xprobe_mtz.xdevice.msky130_fd_pr__pfet_g5v0d10v5[vdsat]

@@ -11,7 +11,6 @@ array set unit {
     bias     {sky130_fd_pr__pfet_g5v0d10v5      6.4   2    1}
     biascas  {sky130_fd_pr__pfet_g5v0d10v5      3.2   1    1}
     mvc      {sky130_fd_pr__nfet_05v0_nvt       4     2    1}
-    mvcc     {sky130_fd_pr__nfet_g5v0d10v5      2     1    1}
     mvs      {sky130_fd_pr__nfet_g5v0d10v5      4     1    1}
     mvp      {sky130_fd_pr__pfet_g5v0d10v5      1     2    1}
     mgp      {sky130_fd_pr__pfet_g5v0d10v5      3.2   2    1}
@@ -52,14 +51,13 @@ set cells {
     CRa cascode mr  tg  mirc VSS  CRb cascode mr  tg  mirc VSS
     CR2a cascode mr2 tg  mirc VSS  CR2b cascode mr2 tg  mirc VSS
     CZa cascode mz  Z   mirc VSS  CZb cascode mz  Z   mirc VSS
-    MVS  mvs  VSS  vcs  vn   VSS
+    MVS  mvs  VSS  vc   vn   VSS
     MVN  mvs  VSS  vn   vn   VSS
     MSS  mss  VSS  su   mir  VSS
     MSI  msi  mir  VDD  su   VSS
     MPC  paircas pc mir vc pc
     MDC  paircas dc b   vc dc
     MVC  mvc  vc   VDD  e    VSS
-    MVCC mvcc vcs  vc   VBNC VSS
     MGN  mgn  sgn  mirc mirc VSS
     RGN  rgn  VSS  sgn  -    VSS
     TD1 tail VDD VDD VDD VDD   TD2 tail VDD VDD VDD VDD
@@ -118,7 +116,7 @@ set floorplan(ccii_core) [concat {
     mirror   -   {si se sb1 sb2 sr sr2 sz}
         {ND1 MIa MEa MB1a MRa MZa MR2a MB2a MB2b MR2b MZb MRb MB1b MEb MIb ND2}
     cascode  -   {mi me mb mr mr2 mz mir}
-        {CD1 CIa CEa CB1a CRa CZa CR2a CB2a CB2b CR2b CZb CRb CB1b CEb CIb CD2 | MVS MVN MSS MSI | MPC | MDC | MVC MVCC MGN RGN}
+        {CD1 CIa CEa CB1a CRa CZa CR2a CB2a CB2b CR2b CZb CRb CB1b CEb CIb CD2 | MVS MVN MSS MSI | MPC | MDC | MVC MGN RGN}
     tail     VDD {tg e}
         {MTRC | ( TD1 MT1 MTR MTR2 MT2 TD2 ) | MTRC2}
 } $looprows {
@@ -141,7 +139,7 @@ set floorplan(ccii_core_minus) [concat {
     mirror   -   {si se sb1 sb2 sr sr2 sk skr}
         {ND1 MIa MEa MB1a MKRa MKa MRa MR2a MB2a MB2b MR2b MRb MKb MKRb MB1b MEb MIb ND2}
     cascode  -   {mi me mb mr mr2 mk mkr mir kg}
-        {CD1 CIa CEa CB1a CKRa CKa CRa CR2a CB2a CB2b CR2b CRb CKb CKRb CB1b CEb CIb CD2 | MVS MVN MSS MSI | MPC | MDC | MVC MVCC MGN RGN}
+        {CD1 CIa CEa CB1a CKRa CKa CRa CR2a CB2a CB2b CR2b CRb CKb CKRb CB1b CEb CIb CD2 | MVS MVN MSS MSI | MPC | MDC | MVC MGN RGN}
     tail     VDD {tg e Z}
         {MTRC | ( TD1 MT1 MTR MTZ MTR2 MT2 TD2 ) | MTRC2 | MTZC}
 } $looprows {
@@ -152,8 +150,8 @@ set floorplan(ccii_core_minus) [concat {
 }]
 set rows $floorplan($core)
 
-# tail finger width; the ccii- core runs its loop at 80 ua, so its tail units are narrower for the same density
-array set tailfinger {ccii_core 3.25 ccii_core_minus 2.9}
+# tail finger width of each core, whose netlist gives the reason
+array set tailfinger {ccii_core 4.0 ccii_core_minus 2.9}
 lset unit(tail) 1 $tailfinger($core)
 set centre 50.0
 
@@ -163,7 +161,7 @@ array set pitch {resistor 3.82 mirror 3.82 cascode 3.82}
 # the upper loop row sits off the lower one, so that their risers into the shared channel interleave
 array set shift {loopt 5.0}
 
-set ports {VDD VSS Y X VBP VBPC VBNC Z}
+set ports {VDD VSS Y X VBP VBPC Z}
 array set widenets {
     ccii_core       {si se sb1 sb2 sr sr2 sz}
     ccii_core_minus {si se sb1 sb2 sr sr2 sk skr}
