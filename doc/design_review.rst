@@ -135,8 +135,8 @@ The core change (degenerated mirror units, the tail reference at the full tail c
    * - R5
      - At the slow process and 3.0 V the offset row fails once the die is warm, 3.14 mV at 27 C in the review's schematic run (2.24 mV before the change). At 85 C the extracted core reads 4.235 mV (offset bench in the CI sign-off run on commit 1c5dad1). The tail ratio reaches -1.0 % at Y = 1.55 V, because MT comes within 8 mV of triode there and t sits 14 to 19 mV below A, and the l=0.5 cascodes let tg reach the MR to MI ratio.
      - serious
-     - Not fixed. Wider tail units (w=7.5) and longer cascodes (w=80 l=1) brought the offset at ss and 85 C to 2.95 mV in a plain-ngspice copy of the offset bench, but raised the small-signal 5 MHz gain from 1.027 to 1.033, enough to put the function_typical row, which has under 1 % of margin on the extracted core, over its limit. The case is kept as an own row.
-     - own row offset_ss_hot (ss, 85 C), pending
+     - Not fixed. Wider tail units (w=7.5) and longer cascodes (w=80 l=1) brought the offset at ss and 85 C to 2.95 mV in a plain-ngspice copy of the offset bench, but raised the small-signal 5 MHz gain from 1.027 to 1.033, enough to put the function_typical row, which has under 1 % of margin on the extracted core, over its limit. The case is kept as an own row, which is met since the tail units were widened to w=8 (H5).
+     - own row offset_ss_hot (ss, 85 C)
    * - R6
      - At the slow process, 3.0 V and 85 C the gain_error row fails (own row gain_error_ss_hot, whose figures are in the README's results table). At Y = 1.05 V with 10 kohm at X, MPC, MEC, MBC1 and MBC2 are in triode, because the degenerated units raised mir to 1.43 V while A fell to 1.88 V, which leaves MP and MPC 0.45 V.
      - serious
@@ -145,7 +145,7 @@ The core change (degenerated mirror units, the tail reference at the full tail c
    * - R7
      - The op bench's device list for the saturation row was not extended with the change, and three core devices miss 150 mV at ss, Y = 1.3 V: MVS (84 mV, gated from mir), MGP (146 mV), and MVCC, which is a closed switch.
      - moderate
-     - MVS is now gated from a diode of its own (MVN, fed 2 uA by MVP from the J bias) and keeps 383 mV, and MGPC is twice as wide, so MGP keeps 293 mV. The op bench reads every core device through a bench-level copy, and names the two closed switches (MSS and MVCC) and the start-up injector that it leaves out.
+     - MVS is now gated from a diode of its own (MVN, fed 2 uA by MVP from the J bias) and keeps 383 mV, and MGPC is twice as wide, so MGP keeps 293 mV. The op bench reads every core device through a bench-level copy, and names the closed switch MSS and the start-up injector that it leaves out. MVCC, which it also left out as a switch, sat in triode and is removed (H5).
      - saturation row at ss
    * - R8
      - The function rows judge the in-phase part of the 5 MHz gain. The magnitudes are 1.028, 1.004 and 1.047 at tt, ss and ff (phase -10.6 to -11.6 degrees), so by magnitude function_typical is missed at tt.
@@ -242,7 +242,7 @@ The port change (capacitors from X' to A and to B, lead capacitors across the de
    * - 23
      - Widening MT and MTR for the warm slow corner puts MTRC in triode at ff (3.9 to 6.0 mV of offset at ff, 3.6 V, 85 C).
      - serious
-     - Not taken. The op bench now prints the margins at Y = 1.05 and 1.55 V at every corner, and the crossings run ff at 3.6 V and 85 C.
+     - Not taken then. The op bench prints the margins at Y = 1.05 and 1.55 V at every corner, and the crossings run ff at 3.6 V and 85 C. The tail is now w=8, where MTRC is in triode at ff below the Y bias and the offset at ff stays within its row (H5).
      - offset and offset_ss_hot rows; op bench; crossings
    * - 24
      - Halving the degeneration resistors costs 62 of the 133 pA²/Hz of noise room at ff. Wider units do better.
@@ -316,8 +316,8 @@ A review of the channel read its netlists, benches and documents, and a set of c
    * - C1
      - offset_ss_hot was kept open for a reason that its own figures did not support, and the one fix tried was judged on a small-signal figure.
      - serious
-     - Judged through the offset, gain and op benches. Four attempts are in the failure log (offset at the slow corner when warm, second round), and the row stays pending.
-     - own row offset_ss_hot, pending
+     - Judged through the offset, gain and op benches. Four attempts are in the failure log (offset at the slow corner when warm, second round), and the row is met since the tail was widened (H5).
+     - own row offset_ss_hot
    * - C2
      - The function rows were judged on the in-phase part of the 5 MHz gain.
      - serious
@@ -368,6 +368,11 @@ A review of the channel read its netlists, benches and documents, and a set of c
      - serious
      - Nine CLK cycles of wait precede the first strobe.
      - rows trim_offset_early_pgood (also at ss hot) and trim_time_early_pgood, both channels
+   * - H5
+     - Offset 3.29 mV at tt, 3.0 V, 85 C (MT out of saturation at Y = 1.55 V), and MVCC in triode, unread by the saturation row.
+     - serious
+     - CCII+ tail units at w=8, MVCC removed.
+     - own row offset_tt_hot_3v0 and the saturation row
 
 Review of the settling wait
 ---------------------------
@@ -410,3 +415,40 @@ The wait was reviewed after it was built, by a reviewer who read the note on it 
      - trim_offset_early_pgood_ss_hot row at the bench's phase
 
 The reviewer found sound: the counter's width, reset and stop at nine, the six strobes and none during the wait or after DONE, PGOOD drops and glitches and a stopped CLK during the wait, and every measurement window of the trim, system, drift and block benches after DONE.
+
+Review of the vc sink change
+----------------------------
+
+The removal of MVCC and of the cores' VBNC port was written as a short note and given, with the specification, to one reviewer who had no part in it. The reviewer ran the op, offset, gain, rx, bw, startup, enable and step benches on the schematic of a copy with MVCC removed, at tt, ss and ff, at the slow process and 85 C, and at the fast process, 3.0 V and 85 C, and ran the layout script with Magic's calls stubbed. It made no extraction, trim, noise, system or mismatch run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The planted fault of the note, MKC gated from mir, can't be drawn, because the mir riser collides with the mk riser, so its fault run would fail.
+     - serious
+     - MKC is gated from e, the gate of the Z source cascode MTZC, which is drawn and reads -274 mV at ss on the extracted CCII- core.
+     - fault sink_cascode_e against the saturation row
+   * - V2
+     - The note left out the DAC bench's bias instance, the layout script's MVCC cell and the move of MVS's drain to vc, the documents that name VBNC, and the reason of XRVBNC, which no longer separates two pins.
+     - minor
+     - All are edited. XRVBNC is removed, and MS1C and MS4C are gated from IREF.
+     - dac rows; LVS of both cores
+   * - V3
+     - The op bench's probe of MKC has its gate on mirc, so it reads MKC wrongly under a gate fault.
+     - minor
+     - None. MK, which such a fault presses into triode, is read as drawn.
+     - saturation row
+   * - V4
+     - The note's figures are from the schematic, and MJS kept only about 3 mV over the limit on the extracted core.
+     - minor
+     - The pending rows left the list with the extracted sign-off run.
+     - saturation row
+
+The reviewer found sound: MVS alone as the vc sink (274 mV of margin at ss with Y at 1.05 V, 280 mV in the CCII- core), MPC and MDC on the unchanged vc, the offset, gain, r_X, bandwidth, start-up and step, which match the committed core within 0.001 mV, 0.01 ohm and 0.1 MHz, and keeping the cascode line of MS1C and MS4C inside the bias distributor.

@@ -89,7 +89,7 @@ In an earlier run (the circuit before the degenerated mirrors) the noise bench r
 Offset and gain error at the slow corner when warm
 --------------------------------------------------
 
-The review of the core change ran the offset and gain benches at the slow process and 3.0 V above the locked 0 C (``signoff sim signoff/ccii.toml offset gain --corner ss --at temp=85``), and both cases now run as own rows. On the extracted core at 85 C the offset reads 4.235 mV against 3 (offset bench in the CI sign-off run on commit 1c5dad1), and the gain error is over its 1.5 % (own row gain_error_ss_hot in the README's results table), where the circuit before the change read 2.24 mV and 0.65 %. The tail ratio is -1.0 % at Y = 1.55 V, because MT comes within 8 mV of triode and t sits 14 to 19 mV below A (MTRC at l=0.7 sees a larger drain voltage than MP), and at Y = 1.05 V the raised mir (1.43 V) leaves MP and MPC only 0.45 V. Wider tail units and longer cascodes fix the offset in a plain-ngspice copy (2.95 mV) but raise the 5 MHz gain over the function_typical row. The two cases are own rows on the pending list.
+The review of the core change ran the offset and gain benches at the slow process and 3.0 V above the locked 0 C (``signoff sim signoff/ccii.toml offset gain --corner ss --at temp=85``), and both cases now run as own rows. On the extracted core at 85 C the offset reads 4.235 mV against 3 (offset bench in the CI sign-off run on commit 1c5dad1), and the gain error is over its 1.5 % (own row gain_error_ss_hot in the README's results table), where the circuit before the change read 2.24 mV and 0.65 %. The tail ratio is -1.0 % at Y = 1.55 V, because MT comes within 8 mV of triode and t sits 14 to 19 mV below A (MTRC at l=0.7 sees a larger drain voltage than MP), and at Y = 1.05 V the raised mir (1.43 V) leaves MP and MPC only 0.45 V. Wider tail units and longer cascodes fix the offset in a plain-ngspice copy (2.95 mV) but raise the 5 MHz gain over the function_typical row. The two cases are own rows.
 
 MVS and MGP short of their margin
 ---------------------------------
@@ -261,7 +261,7 @@ With the capacitors of the port in place, the op bench, which now reads the marg
 
 4. A cascode MTRCC under each MTRC, gated from vc as MPC is and sized as MPC, so that MTRC sees the drain voltage of MP and t sits at A. The schematic op bench at ss, 85 C had shown the cause at the Y bias: t 19 mV below A, MT carrying 0.41 % less than MTR, and a tail error of -0.86 %, which reaches the offset with a weight of four. On the extracted core the offset fell to 1.57 mV at ss, 85 C and 1.11 mV at ss (offset bench), but at ff, 3.6 V the tail gate tg sits above the reach of the cascode, MTRCC is 199 mV into triode at Y = 1.3 V and MTRC 16 mV, and the port changed there: L of 6.6 uH, r_X of 70.6 ohm and 20.5 MHz of bandwidth at ff, and a 5 MHz magnitude of 1.021 at tt against 1.02. A wider MTRCC (w=200 and w=400, schematic) made ff worse (8.1 and 12.7 uH), and narrower MT and MTR (w=5 and w=4), which lower tg, put MT deep in triode at ss, 85 C (2.89 and 10.4 mV). It is not taken. The cascode needs a gate that follows VDD at the fast corner, which changes the bias of the loop.
 
-Most of the offset sits at the Y bias itself (2.3 mV at ss, 85 C against 0.7 mV at tt), so the range ends are not the whole cause. The rest is the headroom of a 3.0 V supply for two stacked cascoded sinks under a native follower at the low end of the Y range and for the tail at the high end. A separate cascode bias for the E and B sinks, or a tail that does not need MTRC at the V_SG of MTR, are the next steps, and both change the loop's matching, so the row stays on the pending list.
+Most of the offset sits at the Y bias itself (2.3 mV at ss, 85 C against 0.7 mV at tt), so the range ends are not the whole cause. The rest is the headroom of a 3.0 V supply for two stacked cascoded sinks under a native follower at the low end of the Y range and for the tail at the high end. A separate cascode bias for the E and B sinks, or a tail that does not need MTRC at the V_SG of MTR, are the next steps, and both change the loop's matching, so the row stayed on the pending list until the tail was widened (section Offset at 3.0 V and 85 C, third round).
 
 Random Z offset against the DAC's reach
 ---------------------------------------
@@ -476,3 +476,56 @@ With PGOOD raised at the end of the 0.5 us ramps of VDD, VDD18 and IREF, the tri
 The search strobed its first decision 0.3 us after PGOOD. Plain-ngspice copies of the trim bench's deck on the extracted core, with the code held at 32 and the logic taken out, showed what it met there. The core's own Z current came within 0.25 uA of its final value 0.37 to 0.44 us after the ramps at tt, ss and ff (0.62 us at the slow process, 3.0 V and 85 C), after swinging by up to 136 uA. The DAC came within 0.25 uA 0.86 to 0.91 us after the ramps (0.98 us at the slow process, 3.0 V and 85 C) and added up to +12.5 uA on the way. Its IDAC node, loaded by 88 pairs of l=8 gates, is slewed by the 8 uA reference, so the sources turn on 0.3 us after the ramps. The sink then follows through its 4 uA copy, which must charge ten l=12 gates on vbn, and its cascode gate, which is charged by 0.5 uA. Early decisions therefore read Z above YR and cleared their bits.
 
 Speeding up the DAC's bias alone would have left the first decision inside the core's own start-up, so the repair went into the search. After the synchronizer the search holds the code at 32 for nine CLK cycles before its first strobe. The first strobe then comes at least 1.15 us after PGOOD, and DONE rises at the eighteenth rising edge. The same runs then trimmed every seed of both channels within 2 us (trim_offset_early_pgood and trim_time_early_pgood in the README's results table). On the extracted core at the slow process without mismatch, PGOOD 0.2, 0.4 and 0.6 us after the ramps gave code 30 and 0.25 uA each time (``signoff sim signoff/ccii.toml trim --corner ss --samples 0 --at t_pgood=0.8u,1.0u,1.2u``). The slow process at 3.0 V and 85 C, where the DAC settles last, has an own row with PGOOD at the end of the ramps in each channel (trim_offset_early_pgood_ss_hot). With PGOOD there, the trim bench's offset before trim was first read 50 ns before PGOOD, inside the ramps, and it is now read ahead of the first strobe, in the trim and system benches alike. The system and drift benches moved their measurements 1 us later to follow the longer search.
+
+Offset at 3.0 V and 85 C, third round
+-------------------------------------
+
+The offset bench at the typical process, 3.0 V and 85 C, which no sign-off corner ran, read 3.294 mV against 3 on the extracted core, 1.92 mV of it at the Y bias (``signoff sim signoff/ccii.toml offset --corner tt --at vdd=3.0 --at vdd18=1.62 --at temp=85`` on commit 11b93b0). With Y at 1.55 V the tail units MT sat 41 mV out of saturation there and 67 mV at the slow process, so the tail ratio moved. MTR's gate TG sits below T by the drain-source voltage of MTRC, so MTR must run at a large V_SG to leave MTRC room at ff and 3.6 V, where VDD - A is largest, and MT then has a saturation voltage of about 0.8 V where VDD - A is smallest. The case is now an own row, offset_tt_hot_3v0, in both channels. The attempts below were run with ``signoff sim`` on copies of the project, on the extracted core except where marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Attempt
+     - tt, 3.0 V, 85 C (mV)
+     - ss, 3.0 V, 85 C (mV)
+     - ss (mV)
+     - ff (mV)
+     - tt (mV)
+   * - Before (w=6.5)
+     - 3.294
+     - 4.156
+     - 2.817
+     - 0.745
+     - 0.947
+   * - MP, MD, MTRC and MTRC2 at l=0.5, to lower A (schematic, against 3.100, 3.828, 2.634, 0.570 and 0.961 before)
+     - 3.299
+     - 3.930
+     - 2.743
+     - 0.354
+     - 1.551
+   * - MT and MTR at w=7.5
+     - 2.446
+     - 3.106
+     - 2.196
+     - 1.984
+     - 0.837
+   * - MT and MTR at w=8
+     - 2.149
+     - 2.733
+     - 1.980
+     - 2.563
+     - 0.792
+   * - CCII- tail at w=7.1 (before: 2.193, 2.831, 1.984, 1.998, 0.586)
+     - 1.419
+     - 1.853
+     - 1.421
+     - 3.719
+     - 0.465
+
+The shorter pair lowers A but moves T further from A. The CCII+ tail is now w=8. MT keeps 65 mV with Y at 1.55 V at tt, 3.0 V and 85 C, and 25 mV at the slow process there. At ff MTRC is 46 mV in triode at the Y bias and 224 mV with Y at 1.05 V, which raises the offset there within its row. The saturation crossing at ss_hot_3v0 moved from 70.3 to 70.2 mV and the offset at ff_hot_3v6_rc_high reads 2.295 mV. The same widening of the CCII- tail failed its offset row at ff and cut its bandwidth at ff_hot_3v6_rc_high from 19.9 to 15.5 MHz, so the variant keeps w=5.8 and meets offset_tt_hot_3v0 with it. The present figures are in the README's results tables.
+
+MVCC out of saturation
+----------------------
+
+Read by the op bench like every other core device, MVCC sat 542 mV (CCII+) and 538 mV (CCII-) out of saturation at ss on the extracted cores (``signoff sim signoff/ccii.toml op --corner ss --samples 0`` on commit a1daac7). It was drawn as the cascode of the vc sink MVS, but its gate was VBNC, which the bias distributor held near 2.3 V with vc near 0.6 V, so it sat in triode in series with MVS, which alone sets the 2 uA. The op bench had left it out of the saturation row by name, as a closed switch. MVCC is removed, MVS drains into vc, and with nothing else on VBNC the line leaves the cores. The saturation margin at ss, the offset and vc move by less than 0.1 mV on the schematic.

@@ -1,7 +1,7 @@
 Core layout
 ===========
 
-The conveyor core ``ccii_core`` is drawn by ``layout/ccii_core.tcl``, a Magic script that places the kit's device generators (``magic::gencell``) in rows, wires them with explicit metal and writes ``build/layout/ccii_core.gds`` (``make layout``). Its bounding box is 346.6 um by 233.9 um (the GDS of ``make layout`` on commit 357075a, read in KLayout), which gives the area in the README's results section. Every device has its own guard ring from the generator: a substrate tie ring around each nMOS and each resistor and an n-well tie ring around each pMOS, each tapped to its body net on metal. The other blocks of the channel stay schematic with their wire-load estimates.
+The conveyor core ``ccii_core`` is drawn by ``layout/ccii_core.tcl``, a Magic script that places the kit's device generators (``magic::gencell``) in rows, wires them with explicit metal and writes ``build/layout/ccii_core.gds`` (``make layout``). Its bounding box is 343.1 um by 231.9 um (the GDS of ``make layout`` on commit 66145d1, read in KLayout), which gives the area in the README's results section. Every device has its own guard ring from the generator: a substrate tie ring around each nMOS and each resistor and an n-well tie ring around each pMOS, each tapped to its body net on metal. The other blocks of the channel stay schematic with their wire-load estimates.
 
 .. figure:: figures/ccii_core_layout.png
    :width: 60 %
@@ -27,7 +27,7 @@ The rows are listed from the bottom. Unit cells of one row have equal size and o
      - dummy, MI, ME, MB1, MR, MZ, MR2, MB2, MB2, MR2, MZ, MR, MB1, ME, MI, dummy
      - Each unit in two halves mirrored about the row centre, so every unit has its centroid there.
    * - cascode
-     - dummy, MIC, MEC, MBC1, MRC, MZC, MRC2, MBC2, the same mirrored, dummy, then MVS, MVN, MSS, MSI, MPC and MDC in wells of their own, MVC, MVCC, MGN and RGN
+     - dummy, MIC, MEC, MBC1, MRC, MZC, MRC2, MBC2, the same mirrored, dummy, then MVS, MVN, MSS, MSI, MPC and MDC in wells of their own, MVC, MGN and RGN
      - Each cascode half directly above its mirror half.
    * - tail
      - MTRC, then dummy, MT1, MTR, MTR2, MT2, dummy, then MTRC2
@@ -76,12 +76,12 @@ Dummies are full cells whose terminals and ring are all on the row's supply, so 
      - w=40 l=0.5 each
      - two cells each, 2 fingers of w=10
    * - MTR, MTR2, MT1, MT2
-     - w=6.5 l=1 each
-     - one cell each, 2 fingers of w=3.25
+     - w=8 l=1 each
+     - one cell each, 2 fingers of w=4
    * - XRMI to XRMZ, XRGN
      - res_high_po w=1.41, l=3.6 and l=8
      - one cell each from the generator
-   * - J and J_Z units, MVC, MVCC, MVS, MVN, MVP, MGP, MGPC, MGN, MSP, MSS, MSI
+   * - J and J_Z units, MVC, MVS, MVN, MVP, MGP, MGPC, MGN, MSP, MSS, MSI
      - as the schematic
      - one cell each, one finger
    * - XCA1 to XCA5, XCB1 to XCB20
@@ -126,7 +126,7 @@ The nets of the X path are kept to one channel each, on tracks 0.5 um wide:
      - cascode to tail, pair, between the loop rows
      - joined by trunks
 
-Labels on metal4 mark the ports Y, X, VBP, VBPC, VBNC and Z and every inner net on its first track, so the extracted netlist carries the schematic's net names. VDD and VSS are labelled on their metal5 spines.
+Labels on metal4 mark the ports Y, X, VBP, VBPC and Z and every inner net on its first track, so the extracted netlist carries the schematic's net names. VDD and VSS are labelled on their metal5 spines.
 
 Port capacitors
 ---------------
@@ -276,7 +276,7 @@ The loop and pair rows are those of the CCII+ core. The other rows are listed be
 
 The order within the mirror and source rows is also set by the wiring. A net's track lies higher in its channel the later the net first appears in the row below, so MKR lies outside MK and MK outside MR, which lets the drains of MKRC and the tail gates fall past the rising drains beside them. The J and K order is the one in which no kj riser of a unit comes too close to a jc riser of a cascode. Where a trunk would pass a riser of another net, the script moves it further left, which in this core moves the VBP trunk clear of the wider source row.
 
-MK and MKR are drawn as the mirror units, MKC and MKRC as their cascodes, MTZ as a tail unit and MTZC as MTRC, one cell of 16 fingers of w=12.5. The sink-reference units and their cascodes (XMKJC0 to XMKJC7) are drawn as the J units and theirs. CA is one column of four units, centred on the CB columns so that the track of A meets a unit and not the gap between two. CB is three columns of five units. The lead capacitors are single units, 30 by 120 um on the E sink and 30 by 38 um on the B sinks. The tail units are drawn as those of the CCII+ core with fingers of 2.9 um instead of 3.25 um (w=5.8), so the tail keeps the CCII+ current density at 80 uA.
+MK and MKR are drawn as the mirror units, MKC and MKRC as their cascodes, MTZ as a tail unit and MTZC as MTRC, one cell of 16 fingers of w=12.5. The sink-reference units and their cascodes (XMKJC0 to XMKJC7) are drawn as the J units and theirs. CA is one column of four units, centred on the CB columns so that the track of A meets a unit and not the gap between two. CB is three columns of five units. The lead capacitors are single units, 30 by 120 um on the E sink and 30 by 38 um on the B sinks. The tail units are drawn as those of the CCII+ core with fingers of 2.9 um instead of 4 um (w=5.8), denser than the CCII+ tail.
 
 The source drops below were computed on the layout of commit 2a8a679, as for the CCII+ core. The present layout narrows the five tail units and changes the capacitor arrays, and its drops were not computed again. The design currents are 80 uA in each mirror unit and its resistor (40 uA a half), 80 uA in each of MT1, MT2, MTR, MTR2 and MTZ, and 10 uA in each J and sink-reference unit.
 

@@ -6,7 +6,7 @@ A CCII- variant, whose Z current is the transducer current inverted (i_Z = -i_X)
 
 ```
                  VDD                                                   VDD18
- IREF --> ccii_bias --VBP VBPC VBNC--> ccii_core --> Z --+-- ccii_load 4k -- YR
+ IREF --> ccii_bias --VBP VBPC--> ccii_core --> Z --+-- ccii_load 4k -- YR
                 |                        ^    ^          +-- ccii_dac <-- ccii_shift_up x6 <-- CODE[5:0]
                 +--IDAC------------------|----|------->  |   ccii_dac
                                  Y ------+    +-- X      +-- ccii_comparator(INN = YR) --> ccii_shift_down --> DECISION
@@ -20,7 +20,7 @@ The analog macro is `ccii_analog` in `analog/ccii_analog.spice`, which instantia
 
 ## CCII- variant
 
-The variant's macro is `ccii_analog_minus` in `analog/ccii_analog_minus.spice`, and its core `ccii_core_minus` keeps the CCII+ core's loop, X port, mirror units, tail and start-up circuit. Its output is a fifth tail unit MTZ, which carries I + i_X into Z through a cascode gated from E, against a sink MK of I, whose gate KG comes from eight J units into a diode unit (a 1:1 reference). Z therefore sources i_X where the CCII+ core sinks it. The loop runs at 80 uA (eight J units) instead of 100 uA, so that the sink reference fits in the power row. The tail units are narrowed to w=5.8 to keep the tail's current density, and the damping network has four CA units, 15 CB units, 7.2 pF across the E sink's resistor and 2.3 pF across each B sink's. The DAC, comparator and trim logic are those of the CCII+ channel, and the search keeps its sense, because the DAC still adds current at Z and the comparator still compares Z with YR. The variant's gain reads about -1, and its rows read the signed gain (the magnitude with the sign of the in-phase part) and the overshoot about the settled value. The failure log gives the attempts that led to this output and its loop current.
+The variant's macro is `ccii_analog_minus` in `analog/ccii_analog_minus.spice`, and its core `ccii_core_minus` keeps the CCII+ core's loop, X port, mirror units, tail and start-up circuit. Its output is a fifth tail unit MTZ, which carries I + i_X into Z through a cascode gated from E, against a sink MK of I, whose gate KG comes from eight J units into a diode unit (a 1:1 reference). Z therefore sources i_X where the CCII+ core sinks it. The loop runs at 80 uA (eight J units) instead of 100 uA, so that the sink reference fits in the power row. The tail units are w=5.8, denser than the CCII+ tail's w=8, because a wider tail takes MTRC out of saturation at ff and costs the offset there, and the damping network has four CA units, 15 CB units, 7.2 pF across the E sink's resistor and 2.3 pF across each B sink's. The DAC, comparator and trim logic are those of the CCII+ channel, and the search keeps its sense, because the DAC still adds current at Z and the comparator still compares Z with YR. The variant's gain reads about -1, and its rows read the signed gain (the magnitude with the sign of the in-phase part) and the overshoot about the settled value. The failure log gives the attempts that led to this output and its loop current.
 
 Every bench serves both channels. A configuration's spice include (`benches/channel_plus.spice` or `benches/channel_minus.spice`) defines the channel wrappers `ccii_channel_core` and `ccii_channel_analog` that the benches instantiate, and `benches/ccii_channels.spice` names both channels' cells so that signoff supplies them.
 
@@ -132,11 +132,11 @@ Rows of the CCII+ channel that move by more than 10 % between the schematic and 
 - offset_before_trim, trim_code and the trim rows' worst seeds: the extracted devices are drawn as fingers, and each finger takes its own mismatch draw, so the same seeds give other offsets. The spread is alike (4.7 and 4.3 mV of offset sigma over 30 seeds).
 - startup_enable: 0.70 us at ss on the schematic and 0.52 us extracted.
 
-The drawn core alone (`signoff run signoff/ccii_core.toml` on commit cd4eef6, SIGNOFF PASS) is DRC clean in the kit's KLayout deck and in Magic, matches its schematic in LVS, and holds its core_offset row with 0.95, 2.82 and 0.74 mV at tt, ss and ff on the extracted layout. Its area is 81,064 um2, of which about 26,000 um2 is MIM capacitor, and its extracted wiring capacitance is 4,568 fF. The layout note gives its floorplan and computed source drops.
+The drawn core alone (`signoff run signoff/ccii_core.toml` on commit 66145d1, SIGNOFF PASS) is DRC clean in the kit's KLayout deck and in Magic, matches its schematic in LVS, and holds its core_offset row with 0.79, 1.98 and 2.56 mV at tt, ss and ff on the extracted layout. Its area is 79,552 um2, of which about 26,000 um2 is MIM capacitor, and its extracted wiring capacitance is 4,557 fF. The layout note gives its floorplan and computed source drops.
 
-The CCII- variant's drawn core (`signoff run signoff/ccii_core_minus.toml` on commit 7ecb54e, SIGNOFF PASS) is DRC clean in both decks, matches its schematic in LVS, and holds its core_offset row with 0.59, 1.98 and 2.00 mV at tt, ss and ff on the extracted layout. Its area is 99,316 um2 and its extracted wiring capacitance 4,287 fF.
+The CCII- variant's drawn core (`signoff run signoff/ccii_core_minus.toml` on commit 66145d1, SIGNOFF PASS) is DRC clean in both decks, matches its schematic in LVS, and holds its core_offset row with 0.59, 1.98 and 2.00 mV at tt, ss and ff on the extracted layout. Its area is 97,572 um2 and its extracted wiring capacitance 4,273 fF.
 
-The X port is inductive, because the loop holds X' only up to its own bandwidth, and with the transducer's 10 pF it would ring near 25 MHz. Capacitors inside the core damp it. A 9 pF MIM array from X' to A carries the high-frequency part of i_X past MN and MD, a 36 pF array from X' to B cancels most of the inductance that the first one adds, and 2.3 pF across the degeneration resistors of the E and B sinks speeds up those sinks. The stability, function_typical and function rows are then met together at three corners on the extracted core, and the sizing table of every attempt is in the failure log. At the slow process, 3.0 V and 85 C the offset row still fails (own row offset_ss_hot), for the reasons and after the four attempts that the failure log gives. The gain error there is met since the mirror units were widened.
+The X port is inductive, because the loop holds X' only up to its own bandwidth, and with the transducer's 10 pF it would ring near 25 MHz. Capacitors inside the core damp it. A 9 pF MIM array from X' to A carries the high-frequency part of i_X past MN and MD, a 36 pF array from X' to B cancels most of the inductance that the first one adds, and 2.3 pF across the degeneration resistors of the E and B sinks speeds up those sinks. The stability, function_typical and function rows are then met together at three corners on the extracted core, and the sizing table of every attempt is in the failure log. At 3.0 V and 85 C the tail units MT have the least headroom, with Y at 1.55 V, and they are drawn at w=8 so that the offset holds there at the slow and typical processes (own rows offset_ss_hot and offset_tt_hot_3v0). The gain error there is met since the mirror units were widened.
 
 The input-referred noise at 1 MHz is dominated by the degenerated mirror units. The split below is the per-device noise summary of plain-ngspice copies of the noise bench's deck, as `signoff sim signoff/ccii.toml noise --schematic` writes it at tt, ss and ff on commit 7efca3f (schematic core), run with the bench's own ngspice start-up file. Each output contribution is divided by the bench's transfer, so every figure is input-referred, and the root-sum-square of all contributions equals the bench's total within 0.001 % at each corner. The channel's devices give 99.6 % of the total noise power at each corner, and the bench's transducer resistor (0.87 to 0.99 pA/rtHz) and Y source the rest.
 
