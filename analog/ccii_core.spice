@@ -74,12 +74,12 @@ XMR2 mr2 mir sr2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=1 ad=4.35 as=4.35 pd=30
 XRMR2 sr2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.6
 
 * tracking tail, 2i into a
-XMTR t tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/id 1.8, so mt keeps 65 mV at y = 1.55 V, 3.0 V, 85 C, while mtrc is in triode at ff from the y bias down
-XMTR2 t tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMTR t tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=7.2 l=1 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ gm/id 1.7, so mt keeps 22 mV at y = 1.55 V, 3.0 V, 85 C, and mtrc 6 mV at ff with y at 1.3 V
+XMTR2 t tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=7.2 l=1 ad=2.088 as=2.088 pd=14.98 ps=14.98
 XMTRC tg e t t sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.7 ad=58 as=58 pd=400.6 ps=400.6 $ one mp for each unit of current, so t sits at a
 XMTRC2 tg e t t sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.7 ad=58 as=58 pd=400.6 ps=400.6
-XMT1 a tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mt = mtr, 0.31 V of margin at ss
-XMT2 a tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT1 a tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=7.2 l=1 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ mt = mtr, 0.27 V of margin at ss
+XMT2 a tg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=7.2 l=1 ad=2.088 as=2.088 pd=14.98 ps=14.98
 
 * j_z, ten bias units as j
 XMJZS0 jz VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.4 l=2 ad=1.86 as=1.86 pd=13.38 ps=13.38

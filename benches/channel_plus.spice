@@ -1,6 +1,6 @@
 * the ccii+ channel, for the benches
 .param channel_sign = 1
-.param tail_unit_w = 8
+.param tail_unit_w = 7.2
 
 .subckt ccii_channel_core VDD VSS Y X VBP VBPC Z
 xdut VDD VSS Y X VBP VBPC Z ccii_core

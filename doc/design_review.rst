@@ -135,8 +135,8 @@ The core change (degenerated mirror units, the tail reference at the full tail c
    * - R5
      - At the slow process and 3.0 V the offset row fails once the die is warm, 3.14 mV at 27 C in the review's schematic run (2.24 mV before the change). At 85 C the extracted core reads 4.235 mV (offset bench in the CI sign-off run on commit 1c5dad1). The tail ratio reaches -1.0 % at Y = 1.55 V, because MT comes within 8 mV of triode there and t sits 14 to 19 mV below A, and the l=0.5 cascodes let tg reach the MR to MI ratio.
      - serious
-     - Not fixed. Wider tail units (w=7.5) and longer cascodes (w=80 l=1) brought the offset at ss and 85 C to 2.95 mV in a plain-ngspice copy of the offset bench, but raised the small-signal 5 MHz gain from 1.027 to 1.033, enough to put the function_typical row, which has under 1 % of margin on the extracted core, over its limit. The case is kept as an own row, which is met since the tail units were widened to w=8 (H5).
-     - own row offset_ss_hot (ss, 85 C)
+     - Not fixed. Wider tail units (w=7.5) and longer cascodes (w=80 l=1) brought the offset at ss and 85 C to 2.95 mV in a plain-ngspice copy of the offset bench, but raised the small-signal 5 MHz gain from 1.027 to 1.033, enough to put the function_typical row, which has under 1 % of margin on the extracted core, over its limit. The case is kept as an own row. Tail units of w=7.2 (H5) bring it to 3.37 mV, and it stays pending.
+     - own row offset_ss_hot (ss, 85 C), pending
    * - R6
      - At the slow process, 3.0 V and 85 C the gain_error row fails (own row gain_error_ss_hot, whose figures are in the README's results table). At Y = 1.05 V with 10 kohm at X, MPC, MEC, MBC1 and MBC2 are in triode, because the degenerated units raised mir to 1.43 V while A fell to 1.88 V, which leaves MP and MPC 0.45 V.
      - serious
@@ -242,7 +242,7 @@ The port change (capacitors from X' to A and to B, lead capacitors across the de
    * - 23
      - Widening MT and MTR for the warm slow corner puts MTRC in triode at ff (3.9 to 6.0 mV of offset at ff, 3.6 V, 85 C).
      - serious
-     - Not taken then. The op bench prints the margins at Y = 1.05 and 1.55 V at every corner, and the crossings run ff at 3.6 V and 85 C. The tail is now w=8, where MTRC is in triode at ff below the Y bias and the offset at ff stays within its row (H5).
+     - Not taken then. The op bench prints the margins at Y = 1.05 and 1.55 V at every corner, and the crossings run ff at 3.6 V and 85 C. The tail is now w=7.2, where MTRC keeps 6 mV at ff with Y at the bias (H5).
      - offset and offset_ss_hot rows; op bench; crossings
    * - 24
      - Halving the degeneration resistors costs 62 of the 133 pA²/Hz of noise room at ff. Wider units do better.
@@ -316,8 +316,8 @@ A review of the channel read its netlists, benches and documents, and a set of c
    * - C1
      - offset_ss_hot was kept open for a reason that its own figures did not support, and the one fix tried was judged on a small-signal figure.
      - serious
-     - Judged through the offset, gain and op benches. Four attempts are in the failure log (offset at the slow corner when warm, second round), and the row is met since the tail was widened (H5).
-     - own row offset_ss_hot
+     - Judged through the offset, gain and op benches. Four attempts are in the failure log (offset at the slow corner when warm, second round), and the row stays pending after the tail was widened (H5).
+     - own row offset_ss_hot, pending
    * - C2
      - The function rows were judged on the in-phase part of the 5 MHz gain.
      - serious
@@ -371,7 +371,7 @@ A review of the channel read its netlists, benches and documents, and a set of c
    * - H5
      - Offset 3.29 mV at tt, 3.0 V, 85 C (MT out of saturation at Y = 1.55 V), and MVCC in triode, unread by the saturation row.
      - serious
-     - CCII+ tail units at w=8, MVCC removed.
+     - CCII+ tail units at w=7.2, MVCC removed.
      - own row offset_tt_hot_3v0 and the saturation row
 
 Review of the settling wait

@@ -261,7 +261,7 @@ With the capacitors of the port in place, the op bench, which now reads the marg
 
 4. A cascode MTRCC under each MTRC, gated from vc as MPC is and sized as MPC, so that MTRC sees the drain voltage of MP and t sits at A. The schematic op bench at ss, 85 C had shown the cause at the Y bias: t 19 mV below A, MT carrying 0.41 % less than MTR, and a tail error of -0.86 %, which reaches the offset with a weight of four. On the extracted core the offset fell to 1.57 mV at ss, 85 C and 1.11 mV at ss (offset bench), but at ff, 3.6 V the tail gate tg sits above the reach of the cascode, MTRCC is 199 mV into triode at Y = 1.3 V and MTRC 16 mV, and the port changed there: L of 6.6 uH, r_X of 70.6 ohm and 20.5 MHz of bandwidth at ff, and a 5 MHz magnitude of 1.021 at tt against 1.02. A wider MTRCC (w=200 and w=400, schematic) made ff worse (8.1 and 12.7 uH), and narrower MT and MTR (w=5 and w=4), which lower tg, put MT deep in triode at ss, 85 C (2.89 and 10.4 mV). It is not taken. The cascode needs a gate that follows VDD at the fast corner, which changes the bias of the loop.
 
-Most of the offset sits at the Y bias itself (2.3 mV at ss, 85 C against 0.7 mV at tt), so the range ends are not the whole cause. The rest is the headroom of a 3.0 V supply for two stacked cascoded sinks under a native follower at the low end of the Y range and for the tail at the high end. A separate cascode bias for the E and B sinks, or a tail that does not need MTRC at the V_SG of MTR, are the next steps, and both change the loop's matching, so the row stayed on the pending list until the tail was widened (section Offset at 3.0 V and 85 C, third round).
+Most of the offset sits at the Y bias itself (2.3 mV at ss, 85 C against 0.7 mV at tt), so the range ends are not the whole cause. The rest is the headroom of a 3.0 V supply for two stacked cascoded sinks under a native follower at the low end of the Y range and for the tail at the high end. A separate cascode bias for the E and B sinks, or a tail that does not need MTRC at the V_SG of MTR, are the next steps, and both change the loop's matching, so the row stays on the pending list. The tail was later widened, which lowers the offset there (section Offset at 3.0 V and 85 C, third round).
 
 Random Z offset against the DAC's reach
 ---------------------------------------
@@ -480,50 +480,70 @@ Speeding up the DAC's bias alone would have left the first decision inside the c
 Offset at 3.0 V and 85 C, third round
 -------------------------------------
 
-The offset bench at the typical process, 3.0 V and 85 C, which no sign-off corner ran, read 3.294 mV against 3 on the extracted core, 1.92 mV of it at the Y bias (``signoff sim signoff/ccii.toml offset --corner tt --at vdd=3.0 --at vdd18=1.62 --at temp=85`` on commit 11b93b0). With Y at 1.55 V the tail units MT sat 41 mV out of saturation there and 67 mV at the slow process, so the tail ratio moved. MTR's gate TG sits below T by the drain-source voltage of MTRC, so MTR must run at a large V_SG to leave MTRC room at ff and 3.6 V, where VDD - A is largest, and MT then has a saturation voltage of about 0.8 V where VDD - A is smallest. The case is now an own row, offset_tt_hot_3v0, in both channels. The attempts below were run with ``signoff sim`` on copies of the project, on the extracted core except where marked.
+The offset bench at the typical process, 3.0 V and 85 C, which no sign-off corner ran, read 3.294 mV against 3 on the extracted core, 1.92 mV of it at the Y bias (``signoff sim signoff/ccii.toml offset --corner tt --at vdd=3.0 --at vdd18=1.62 --at temp=85`` on commit 11b93b0). With Y at 1.55 V the tail units MT sat 41 mV out of saturation there and 67 mV at the slow process, so the tail ratio moved. MTR's gate TG sits below T by the drain-source voltage of MTRC, so MTR must run at a large V_SG to leave MTRC room at ff and 3.6 V, where VDD - A is largest, and MT then has a saturation voltage of about 0.8 V where VDD - A is smallest. The case is now an own row, offset_tt_hot_3v0, in both channels. The attempts below were run with ``signoff sim`` on copies of the project, on the extracted core except where marked. The offsets are in mV, and the last column is the bandwidth at the ff_hot_3v6_rc_high crossing in MHz.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 12 12 12 12 12
+   :widths: 34 11 11 11 11 11 11
 
    * - Attempt
-     - tt, 3.0 V, 85 C (mV)
-     - ss, 3.0 V, 85 C (mV)
-     - ss (mV)
-     - ff (mV)
-     - tt (mV)
+     - tt, 3.0 V, 85 C
+     - ss, 3.0 V, 85 C
+     - ss
+     - ff
+     - tt
+     - Bandwidth
    * - Before (w=6.5)
      - 3.294
      - 4.156
      - 2.817
      - 0.745
      - 0.947
+     - 21.87
    * - MP, MD, MTRC and MTRC2 at l=0.5, to lower A (schematic, against 3.100, 3.828, 2.634, 0.570 and 0.961 before)
      - 3.299
      - 3.930
      - 2.743
      - 0.354
      - 1.551
+     - not run
+   * - MT and MTR at w=7
+     - 2.821
+     - 3.571
+     - not run
+     - 1.374
+     - not run
+     - 21.23
+   * - MT and MTR at w=7.2
+     - 2.660
+     - 3.373
+     - 2.352
+     - 1.622
+     - 0.867
+     - 20.80
    * - MT and MTR at w=7.5
      - 2.446
      - 3.106
      - 2.196
      - 1.984
      - 0.837
+     - 20.03
    * - MT and MTR at w=8
      - 2.149
      - 2.733
      - 1.980
      - 2.563
      - 0.792
-   * - CCII- tail at w=7.1 (before: 2.193, 2.831, 1.984, 1.998, 0.586)
+     - 18.79
+   * - CCII- tail at w=7.1 (before: 2.193, 2.831, 1.984, 1.998, 0.586 and 19.86)
      - 1.419
      - 1.853
      - 1.421
      - 3.719
      - 0.465
+     - 15.49
 
-The shorter pair lowers A but moves T further from A. The CCII+ tail is now w=8. MT keeps 65 mV with Y at 1.55 V at tt, 3.0 V and 85 C, and 25 mV at the slow process there. At ff MTRC is 46 mV in triode at the Y bias and 224 mV with Y at 1.05 V, which raises the offset there within its row. The saturation crossing at ss_hot_3v0 moved from 70.3 to 70.2 mV and the offset at ff_hot_3v6_rc_high reads 2.295 mV. The same widening of the CCII- tail failed its offset row at ff and cut its bandwidth at ff_hot_3v6_rc_high from 19.9 to 15.5 MHz, so the variant keeps w=5.8 and meets offset_tt_hot_3v0 with it. The present figures are in the README's results tables.
+The shorter pair lowers A but moves T further from A. A wider tail gives MT its headroom at the top of the Y range, but at ff it lowers V_SG of MTR until MTRC leaves saturation with Y at the bias, which costs offset and bandwidth there. The tail at w=8 met offset_ss_hot, and ``make crossings`` on commit 66145d1 then found the bandwidth at ff_hot_3v6_rc_high at 18.79 MHz, where the circuit before had met the row. The CCII+ tail is now w=7.2, the widest at which MTRC keeps its margin at ff with Y at the bias (6 mV). MT keeps 22 mV with Y at 1.55 V at tt, 3.0 V and 85 C, and 44 mV at ss. offset_tt_hot_3v0 is met, and offset_ss_hot stays pending with the figure of the results table. The same widening of the CCII- tail failed its offset row at ff and cut its bandwidth at ff_hot_3v6_rc_high by a fifth, so the variant keeps w=5.8 and meets offset_tt_hot_3v0 with it. The present figures are in the README's results tables.
 
 MVCC out of saturation
 ----------------------

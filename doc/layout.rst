@@ -76,8 +76,8 @@ Dummies are full cells whose terminals and ring are all on the row's supply, so 
      - w=40 l=0.5 each
      - two cells each, 2 fingers of w=10
    * - MTR, MTR2, MT1, MT2
-     - w=8 l=1 each
-     - one cell each, 2 fingers of w=4
+     - w=7.2 l=1 each
+     - one cell each, 2 fingers of w=3.6
    * - XRMI to XRMZ, XRGN
      - res_high_po w=1.41, l=3.6 and l=8
      - one cell each from the generator
@@ -276,7 +276,7 @@ The loop and pair rows are those of the CCII+ core. The other rows are listed be
 
 The order within the mirror and source rows is also set by the wiring. A net's track lies higher in its channel the later the net first appears in the row below, so MKR lies outside MK and MK outside MR, which lets the drains of MKRC and the tail gates fall past the rising drains beside them. The J and K order is the one in which no kj riser of a unit comes too close to a jc riser of a cascode. Where a trunk would pass a riser of another net, the script moves it further left, which in this core moves the VBP trunk clear of the wider source row.
 
-MK and MKR are drawn as the mirror units, MKC and MKRC as their cascodes, MTZ as a tail unit and MTZC as MTRC, one cell of 16 fingers of w=12.5. The sink-reference units and their cascodes (XMKJC0 to XMKJC7) are drawn as the J units and theirs. CA is one column of four units, centred on the CB columns so that the track of A meets a unit and not the gap between two. CB is three columns of five units. The lead capacitors are single units, 30 by 120 um on the E sink and 30 by 38 um on the B sinks. The tail units are drawn as those of the CCII+ core with fingers of 2.9 um instead of 4 um (w=5.8), denser than the CCII+ tail.
+MK and MKR are drawn as the mirror units, MKC and MKRC as their cascodes, MTZ as a tail unit and MTZC as MTRC, one cell of 16 fingers of w=12.5. The sink-reference units and their cascodes (XMKJC0 to XMKJC7) are drawn as the J units and theirs. CA is one column of four units, centred on the CB columns so that the track of A meets a unit and not the gap between two. CB is three columns of five units. The lead capacitors are single units, 30 by 120 um on the E sink and 30 by 38 um on the B sinks. The tail units are drawn as those of the CCII+ core with fingers of 2.9 um instead of 3.6 um (w=5.8), denser than the CCII+ tail.
 
 The source drops below were computed on the layout of commit 2a8a679, as for the CCII+ core. The present layout narrows the five tail units and changes the capacitor arrays, and its drops were not computed again. The design currents are 80 uA in each mirror unit and its resistor (40 uA a half), 80 uA in each of MT1, MT2, MTR, MTR2 and MTZ, and 10 uA in each J and sink-reference unit.
 

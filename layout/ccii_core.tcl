@@ -151,7 +151,7 @@ set floorplan(ccii_core_minus) [concat {
 set rows $floorplan($core)
 
 # tail finger width of each core, whose netlist gives the reason
-array set tailfinger {ccii_core 4.0 ccii_core_minus 2.9}
+array set tailfinger {ccii_core 3.6 ccii_core_minus 2.9}
 lset unit(tail) 1 $tailfinger($core)
 set centre 50.0
 

@@ -20,7 +20,7 @@ The analog macro is `ccii_analog` in `analog/ccii_analog.spice`, which instantia
 
 ## CCII- variant
 
-The variant's macro is `ccii_analog_minus` in `analog/ccii_analog_minus.spice`, and its core `ccii_core_minus` keeps the CCII+ core's loop, X port, mirror units, tail and start-up circuit. Its output is a fifth tail unit MTZ, which carries I + i_X into Z through a cascode gated from E, against a sink MK of I, whose gate KG comes from eight J units into a diode unit (a 1:1 reference). Z therefore sources i_X where the CCII+ core sinks it. The loop runs at 80 uA (eight J units) instead of 100 uA, so that the sink reference fits in the power row. The tail units are w=5.8, denser than the CCII+ tail's w=8, because a wider tail takes MTRC out of saturation at ff and costs the offset there, and the damping network has four CA units, 15 CB units, 7.2 pF across the E sink's resistor and 2.3 pF across each B sink's. The DAC, comparator and trim logic are those of the CCII+ channel, and the search keeps its sense, because the DAC still adds current at Z and the comparator still compares Z with YR. The variant's gain reads about -1, and its rows read the signed gain (the magnitude with the sign of the in-phase part) and the overshoot about the settled value. The failure log gives the attempts that led to this output and its loop current.
+The variant's macro is `ccii_analog_minus` in `analog/ccii_analog_minus.spice`, and its core `ccii_core_minus` keeps the CCII+ core's loop, X port, mirror units, tail and start-up circuit. Its output is a fifth tail unit MTZ, which carries I + i_X into Z through a cascode gated from E, against a sink MK of I, whose gate KG comes from eight J units into a diode unit (a 1:1 reference). Z therefore sources i_X where the CCII+ core sinks it. The loop runs at 80 uA (eight J units) instead of 100 uA, so that the sink reference fits in the power row. The tail units are w=5.8, denser than the CCII+ tail's w=7.2, because a wider tail takes MTRC out of saturation at ff and costs the offset there, and the damping network has four CA units, 15 CB units, 7.2 pF across the E sink's resistor and 2.3 pF across each B sink's. The DAC, comparator and trim logic are those of the CCII+ channel, and the search keeps its sense, because the DAC still adds current at Z and the comparator still compares Z with YR. The variant's gain reads about -1, and its rows read the signed gain (the magnitude with the sign of the in-phase part) and the overshoot about the settled value. The failure log gives the attempts that led to this output and its loop current.
 
 Every bench serves both channels. A configuration's spice include (`benches/channel_plus.spice` or `benches/channel_minus.spice`) defines the channel wrappers `ccii_channel_core` and `ccii_channel_analog` that the benches instantiate, and `benches/ccii_channels.spice` names both channels' cells so that signoff supplies them.
 
@@ -136,7 +136,7 @@ The drawn core alone (`signoff run signoff/ccii_core.toml` on commit 66145d1, SI
 
 The CCII- variant's drawn core (`signoff run signoff/ccii_core_minus.toml` on commit 66145d1, SIGNOFF PASS) is DRC clean in both decks, matches its schematic in LVS, and holds its core_offset row with 0.59, 1.98 and 2.00 mV at tt, ss and ff on the extracted layout. Its area is 97,572 um2 and its extracted wiring capacitance 4,273 fF.
 
-The X port is inductive, because the loop holds X' only up to its own bandwidth, and with the transducer's 10 pF it would ring near 25 MHz. Capacitors inside the core damp it. A 9 pF MIM array from X' to A carries the high-frequency part of i_X past MN and MD, a 36 pF array from X' to B cancels most of the inductance that the first one adds, and 2.3 pF across the degeneration resistors of the E and B sinks speeds up those sinks. The stability, function_typical and function rows are then met together at three corners on the extracted core, and the sizing table of every attempt is in the failure log. At 3.0 V and 85 C the tail units MT have the least headroom, with Y at 1.55 V, and they are drawn at w=8 so that the offset holds there at the slow and typical processes (own rows offset_ss_hot and offset_tt_hot_3v0). The gain error there is met since the mirror units were widened.
+The X port is inductive, because the loop holds X' only up to its own bandwidth, and with the transducer's 10 pF it would ring near 25 MHz. Capacitors inside the core damp it. A 9 pF MIM array from X' to A carries the high-frequency part of i_X past MN and MD, a 36 pF array from X' to B cancels most of the inductance that the first one adds, and 2.3 pF across the degeneration resistors of the E and B sinks speeds up those sinks. The stability, function_typical and function rows are then met together at three corners on the extracted core, and the sizing table of every attempt is in the failure log. At 3.0 V and 85 C the tail units MT have the least headroom, with Y at 1.55 V. They are drawn at w=7.2, the widest at which MTRC stays saturated at ff with Y at the bias, and the offset then holds at the typical process there (own row offset_tt_hot_3v0). At the slow process it still fails (own row offset_ss_hot), for the reasons and after the attempts that the failure log gives. The gain error there is met since the mirror units were widened.
 
 The input-referred noise at 1 MHz is dominated by the degenerated mirror units. The split below is the per-device noise summary of plain-ngspice copies of the noise bench's deck, as `signoff sim signoff/ccii.toml noise --schematic` writes it at tt, ss and ff on commit 7efca3f (schematic core), run with the bench's own ngspice start-up file. Each output contribution is divided by the bench's transfer, so every figure is input-referred, and the root-sum-square of all contributions equals the bench's total within 0.001 % at each corner. The channel's devices give 99.6 % of the total noise power at each corner, and the bench's transducer resistor (0.87 to 0.99 pA/rtHz) and Y source the rest.
 
