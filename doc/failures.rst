@@ -337,7 +337,7 @@ The other benches of the channel were run at tt and ss in the same way (``signof
 Mirror cascodes short of margin at the slow process, warm
 ---------------------------------------------------------
 
-At the ss_hot_3v0 crossing (slow process, 3.0 V, 85 C, typical passives) the op bench reads a least saturation margin of 59.7 mV at the Y bias, against 150 mV for the saturation row and 157.4 mV at ss_cold_3v0 (``make crossings`` on commit 72ef5c9, extracted core), and 70.3 mV on the present circuit (crossings table). MEC and MBC keep 60 and 61 mV, and MRC and MRC2 81 mV. In a copy of that run's op deck, MIRC rises from 1.78 V at 0 C to 1.87 V at 85 C and the cascodes' gate-source voltage falls by 41 mV, so their sources rise by 134 mV, while E and B, which the native followers hold below Y, rise by 64 mV. The cascodes lose 70 mV of drain-source voltage as their saturation voltage grows. The specification states the saturation row at 3.0 V, slow, 0 C, and the crossings hold it at every crossing of the slow process. No fix was made, and the case is on the pending list.
+At the ss_hot_3v0 crossing (slow process, 3.0 V, 85 C, typical passives) the op bench reads a least saturation margin of 59.7 mV at the Y bias, against 150 mV for the saturation row and 157.4 mV at ss_cold_3v0 (``make crossings`` on commit 72ef5c9, extracted core), and 70.24 mV on the present circuit (crossings table). MEC and MBC keep 60 and 61 mV, and MRC and MRC2 81 mV. In a copy of that run's op deck, MIRC rises from 1.78 V at 0 C to 1.87 V at 85 C and the cascodes' gate-source voltage falls by 41 mV, so their sources rise by 134 mV, while E and B, which the native followers hold below Y, rise by 64 mV. The cascodes lose 70 mV of drain-source voltage as their saturation voltage grows. The specification states the saturation row at 3.0 V, slow, 0 C, and the crossings hold it at every crossing of the slow process. No fix was made, and the case is on the pending list.
 
 CCII- output over the power and noise rows
 -------------------------------------------

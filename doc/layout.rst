@@ -1,7 +1,7 @@
 Core layout
 ===========
 
-The conveyor core ``ccii_core`` is drawn by ``layout/ccii_core.tcl``, a Magic script that places the kit's device generators (``magic::gencell``) in rows, wires them with explicit metal and writes ``build/layout/ccii_core.gds`` (``make layout``). Its bounding box is 343.1 um by 231.9 um (the GDS of ``make layout`` on commit 66145d1, read in KLayout), which gives the area in the README's results section. Every device has its own guard ring from the generator: a substrate tie ring around each nMOS and each resistor and an n-well tie ring around each pMOS, each tapped to its body net on metal. The other blocks of the channel stay schematic with their wire-load estimates.
+The conveyor core ``ccii_core`` is drawn by ``layout/ccii_core.tcl``, a Magic script that places the kit's device generators (``magic::gencell``) in rows, wires them with explicit metal and writes ``build/layout/ccii_core.gds`` (``make layout``). Its bounding box is 343.1 um by 231.9 um (the GDS of ``make layout`` on commit f7834f6, read in KLayout), which gives the area in the README's results section. Every device has its own guard ring from the generator: a substrate tie ring around each nMOS and each resistor and an n-well tie ring around each pMOS, each tapped to its body net on metal. The other blocks of the channel stay schematic with their wire-load estimates.
 
 .. figure:: figures/ccii_core_layout.png
    :width: 60 %
