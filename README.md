@@ -165,7 +165,7 @@ make main    # the core layout, then the whole circuit at tt: trim, 5 MHz burst 
 make test    # the project's own tests
 ```
 
-`make main` prints, among its figures, offset_before_ua (the Z offset current before trim), code, offset_after_ua and gain (the magnitude of the 5 MHz burst gain). It then judges the system bench's rows at tt and exits with the status of `signoff sim`, which is non-zero while any of them is missed, so that make then ends with `make: *** [Makefile:15: main] Error 1` after printing the figures. Such an error is a missed row, which stands on the pending list, and not a broken set-up. On the present circuit every row of the system bench is met at tt and `make main` exits with 0 (commit 60cfa40). Other targets:
+`make main` prints, among its figures, offset_before_ua (the Z offset current before trim), code, offset_after_ua and gain (the magnitude of the 5 MHz burst gain). It then judges the system bench's rows at tt and exits with the status of `signoff sim`, which is non-zero while any of them is missed, so that make then ends with `make: *** [Makefile:15: main] Error 1` after printing the figures. Such an error is a missed row, which stands on the pending list, and not a broken set-up. On the present circuit every row of the system bench is met at tt and `make main` exits with 0 (commit 2b7b3c4). Other targets:
 
 | Target | Does |
 |---|---|
