@@ -53,13 +53,15 @@ Parameter                    Min    Typ    Max    Unit
 VDD                          3.0    3.3    3.6    V
 VDD18                        1.62   1.8    1.98   V
 Junction temperature         0      27     85     C
-Y bias                       1.05   1.3    1.55   V
+Y bias                              1.3           V
 IREF                                10            uA
 CLK frequency during trim           10            MHz
 Source impedance at Y, YR           100           ohm
-Transducer at X                     10 || 20k     pF || ohm
+Transducer at X, to 1.3 V           10 || 20k     pF || ohm
 Load at Z, beyond the pin                  0.5    pF
 ===========================  =====  =====  =====  =======
+
+The transducer model at X is 10 pF and 20 kohm in parallel, returned to the 1.3 V bias; X must carry no DC load. Returned to ground, the 20 kohm would draw a DC current out of X, which the channel conveys to Z, and the trim could not cancel it. A Y bias of 1.05 to 1.55 V is the range of the follower's offset and gain rows, over which the other characteristics are not met.
 
 The channel is class A, and its bias sets how far the input current may swing. Current drawn out of X stops near the core's bias current of 100 uA at every corner, while current pushed into X compresses the mirrors gradually. Between these ends the large-signal gain drifts with the current by one to two percent at ss and ff, so the range over which it stays within 1 % of its small-signal value is narrower there. The table gives that range (linear bench, a 20 us ramp of current into X with no transducer, in the sign-off run).
 
@@ -88,7 +90,7 @@ The trim also holds with less load at Z than the 0.5 pF that the comparator's re
 Electrical characteristics
 --------------------------
 
-Conditions: three corners, each with its supplies and temperature. tt is the typical process at VDD 3.3 V, VDD18 1.8 V and 27 C. ss is the slow process with high resistor and capacitor corners at 3.0 V, 1.62 V and 0 C. ff is the fast process with low resistor and capacitor corners at 3.6 V, 1.98 V and 85 C. Y and YR are fed from 1.3 V through 100 ohm, the transducer model (a current source with 10 pF and 20 kohm in parallel) is at X, and Z drives its on-chip load and 0.5 pF. The DAC sits at code 32 except in the trim, 5 MHz and supply drift runs, which power up the whole circuit with the trim logic and trim before they measure. The supply drift run trims at 3.3 V at every corner and then holds VDD at 3.0 and 3.6 V, one trim row has 0.05 pF at Z, and two trim rows raise PGOOD at the end of the 0.5 us supply ramps instead of 1.4 us after them.
+Conditions: three corners, each with its supplies and temperature. tt is the typical process at VDD 3.3 V, VDD18 1.8 V and 27 C. ss is the slow process with high resistor and capacitor corners at 3.0 V, 1.62 V and 0 C. ff is the fast process with low resistor and capacitor corners at 3.6 V, 1.98 V and 85 C. Y and YR are fed from 1.3 V through 100 ohm, the transducer model (a current source with 10 pF and 20 kohm in parallel, returned to the 1.3 V bias) is at X, and Z drives its on-chip load and 0.5 pF. The offset rows are taken with X open, and the gain error with 10 kohm from X to the 1.3 V bias. Both sweep the Y bias from 1.05 to 1.55 V. The DAC sits at code 32 except in the trim, 5 MHz and supply drift runs, which power up the whole circuit with the trim logic and trim before they measure. The supply drift run trims at 3.3 V at every corner and then holds VDD at 3.0 and 3.6 V, one trim row has 0.05 pF at Z, and two trim rows raise PGOOD at the end of the 0.5 us supply ramps instead of 1.4 us after them.
 
 Min and Max are the extremes over the three corners, Typ is the tt figure. The trim rows are taken over 8 mismatch seeds at each corner, with Typ the median of the tt seeds (the lower of the middle two). The offset sigma is over 30 seeds at tt, the comparator's at tt too. The supply power is held at tt alone and the saturation margin at ss alone, as the specification states them. The From column says which netlist made the figure: the extracted core (capacitance only) with the other blocks as schematics with estimated wire loads, the schematic alone for rows of the DAC and comparator benches, or the model against the extracted core. The specification's limits and the status of each row are in the results table of the README, and the rows not yet met are listed in the pending list of the sign-off configuration.
 

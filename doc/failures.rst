@@ -549,3 +549,8 @@ MVCC out of saturation
 ----------------------
 
 Read by the op bench like every other core device, MVCC sat 542 mV (CCII+) and 538 mV (CCII-) out of saturation at ss on the extracted cores (``signoff sim signoff/ccii.toml op --corner ss --samples 0`` on commit a1daac7). It was drawn as the cascode of the vc sink MVS, but its gate was VBNC, which the bias distributor held near 2.3 V with vc near 0.6 V, so it sat in triode in series with MVS, which alone sets the 2 uA. The op bench had left it out of the saturation row by name, as a closed switch. MVCC is removed, MVS drains into vc, and with nothing else on VBNC the line leaves the cores. The saturation margin at ss, the offset and vc move by less than 0.1 mV on the schematic.
+
+Datasheet conditions left open
+------------------------------
+
+The datasheet gave the transducer model at X without its return, the gain error without its load, a Y bias range of 1.05 to 1.55 V for every characteristic, and a start-up time without the ramp that gave it. The benches return the transducer to the 1.3 V bias, leave X open in the offset rows and load it with 10 kohm to the bias in the gain row, and take every other characteristic with Y at 1.3 V. A transducer returned to ground would draw DC current out of X that the channel conveys to Z, beyond the trim's reach. The operating conditions and the conditions of the characteristics now state the return, the loads of the follower rows, the Y bias of 1.3 V with the follower rows' range, and the 1 ms ramp of the start-up row. No simulation was run for this change.
