@@ -135,7 +135,7 @@ The core change (degenerated mirror units, the tail reference at the full tail c
    * - R5
      - At the slow process and 3.0 V the offset row fails once the die is warm, 3.14 mV at 27 C in the review's schematic run (2.24 mV before the change). At 85 C the extracted core reads 4.235 mV (offset bench in the CI sign-off run on commit 1c5dad1). The tail ratio reaches -1.0 % at Y = 1.55 V, because MT comes within 8 mV of triode there and t sits 14 to 19 mV below A, and the l=0.5 cascodes let tg reach the MR to MI ratio.
      - serious
-     - Not fixed. Wider tail units (w=7.5) and longer cascodes (w=80 l=1) brought the offset at ss and 85 C to 2.95 mV in a plain-ngspice copy of the offset bench, but raised the small-signal 5 MHz gain from 1.027 to 1.033, enough to put the function_typical row, which has under 1 % of margin on the extracted core, over its limit. The case is kept as an own row. Tail units of w=7.2 (H5) bring it to 3.37 mV, and it stays pending.
+     - Not fixed. Wider tail units (w=7.5) and longer cascodes (w=80 l=1) brought the offset at ss and 85 C to 2.95 mV in a plain-ngspice copy of the offset bench, but raised the small-signal 5 MHz gain from 1.027 to 1.033, enough to put the function_typical row, which has under 1 % of margin on the extracted core, over its limit. The case is kept as an own row. Tail units of w=7.2 (H5) lower it, and it stays pending with the figure of the results table.
      - own row offset_ss_hot (ss, 85 C), pending
    * - R6
      - At the slow process, 3.0 V and 85 C the gain_error row fails (own row gain_error_ss_hot, whose figures are in the README's results table). At Y = 1.05 V with 10 kohm at X, MPC, MEC, MBC1 and MBC2 are in triode, because the degenerated units raised mir to 1.43 V while A fell to 1.88 V, which leaves MP and MPC 0.45 V.
@@ -433,7 +433,7 @@ The removal of MVCC and of the cores' VBNC port was written as a short note and 
    * - V1
      - The planted fault of the note, MKC gated from mir, can't be drawn, because the mir riser collides with the mk riser, so its fault run would fail.
      - serious
-     - MKC is gated from e, the gate of the Z source cascode MTZC, which is drawn and reads -274 mV at ss on the extracted CCII- core.
+     - MKC is gated from e, the gate of the Z source cascode MTZC, which is drawn and reads -274 mV at ss on the extracted CCII- core (``signoff sim signoff/ccii_minus.toml op --corner ss`` on a patched copy of commit 66145d1).
      - fault sink_cascode_e against the saturation row
    * - V2
      - The note left out the DAC bench's bias instance, the layout script's MVCC cell and the move of MVS's drain to vc, the documents that name VBNC, and the reason of XRVBNC, which no longer separates two pins.

@@ -553,4 +553,4 @@ Read by the op bench like every other core device, MVCC sat 542 mV (CCII+) and 5
 Datasheet conditions left open
 ------------------------------
 
-The datasheet gave the transducer model at X without its return, the gain error without its load, a Y bias range of 1.05 to 1.55 V for every characteristic, and a start-up time without the ramp that gave it. The benches return the transducer to the 1.3 V bias, leave X open in the offset rows and load it with 10 kohm to the bias in the gain row, and take every other characteristic with Y at 1.3 V. A transducer returned to ground would draw DC current out of X that the channel conveys to Z, beyond the trim's reach. The operating conditions and the conditions of the characteristics now state the return, the loads of the follower rows, the Y bias of 1.3 V with the follower rows' range, and the 1 ms ramp of the start-up row. No simulation was run for this change.
+The datasheet gave the transducer model at X without its return, the gain error without its load, and a Y bias range of 1.05 to 1.55 V for every characteristic. The benches return the transducer to the 1.3 V bias, leave X open in the offset rows and load it with 10 kohm to the bias in the gain row, and take every other characteristic with Y at 1.3 V. A transducer returned to ground would draw DC current out of X that the channel conveys to Z, beyond the trim's reach. The operating conditions and the conditions of the characteristics now state the return, the loads of the follower rows, and the Y bias of 1.3 V with the follower rows' range. The start-up row already named its 1 ms ramp. No simulation was run for this change.

@@ -129,10 +129,10 @@ The CCII- variant (`signoff/ccii_minus.toml`, with its own locked limits) has a 
 
 Rows of the CCII+ channel that move by more than 10 % between the schematic and the extraction:
 
-- bandwidth: 32 MHz at tt on the schematic and 28 MHz extracted (27 and 24 MHz at ss). The extraction adds capacitance on the mirror gates (mir) and the tail gate (tg), which set the loop's delay, and the core's schematic carries no wire-load estimate.
-- zx_5mhz and ripple_vdd: 112 and 136 ohm at tt, and 1.5 and 1.8 nA/mV, for the same reason, since the port's reactance at 5 MHz follows the loop's delay.
-- offset_sigma, offset_before_trim, trim_code and the trim rows' worst seeds: the extracted devices are drawn as fingers, and each finger takes its own mismatch draw, so the same seeds give other offsets (3.5 and 4.5 mV of offset sigma over 30 seeds).
-- startup_enable: 0.71 us at ss on the schematic and 0.53 us extracted.
+- bandwidth, at tt and at ss. The extraction adds capacitance on the mirror gates (mir) and the tail gate (tg), which set the loop's delay, and the core's schematic carries no wire-load estimate.
+- zx_5mhz and ripple_vdd, for the same reason, since the port's reactance at 5 MHz follows the loop's delay.
+- offset_sigma, offset_before_trim, trim_code and the trim rows' worst seeds: the extracted devices are drawn as fingers, and each finger takes its own mismatch draw, so the same seeds give other offsets.
+- startup_enable.
 
 The drawn core alone (`signoff run signoff/ccii_core.toml` on commit f7834f6, SIGNOFF PASS) is DRC clean in the kit's KLayout deck and in Magic, matches its schematic in LVS, and holds its core_offset row with 0.87, 2.35 and 1.62 mV at tt, ss and ff on the extracted layout. Its area is 79,552 um2, of which about 26,000 um2 is MIM capacitor, and its extracted wiring capacitance is 4,555 fF. The layout note gives its floorplan and computed source drops.
 
